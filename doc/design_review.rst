@@ -1,0 +1,224 @@
+Design review findings
+======================
+
+The oscchain plan was reviewed before design work began. The first review
+worked concrete cases with the kit's models and kept ten faults (DR-1 to DR-10,
+described in *Design review of the first plan*). A second review added five
+cases (R2-1 to R2-5) that were reasoned from the plan. Each finding is kept
+here with its failing case, its severity, the fix or the reason why none is
+made, and the test or run that covers it. Where that cover is not built yet,
+the entry names the step of the order of work (*oscchain architecture*,
+Section 12) that adds it and the pending row that keeps it open. Section
+numbers in the table refer to the *oscchain architecture*.
+
+
+1 Findings
+----------
+
+The findings of both reviews are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Driven from ``legal`` and ``precharge = "P"`` alone, the logic check
+       moves A from 1 to 0 under P high with no spacer in between, so PC_B
+       never falls and the series tree of DP stays off. Y_N then holds
+       1.20 V (1.08 V at ss) where 0 is expected, and a correct cell fails
+       4 of 19 steps at each corner.
+     - critical
+     - Every footless cell has a ``vectors`` list in the sign-off
+       configuration that returns every rail to 0 under P high between
+       values (Section 2.5).
+     - Sign-off's logic check of osc_footless_nand2_1 at tt and ss, with
+       every input value in its vectors. The same check of
+       osc_footless_aoi21_1 is not built yet (step 5,
+       ``plan:cell:osc_footless_aoi21_1``).
+   * - DR-2
+     - With the inputs at the spacer both outputs are already 0 when P
+       rises, so a P-to-output arc can only be shown by an illegal sequence.
+       Sign-off reports such an arc as not simulated.
+     - major
+     - Footless cells carry no arc from P. Their falling arcs are data arcs
+       in which the last rail of a tree falls while its other rails are
+       already 0 (Section 5).
+     - Not built yet. The liberty and arcs checks on the characteriser's
+       Liberty with no arc left unsimulated (step 3, ``oscchain:liberty:*``
+       and ``oscchain:arcs:*``).
+   * - DR-3
+     - Synthesis with the kit's Liberty removes a gate whose output is left
+       open. Every FO4 and FO8 chain of the die would shrink to FO1 while
+       the routed check still finds every cell in use.
+     - major
+     - Chain, ring and load instances are marked keep and dont_touch, or
+       the netlist is handed in past synthesis (Section 7).
+     - Not built yet. A die test that counts the chain instances after
+       synthesis and after routing (step 4, ``plan:die:core``).
+   * - DR-4
+     - Margins read from the wrong rails gave c1 = +2 ps from side input B
+       against a true margin of at least 80 ps, and c2 = +14 ps from rail A
+       although rail B had cut the series stack 216 ps earlier. A node that
+       did not evaluate had no falling rail, and the failed measure voided
+       the run.
+     - major
+     - Margins are taken per discharging node, with the counting rail event
+       set by the type of network (Section 6.3). Each bench runs both data
+       values so that every node discharges.
+     - Not built yet. The constraint benches and the margin read from one
+       saved waveform (step 8, ``plan:bench:constraints`` and
+       ``plan:check:figures_second_calculation``).
+   * - DR-5
+     - At FO8 and tt a 0.3 um separator NMOS gave c2 = -46 ps, against
+       +17 ps at FO4. At FO1 a 0.6 um separator PMOS gave c1 = -5 ps at tt
+       and -17 ps at ff -40 C, so the sign of both margins depends on sizes.
+     - major
+     - The separator PMOS is no wider than the control PMOS (constraint 1),
+       and the separator and output-inverter NMOS set constraint 2. Benches
+       run at FO1, FO4 and FO8, Monte Carlo at FO4 and FO8, and a corner
+       study is added (Sections 2.1 and 6.3).
+     - Not built yet. The nominal and sampled constraint rows and
+       ``signoff/study.toml`` (step 8, ``plan:bench:constraints`` and
+       ``plan:study:corners``).
+   * - DR-6
+     - The domino chains hold 8,568 transistors and, at 5.25 ms per
+       transistor per ns, take 29 minutes on two cores by themselves. The
+       whole CI run came to 64 to 70 minutes against a limit of 60.
+     - critical
+     - Chain and ring decks use a 50 ps maximum step. Delay and energy rows
+       run at tt only and ``functional`` at tt and ss, with real load gates
+       and a two-core timing in each heavy issue (Sections 6.1 and 10).
+     - Not built yet. The step comparison of the first chain issue and CI
+       timed with ``taskset -c 0,1`` (step 6, ``plan:bench:chains``).
+   * - DR-7
+     - An FO8 footless chain needs 10.1 ns to precharge at ss before
+       extraction, which overruns a 10 ns window. The ring period of at
+       least 8.4 ns at ss leaves no room in a 30 ns run for start-up and
+       three periods.
+     - critical (for the rings at ss)
+     - The evaluation window opens at the data edge, the precharge phase
+       lasts 20 ns, and ring benches run at least 60 ns (Sections 6.1 and
+       6.2).
+     - Not built yet. The chain ``functional`` rows and the ring swing rows
+       at ss (steps 6 and 7, ``plan:bench:chains`` and
+       ``plan:bench:rings``).
+   * - DR-8
+     - Fifty clean samples only bound the violation rate below 5.8 % at
+       95 % confidence. About 260 footless gates need about 3.8e-4 per gate
+       (roughly 3.4 sigma) for 90 % of dies to hold, and a 3-sigma gate
+       still shows no violating sample 33 % of the time.
+     - major
+     - The claim is stated as margin over sigma, with mean less three sigma
+       positive in CI. A 300-sample run with a new seed outside CI reports
+       the violation count with its interval (Section 6.3).
+     - Not built yet. The 3sigma rows and ``make study`` (step 8,
+       ``plan:bench:constraints`` and ``plan:study:monte_carlo_300``).
+   * - DR-9
+     - One ngspice deck per point costs 0.76 s, so 2,400 points take
+       15 minutes on two cores and 32 minutes at a 1 ps step, about twice
+       the budget.
+     - critical (together with DR-6)
+     - One ngspice process serves one arc at one corner and loops over the
+       points with ``alterparam``, at about 0.36 s a point (Section 5).
+     - Not built yet. The CI time recorded in the characterisation issue
+       (step 3, ``oscchain:liberty:*``).
+   * - DR-10
+     - At 10 fF the arc is 85 ps and the output inverter alone 46 ps, so a
+       table halved by a bug (43 ps) would lie within 7 % of the hand value.
+       The bench figures, which sign-off does not re-simulate, had no second
+       calculation at all.
+     - major
+     - Each kind of bench figure is compared with a second calculation
+       whose window rejects half and double the value (Section 6.4).
+     - Not built yet. One test per row of the second-calculation table
+       (steps 6 to 8, ``plan:check:figures_second_calculation``).
+   * - R2-1
+     - A die whose gates violate c1 or c2 by about 10 ps still shifts out
+       correct scan values, returns completion to 0, keeps the 11 detector
+       at 0 and runs its rings. Both violations cost only a brief
+       supply-to-ground current, and nothing on the die measures the
+       margins or that current.
+     - critical, because the die cannot answer the question it is built for
+     - A footless array on its own supply pad has scan-selected delays
+       between separator P and gate P that remove each overlap. Its charge
+       per cycle is compared with and without the delays.
+     - Not built yet. The constraint monitor of the die (step 9,
+       ``plan:die:constraint_monitor``).
+   * - R2-2
+     - Fixed crossing thresholds leave out the threshold mismatch of the
+       pull-down NMOS and tree PMOS, about 2 ps per sigma at FO8 (34.6 fF
+       on a falling rail) rather than the 1 ps assumed. A mean c2 of 7 ps
+       with a printed sigma of 1.5 ps then reads +2.5 ps at three sigma,
+       whereas the true sigma of 2.5 ps gives -0.5 ps.
+     - major, because the three-sigma rows can pass a negative margin
+     - In every sample each crossing threshold is shifted by the threshold
+       mismatch drawn for that pull-down NMOS or tree PMOS.
+     - Not built yet. The Monte Carlo constraint benches (step 8,
+       ``plan:bench:constraints_threshold_mismatch``).
+   * - R2-3
+     - The Liberty slew range reaches 600 ps (20 to 80 %), and with a rail
+       falling at 1.2 mV/ps the PC node (about 1.7 fF) follows the rail and
+       passes VDD - \|Vtp\| about 200 ps before the rail reaches Vtn. The
+       constraint rows only test FO1 to FO8 with 5 fF of wire, so this
+       large c2 violation goes unseen.
+     - major, because the Liberty allows slews at which the cell fails
+     - The rail fall slew at which c2 less three sigma reaches zero is
+       written as max_transition on footless inputs with a matching
+       max_capacitance, and routed blocks are checked against both.
+     - Not built yet. The limits on footless inputs written by the
+       characteriser and the routed check against them (steps 3 and 4,
+       ``plan:char:footless_max_transition``). The slew itself comes from
+       the Monte Carlo of step 8.
+   * - R2-4
+     - The energy windows open at 15 and 25 ns and miss the recharge of
+       every PC node at the evaluation edge (5 ns). For the FO4 chain this
+       is 4 x 80 x 1.7 fF x 1.44 V\ :sup:`2`, about 780 fJ a cycle, which
+       favours the footless gate against footed DCVSL.
+     - major, because it biases the comparison between the styles
+     - The domino evaluation-energy window opens at the evaluation edge
+       (5 ns) and counts the energy delivered by the P, CLK and data
+       sources as well. The delay is still measured from data arrival.
+     - Not built yet. The chain benches (step 6,
+       ``plan:bench:chain_energy_window``).
+   * - R2-5
+     - P_FOOTLESS reaches about 240 gates through a buffer tree, and a
+       separator whose P falls 30 ps before the P of the gate it feeds
+       raises a rail while that gate's tree still conducts. Footless cells
+       have no timing arc from P, so timing analysis cannot see the skew.
+     - major, because the die's own P network can break constraint 1
+       unseen
+     - Each separator shares one P leaf buffer with the gates it feeds. The
+       constraint benches run once with the P network extracted from the
+       routed core.
+     - Not built yet. The P network of the die and the extracted constraint
+       run (step 9, ``plan:die:p_network_skew``).
+
+
+2 Status of the second review
+-----------------------------
+
+Every case of the second review is still open, as listed below.
+
+- R2-1 is not built yet (constraint monitor of the die) and is kept open by
+  ``plan:die:constraint_monitor``.
+- R2-2 is not built yet (threshold shift in the Monte Carlo benches) and is
+  kept open by ``plan:bench:constraints_threshold_mismatch``.
+- R2-3 is not built yet (max_transition and max_capacitance on footless
+  inputs) and is kept open by ``plan:char:footless_max_transition``.
+- R2-4 is not built yet (energy window of the domino chain benches) and is
+  kept open by ``plan:bench:chain_energy_window``.
+- R2-5 is not built yet (P network of the die) and is kept open by
+  ``plan:die:p_network_skew``.
+
+
+3 Basis of the second review
+----------------------------
+
+The five cases of the second review were reasoned from the plan. None of them
+was simulated in this step, so their figures are estimates and any of them
+may prove wrong once the benches exist.

@@ -1,0 +1,274 @@
+# ============================================================================
+# template.tcl    double-height cell template procs for Magic
+# ============================================================================
+#
+# Coordinates are in um. A cell is two kit rows tall, VSS at y = 0 and
+# y = 7.56, VDD at y = 3.78. Devices are placed in half-local coordinates
+# (0 at the outer VSS rail, 3.78 at the VDD rail); the top half is drawn as
+# the mirror image about y = 3.78.
+
+namespace eval osc {
+    variable row_height   3.78
+    variable cell_height  7.56
+    variable site_width   0.48
+    variable rail_width   0.44
+    variable tap_height   0.30
+    variable nwell_bottom 1.75
+    variable nwell_top    5.81
+    variable nwell_over   0.24
+    variable tap_pitch    0.48
+    variable contact      0.16
+    variable via          0.19
+    variable half         bottom
+    variable width        0.0
+    variable ntap_gaps    {}
+}
+
+# ----------------------------------------------------------------------------
+# Coordinates
+# ----------------------------------------------------------------------------
+
+proc osc::um {value} {
+    return "[format %.3f $value]um"
+}
+
+proc osc::global_y {y} {
+    variable half
+    variable cell_height
+    if {$half eq "top"} {
+        return [expr {$cell_height - $y}]
+    }
+    return $y
+}
+
+proc osc::set_half {which} {
+    variable half
+    if {$which ni {bottom top}} {
+        error "half must be bottom or top, not $which"
+    }
+    set half $which
+}
+
+# paint in global coordinates
+proc osc::paint_global {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "empty $layer box $x1 $y1 $x2 $y2"
+    }
+    magic::box [um $x1] [um $y1] [um $x2] [um $y2]
+    magic::paint $layer
+}
+
+# paint in half-local coordinates
+proc osc::paint {layer x1 y1 x2 y2} {
+    set ya [global_y $y1]
+    set yb [global_y $y2]
+    if {$ya > $yb} {
+        lassign [list $ya $yb] yb ya
+    }
+    paint_global $layer $x1 $ya $x2 $yb
+}
+
+# ----------------------------------------------------------------------------
+# Cell frame
+# ----------------------------------------------------------------------------
+
+proc osc::begin {cell cell_width} {
+    variable width
+    variable site_width
+    set sites [expr {$cell_width / $site_width}]
+    if {abs($sites - round($sites)) > 1e-6} {
+        error "cell width $cell_width is not a multiple of $site_width"
+    }
+    set width $cell_width
+    load $cell -silent
+    select top cell
+    erase *
+    snap internal
+}
+
+# rails, wells and tap strips; gaps is a list of {x1 x2} kept free of ntap
+proc osc::frame {{gaps {}}} {
+    variable width
+    variable row_height
+    variable cell_height
+    variable rail_width
+    variable tap_height
+    variable nwell_bottom
+    variable nwell_top
+    variable nwell_over
+    variable tap_pitch
+    variable contact
+
+    set half_rail [expr {$rail_width / 2.0}]
+    set half_tap  [expr {$tap_height / 2.0}]
+    set half_cut  [expr {$contact / 2.0}]
+
+    # nwell
+    paint_global nwell [expr {-$nwell_over}] $nwell_bottom \
+        [expr {$width + $nwell_over}] $nwell_top
+
+    # metal1 rails
+    foreach y [list 0.0 $row_height $cell_height] {
+        paint_global metal1 0.0 [expr {$y - $half_rail}] $width [expr {$y + $half_rail}]
+    }
+
+    # ptap strips under both VSS rails
+    foreach y [list 0.0 $cell_height] {
+        paint_global psubdiff 0.0 [expr {$y - $half_tap}] $width [expr {$y + $half_tap}]
+        for {set x [expr {$tap_pitch / 2.0}]} {$x < $width} {set x [expr {$x + $tap_pitch}]} {
+            paint_global psc [expr {$x - $half_cut}] [expr {$y - $half_cut}] \
+                [expr {$x + $half_cut}] [expr {$y + $half_cut}]
+        }
+    }
+
+    # ntap strip under the VDD rail, broken where poly crosses it
+    set pieces [list [list 0.0 $width]]
+    foreach gap $gaps {
+        lassign $gap g1 g2
+        set next {}
+        foreach piece $pieces {
+            lassign $piece p1 p2
+            if {$g2 <= $p1 || $g1 >= $p2} {
+                lappend next $piece
+                continue
+            }
+            if {$g1 > $p1} { lappend next [list $p1 $g1] }
+            if {$g2 < $p2} { lappend next [list $g2 $p2] }
+        }
+        set pieces $next
+    }
+    set y $row_height
+    foreach piece $pieces {
+        lassign $piece p1 p2
+        paint_global nsubdiff $p1 [expr {$y - $half_tap}] $p2 [expr {$y + $half_tap}]
+        for {set x [expr {$tap_pitch / 2.0}]} {$x < $width} {set x [expr {$x + $tap_pitch}]} {
+            if {$x - $half_cut - 0.07 >= $p1 - 1e-6 && $x + $half_cut + 0.07 <= $p2 + 1e-6} {
+                paint_global nsc [expr {$x - $half_cut}] [expr {$y - $half_cut}] \
+                    [expr {$x + $half_cut}] [expr {$y + $half_cut}]
+            }
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Devices and wiring, half-local coordinates
+# ----------------------------------------------------------------------------
+
+# diffusion rectangle: kind is n or p
+proc osc::diff {kind x1 y1 x2 y2} {
+    paint [expr {$kind eq "n" ? "ndiff" : "pdiff"}] $x1 $y1 $x2 $y2
+}
+
+# diffusion contact column centred on x, cuts between y1 and y2
+proc osc::dcont {kind x y1 y2} {
+    variable contact
+    set half_cut [expr {$contact / 2.0}]
+    paint metal1 [expr {$x - $half_cut}] [expr {$y1 - 0.05}] [expr {$x + $half_cut}] [expr {$y2 + 0.05}]
+    paint [expr {$kind eq "n" ? "ndc" : "pdc"}] \
+        [expr {$x - $half_cut}] $y1 [expr {$x + $half_cut}] $y2
+}
+
+# poly rectangle
+proc osc::poly {x1 y1 x2 y2} {
+    paint poly $x1 $y1 $x2 $y2
+}
+
+# gate column between the edges {x1 x2}, from y1 to y2
+proc osc::gate {edges y1 y2} {
+    lassign $edges x1 x2
+    paint poly $x1 $y1 $x2 $y2
+}
+
+# poly contact centred on x y, with poly pad and metal1 end caps
+proc osc::pcont {x y {caps x}} {
+    variable contact
+    set half_cut [expr {$contact / 2.0}]
+    set pad      [expr {$half_cut + 0.07}]
+    paint poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    if {$caps eq "x"} {
+        paint metal1 [expr {$x - $half_cut - 0.05}] [expr {$y - $half_cut}] \
+            [expr {$x + $half_cut + 0.05}] [expr {$y + $half_cut}]
+    } else {
+        paint metal1 [expr {$x - $half_cut}] [expr {$y - $half_cut - 0.05}] \
+            [expr {$x + $half_cut}] [expr {$y + $half_cut + 0.05}]
+    }
+    paint pc [expr {$x - $half_cut}] [expr {$y - $half_cut}] [expr {$x + $half_cut}] [expr {$y + $half_cut}]
+}
+
+# via1 centred on x y, with metal1 and metal2 end caps along y
+proc osc::via1 {x y} {
+    variable via
+    set half_via [expr {$via / 2.0}]
+    paint metal1 [expr {$x - $half_via - 0.01}] [expr {$y - $half_via - 0.05}] \
+        [expr {$x + $half_via + 0.01}] [expr {$y + $half_via + 0.05}]
+    paint metal2 [expr {$x - 0.10}] [expr {$y - $half_via - 0.05}] \
+        [expr {$x + 0.10}] [expr {$y + $half_via + 0.05}]
+    # the via1 region carries a 0.005 border around its 0.19 cut
+    paint via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# metal1 wire of width w along one axis, given as a centre line
+proc osc::wire {layer x1 y1 x2 y2 {w 0.16}} {
+    set hw [expr {$w / 2.0}]
+    if {abs($y1 - $y2) < 1e-9} {
+        paint $layer [expr {min($x1,$x2) - $hw}] [expr {$y1 - $hw}] \
+            [expr {max($x1,$x2) + $hw}] [expr {$y1 + $hw}]
+    } elseif {abs($x1 - $x2) < 1e-9} {
+        paint $layer [expr {$x1 - $hw}] [expr {min($y1,$y2) - $hw}] \
+            [expr {$x1 + $hw}] [expr {max($y1,$y2) + $hw}]
+    } else {
+        error "wire is neither horizontal nor vertical"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------------
+
+# label a port on metal1 over a half-local box
+proc osc::pin {name index direction use x1 y1 x2 y2} {
+    set ya [global_y $y1]
+    set yb [global_y $y2]
+    if {$ya > $yb} {
+        lassign [list $ya $yb] yb ya
+    }
+    pin_global $name $index $direction $use $x1 $ya $x2 $yb
+}
+
+proc osc::pin_global {name index direction use x1 y1 x2 y2 {layer metal1}} {
+    magic::box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+    port class $direction
+    port use $use
+    if {$use in {power ground}} {
+        port shape abutment
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+proc osc::finish {cell build site} {
+    variable width
+    variable cell_height
+    select top cell
+    # the magicrc sets units to microns, which property values follow too
+    property FIXED_BBOX "0 0 $width $cell_height"
+    property LEFclass CORE
+    property LEFsite  $site
+    property LEFsymmetry "X Y"
+    property LEForigin "0 0"
+
+    foreach folder {mag gds lef} {
+        file mkdir [file join $build $folder]
+    }
+    # saving under a path would rename the cell after the path
+    set here [pwd]
+    cd [file join $build mag]
+    save $cell
+    cd $here
+    gds write [file join $build gds $cell.gds]
+    lef write [file join $build lef $cell.lef]
+}
