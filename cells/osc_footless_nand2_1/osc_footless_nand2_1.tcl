@@ -70,10 +70,14 @@ set spine        {3.43 3.56}
 set bridge       {2.575 2.705}
 
 # routing tracks
-set l1 1.44
-set t2 1.78
-set t3 2.12
-set t4 2.46
+set l1 1.435
+set t2 1.80
+set t3 2.14
+set t4 2.505
+set l1_pc 1.44
+
+# pin bars are 0.21 wide to carry a via1
+set bar 0.21
 
 # contact spans
 set nc_low  {0.55 0.71}
@@ -98,7 +102,7 @@ proc draw_half {kind} {
     foreach name {x0 x1 x1p x2 x3 x4 x5 x6 x7 c1 ga gb gk go1 go2 c2
                   n_bottom n_ctrl_top n_wide_top n_series_top p_top p_ctrl_bot
                   p_tree_bot p_out_bot endcap spine l1 t2 t3 t4
-                  nc_low nc_wide pc_top pc_out jog_left jog_right} {
+                  nc_low nc_wide pc_top pc_out jog_left jog_right l1_pc bar} {
         upvar #0 $name $name
     }
     set pd_top    [expr {$kind eq "series" ? $n_series_top : $n_wide_top}]
@@ -110,7 +114,7 @@ proc draw_half {kind} {
         set pd_y   1.66
         set tree_y 2.16
     } else {
-        set pd_y   $l1
+        set pd_y   $l1_pc
         set tree_y $t3
     }
 
@@ -163,11 +167,11 @@ proc draw_half {kind} {
     # dynamic node contact, the left one too where that contact is DN
     osc::gate $gb $gate_low $jog_high
     osc::poly [lindex $gb 0] $jog_low [expr {$jog_right + 0.15}] $jog_high
-    osc::pcont $jog_right $l1
+    osc::pcont $jog_right $l1_pc
     if {$kind eq "parallel"} {
         osc::gate $ga $gate_low $jog_high
         osc::poly [expr {$jog_left - 0.15}] $jog_low [lindex $ga 1] $jog_high
-        osc::pcont $jog_left $l1
+        osc::pcont $jog_left $l1_pc
     } else {
         osc::gate $ga $gate_low $pd_y
         osc::pcont [mid $ga] $pd_y y
@@ -193,14 +197,12 @@ proc draw_half {kind} {
         osc::wire metal1 [mid $gb] $t3 [mid $gb] $tree_y
     }
 
-    # inputs to the pull-down gates
+    # inputs to the pull-down gates; the left input is a wide pad over c1
     osc::wire metal1 $x6 $wall_low $x6 $l1
-    osc::wire metal1 $x6 $l1 $jog_right $l1
-    osc::wire metal1 $x1 $wall_low $x1 $l1
-    if {$kind eq "parallel"} {
-        osc::wire metal1 $x1 $l1 $jog_left $l1
-    } else {
-        osc::wire metal1 $x1 $l1 [mid $ga] $l1
+    osc::wire metal1 $x6 $l1 $jog_right $l1 $bar
+    osc::paint metal1 0.60 [lindex $nc_low 0] 1.04 1.88
+    if {$kind eq "series"} {
+        osc::wire metal1 1.04 $l1 [mid $ga] $l1 $bar
         osc::wire metal1 [mid $ga] $l1 [mid $ga] $pd_y
     }
 
@@ -221,8 +223,8 @@ proc draw_half {kind} {
     osc::via1 $x5 0.85
     osc::via1 $x5 2.82
     osc::wire metal2 $x5 0.85 $x5 2.82 0.20
-    osc::paint metal1 [expr {$x5 - 0.105}] [expr {$t4 - 0.08}] [expr {$x5 + 0.105}] 2.82
-    osc::wire metal1 [mid $gk] $t4 $x5 $t4
+    osc::paint metal1 [expr {$x5 - 0.105}] [expr {$t4 - 0.105}] [expr {$x5 + 0.105}] 2.82
+    osc::wire metal1 [mid $gk] $t4 $x5 $t4 $bar
 }
 
 # ----------------------------------------------------------------------------
@@ -235,25 +237,26 @@ draw_half parallel
 osc::set_half top
 draw_half series
 
-# P bridge between the two spines, and the P contact in the top half
+# P bridge between the two spines, and the P pin bar in the bottom half
 osc::paint_global poly [lindex $bridge 0] [lindex $spine 1] [lindex $bridge 1] [expr {7.56 - [lindex $spine 1]}]
-osc::pcont 0.69 $t2
-osc::wire metal1 0.69 $t2 1.25 $t2
+osc::set_half bottom
+osc::pcont 0.69 $t4
+osc::paint metal1 0.56 [expr {$t4 - 0.105}] 2.22 [expr {$t4 + 0.105}]
 
 # ----------------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------------
 
 osc::set_half top
-osc::pin A     1 input  signal 3.20 1.36 4.30 1.52
-osc::pin B     3 input  signal 0.73 0.90 0.89 1.52
-osc::pin P     5 input  signal 0.60 1.70 1.33 1.86
-osc::pin Y_N   7 output signal 3.00 2.38 3.90 2.54
+osc::pin A     1 input  signal 2.82 1.33 4.49 1.54
+osc::pin B     3 input  signal 0.60 0.50 1.04 1.88
+osc::pin Y_N   7 output signal 2.82 2.40 3.98 2.61
 
 osc::set_half bottom
-osc::pin A_N   2 input  signal 0.73 0.90 0.89 1.52
-osc::pin B_N   4 input  signal 3.20 1.36 4.30 1.52
-osc::pin Y     6 output signal 3.00 2.38 3.90 2.54
+osc::pin A_N   2 input  signal 0.60 0.50 1.04 1.88
+osc::pin B_N   4 input  signal 2.82 1.33 4.49 1.54
+osc::pin P     5 input  signal 0.56 2.40 2.22 2.61
+osc::pin Y     6 output signal 2.82 2.40 3.98 2.61
 
 osc::pin_global VDD 8 inout power  0.0 3.56 $width 4.00
 osc::pin_global VSS 9 inout ground 0.0 -0.22 $width 0.22
