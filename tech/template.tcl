@@ -261,7 +261,7 @@ proc osc::finish {cell build site} {
     property LEFsymmetry "X Y"
     property LEForigin "0 0"
 
-    foreach folder {mag gds lef} {
+    foreach folder {mag gds/raw lef} {
         file mkdir [file join $build $folder]
     }
     # saving under a path would rename the cell after the path
@@ -269,6 +269,6 @@ proc osc::finish {cell build site} {
     cd [file join $build mag]
     save $cell
     cd $here
-    gds write [file join $build gds $cell.gds]
+    gds write [file join $build gds raw $cell.gds]
     lef write [file join $build lef $cell.lef] -pinonly
 }

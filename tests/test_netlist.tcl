@@ -9,6 +9,7 @@ set cell    osc_footless_nand2_1
 set scratch [file join $root build test netlist]
 set tclsh   [info nameofexecutable]
 set failures 0
+set passes   0
 
 # ----------------------------------------------------------------------------
 # Procedures
@@ -54,7 +55,7 @@ proc fake_xschem {tree body} {
 # Run the script of tree with arguments and environment changes; compare the
 # exit status with the expected one.
 proc check {name tree arguments expected {environment {}}} {
-    global tclsh failures env
+    global tclsh failures passes env
     foreach {key value} $environment {
         if {[info exists env($key)]} {
             set saved($key) $env($key)
@@ -80,9 +81,10 @@ proc check {name tree arguments expected {environment {}}} {
 
     set first [lindex [split $output \n] 0]
     if {($expected == 0) == ($status == 0)} {
-        puts [format "ok    %-28s %s" $name $first]
+        incr passes
+        puts [format "PASS  %-28s %s" $name $first]
     } else {
-        puts [format "WRONG %-28s exit %s, expected %s: %s" $name $status $expected $first]
+        puts [format "FAIL  %-28s exit %s, expected %s: %s" $name $status $expected $first]
         incr failures
     }
 }
@@ -98,7 +100,7 @@ set tree [fresh_tree nominal]
 check nominal $tree [list $cell [file join $tree $output_name]] 0
 set netlist [file join $tree $output_name $cell.spice]
 if {![file isfile $netlist] || [llength [regexp -all -inline -line {^X\S+ } [read_file $netlist]]] != 22} {
-    puts "WRONG nominal netlist does not hold 22 devices"
+    puts "FAIL  nominal netlist does not hold 22 devices"
     incr failures
 }
 
@@ -194,13 +196,13 @@ set tree [fresh_tree lvs_nominal]
 check lvs_nominal $tree [list --lvs $cell [file join $tree $output_name]] 0
 set netlist [file join $tree $output_name $cell.cdl]
 if {![file isfile $netlist]} {
-    puts "WRONG lvs_nominal wrote no $cell.cdl"
+    puts "FAIL  lvs_nominal wrote no $cell.cdl"
     incr failures
 } else {
     set text [read_file $netlist]
     if {[llength [regexp -all -inline -line {^M\S+ } $text]] != 22
         || [regexp -line -nocase {^x} $text]} {
-        puts "WRONG lvs_nominal netlist does not hold 22 M lines and no X line"
+        puts "FAIL  lvs_nominal netlist does not hold 22 M lines and no X line"
         incr failures
     }
 }
@@ -252,8 +254,7 @@ set bin [fake_xschem $tree {printf '.subckt osc_footless_nand2_1 A A_N B B_N P Y
 check lvs_spice_only     $tree [list --lvs $cell [file join $tree $output_name]] 1 \
     [list PATH $bin:$env(PATH)]
 
+puts "$passes passed, $failures failed"
 if {$failures > 0} {
-    puts "FAIL: $failures cases"
     exit 1
 }
-puts "PASS"

@@ -9,6 +9,7 @@ set deck    [file join $root tests cases footless_nand2_vectors.sp]
 set scratch [file join $root build test run_vectors]
 set tclsh   [info nameofexecutable]
 set failures 0
+set passes   0
 
 file delete -force $scratch
 file mkdir $scratch
@@ -31,7 +32,7 @@ proc deck_variant {name replacements} {
     set text [read_file $deck]
     foreach {old new} $replacements {
         if {[string first $old $text] < 0} {
-            puts "WRONG $name: deck has no text {$old}"
+            puts "FAIL  $name: deck has no text {$old}"
             incr failures
         }
         set text [string map [list $old $new] $text]
@@ -46,7 +47,7 @@ proc deck_variant {name replacements} {
 # Run the runner at tt with options and environment changes; compare the exit
 # status with the expected one. Returns the output.
 proc check {name options expected {environment {}}} {
-    global root tclsh scratch failures env
+    global root tclsh scratch failures passes env
     foreach {key value} $environment {
         if {[info exists env($key)]} {
             set saved($key) $env($key)
@@ -79,9 +80,10 @@ proc check {name options expected {environment {}}} {
         }
     }
     if {($expected == 0) == ($status == 0)} {
-        puts [format "ok    %-22s %s" $name $last]
+        incr passes
+        puts [format "PASS  %-22s %s" $name $last]
     } else {
-        puts [format "WRONG %-22s exit %s, expected %s: %s" $name $status $expected $last]
+        puts [format "FAIL  %-22s exit %s, expected %s: %s" $name $status $expected $last]
         incr failures
     }
     return $output
@@ -102,7 +104,7 @@ foreach line [split [read_file [file join $scratch nominal tt ngspice.out]] \n] 
     }
 }
 if {$values != 4 || $worst <= 0.0} {
-    puts "WRONG nominal run gave $values values, largest deviation $worst"
+    puts "FAIL  nominal run gave $values values, largest deviation $worst"
     incr failures
 }
 
@@ -140,8 +142,7 @@ check ngspice_missing {} 1 [list PATH [file join $scratch nokit_bin]]
 check pdk_root_unset {} 1 [list PDK_ROOT -unset]
 check corner_unknown {-corners nokit} 1
 
+puts "$passes passed, $failures failed"
 if {$failures > 0} {
-    puts "FAIL: $failures cases"
     exit 1
 }
-puts "PASS"

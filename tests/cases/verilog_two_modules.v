@@ -1,0 +1,25 @@
+// ============================================================================
+// verilog_two_modules.v    function model holding a second module
+// ============================================================================
+
+`timescale 1ns/10ps
+`celldefine
+
+module osc_footless_nand2_1 (A, A_N, B, B_N, P, Y, Y_N);
+
+	input A, A_N, B, B_N, P;
+	output Y, Y_N;
+
+	assign Y   = A_N | B_N;
+	assign Y_N = A & B;
+
+endmodule
+
+module osc_footless_nand2_1_spare (Y);
+
+	output Y;
+
+	assign Y = 1'b0;
+
+endmodule
+`endcelldefine

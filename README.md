@@ -1,0 +1,58 @@
+# oscchain
+
+oscchain is a dual-rail domino standard-cell library for the IHP SG13G2 process
+and, in later steps, a test die. The die is to show whether the footless
+dual-rail domino gate with self-timed precharge holds its two precharge
+constraints at 130 nm under device mismatch, against a footed DCVSL gate and the
+kit's `sg13g2_nand2_1`.
+
+Every cell is two kit rows tall (7.56 um, VSS-VDD-VSS), sits on the project's
+`DoubleSite` site and abuts the kit's `sg13g2_stdcell` cells. The first cell,
+`osc_footless_nand2_1`, is drawn; the separator, the footed NAND2, the AOI21,
+characterisation, benches and the die follow.
+
+## Commands
+
+Two commands do all the work from a fresh clone:
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view: xschem netlists, Magic layouts and GDS, LEF and Verilog views under `build/` |
+| `make test` | builds, runs the project's own tests, the kit's KLayout LVS of every cell (`make lvs-klayout`), and sign-off |
+
+`make update-views` copies the LEF and Verilog views just built over the
+committed ones in `views/`; sign-off compares the two on every run.
+
+## Required tools
+
+The build runs on the project's chip machine, which carries all of these:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off, `signoff run signoff/oscchain.toml`; only a last line of `SIGNOFF PASS` is signed off |
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | devices, Magic and xschem set-up, KLayout DRC and LVS decks, ngspice models |
+| xschem, Magic, netgen, KLayout, ngspice | schematics, layout, LVS, simulation |
+| `$PYTHON_EXE` | a Python with the `klayout` module, for the kit's `run_lvs.py` and the GDS implant step |
+| tclsh with tcllib, make, patch | scripts and build |
+
+`.ci/run` installs the Debian packages it needs (tcl, tcllib, make, patch,
+rsync) when they are missing, fails with a clear message when a tool or the kit
+is missing, and calls `make test` with an empty home folder. Every package the
+project names is served here, so no substitute is used.
+
+## Status
+
+Sign-off of the library ends with `SIGNOFF OPEN`: the checks that exist for the
+drawn cell pass, and every open item stands in `signoff/pending` with its
+reason. Nothing is released while that list holds a row.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `cells/<cell>/` | xschem schematic and symbol, Magic Tcl layout script, Verilog function model |
+| `tech/` | cell template procs, site LEF, netlist, Magic, implant, view and LVS scripts |
+| `views/` | committed LEF and Verilog views |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | the project's tests, their cases and fixtures |
+| `doc/` | cell template, cell datasheet, design review |
