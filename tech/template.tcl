@@ -270,5 +270,5 @@ proc osc::finish {cell build site} {
     save $cell
     cd $here
     gds write [file join $build gds raw $cell.gds]
-    lef write [file join $build lef $cell.lef] -pinonly
+    lef write [file join $build lef $cell.lef]
 }
