@@ -172,8 +172,13 @@ The findings of both reviews are listed in the table below.
        max_capacitance, and routed blocks are checked against both.
      - Not built yet. The limits on footless inputs written by the
        characteriser and the routed check against them (steps 3 and 4,
-       ``plan:char:footless_max_transition``). The slew itself comes from
-       the Monte Carlo of step 8.
+       ``plan:char:footless_max_transition``). A one-gate run at tt on the
+       extracted osc_footless_nand2_1 (deck ``benches/review/r2_3_c2_slew.sp``)
+       shows the effect: c2 of node DN falls from +37 ps at a 200 ps fall
+       slew to zero at 832 ps with thresholds taken at 0.05 V drain bias,
+       and to zero at 300 ps with thresholds taken in saturation. The case
+       therefore holds inside the planned table range, and the threshold
+       bias must be fixed before the limit is set.
    * - R2-4
      - The energy windows open at 15 and 25 ns and miss the recharge of
        every PC node at the evaluation edge (5 ns). For the FO4 chain this
@@ -184,7 +189,13 @@ The findings of both reviews are listed in the table below.
        (5 ns) and counts the energy delivered by the P, CLK and data
        sources as well. The delay is still measured from data arrival.
      - Not built yet. The chain benches (step 6,
-       ``plan:bench:chain_energy_window``).
+       ``plan:bench:chain_energy_window``). A one-gate run at tt on the
+       extracted osc_footless_nand2_1 (deck
+       ``benches/review/r2_4_pc_energy.sp``) drew 10.7 fJ from VDD when P
+       fell with every rail at 0, or 858 fJ for 80 gates, against the case's
+       780 fJ. The extracted wiring capacitance of the four PC nodes gives
+       6.9 fJ by C x VDD\ :sup:`2`, within a factor of 2 of the run; the rest
+       is device capacitance and the P wiring. The case holds.
    * - R2-5
      - P_FOOTLESS reaches about 240 gates through a buffer tree, and a
        separator whose P falls 30 ps before the P of the gate it feeds
@@ -202,16 +213,19 @@ The findings of both reviews are listed in the table below.
 2 Status of the second review
 -----------------------------
 
-Every case of the second review is still open, as listed below.
+Every case of the second review concerns a part that is not built yet, so
+each is kept open by a pending row, as listed below.
 
 - R2-1 is not built yet (constraint monitor of the die) and is kept open by
   ``plan:die:constraint_monitor``.
 - R2-2 is not built yet (threshold shift in the Monte Carlo benches) and is
   kept open by ``plan:bench:constraints_threshold_mismatch``.
 - R2-3 is not built yet (max_transition and max_capacitance on footless
-  inputs) and is kept open by ``plan:char:footless_max_transition``.
+  inputs) and is kept open by ``plan:char:footless_max_transition``. The
+  one-gate run confirms the case.
 - R2-4 is not built yet (energy window of the domino chain benches) and is
-  kept open by ``plan:bench:chain_energy_window``.
+  kept open by ``plan:bench:chain_energy_window``. The one-gate run confirms
+  the case.
 - R2-5 is not built yet (P network of the die) and is kept open by
   ``plan:die:p_network_skew``.
 
@@ -219,6 +233,10 @@ Every case of the second review is still open, as listed below.
 3 Basis of the second review
 ----------------------------
 
-The five cases of the second review were reasoned from the plan. None of them
-was simulated in this step, so their figures are estimates and any of them
-may prove wrong once the benches exist.
+The five cases of the second review were reasoned from the plan. Cases R2-3
+and R2-4 were each simulated once on one gate at the typical corner, with the
+decks of ``benches/review/`` on the netlist that ``signoff extract`` writes.
+The command is given in the second line of each deck. Those decks record the
+runs only; they are not part of CI and carry no tests of their own. Cases
+R2-1, R2-2 and R2-5 need the die, the Monte Carlo benches or a routed P
+network, so they were not simulated, and their figures remain estimates.

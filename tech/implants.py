@@ -8,6 +8,7 @@
 # PMOS band and 0.07 um past both sides, so abutting bands merge; the same
 # bands are added here in both halves of the double-height cell.
 
+import os
 import sys
 
 import klayout.db as db
@@ -59,7 +60,13 @@ def main(argv):
     cell.shapes(psd).clear()
     cell.shapes(psd).insert(region)
 
-    layout.write(target)
+    folder = os.path.dirname(target)
+    try:
+        if folder:
+            os.makedirs(folder, exist_ok=True)
+        layout.write(target)
+    except (OSError, RuntimeError) as error:
+        fail(f"cannot write {target}: {error}")
 
 
 if __name__ == "__main__":

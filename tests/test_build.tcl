@@ -241,6 +241,146 @@ check_failure verilog_one_argument \
     {^verilog_view: usage: } [file join $folder out one.v]
 
 # ----------------------------------------------------------------------------
+# implants.py
+# ----------------------------------------------------------------------------
+
+# The output folder is made first, since a missing folder would also keep a
+# failing run from leaving its output behind.
+set folder [file join $scratch implants]
+file mkdir [file join $folder out]
+
+# Test cell with an outline (or none) and Magic-style pSD inside both bands
+set write_cell {
+import sys
+import klayout.db as db
+
+target, name = sys.argv[1:3]
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell(name)
+psd = layout.layer(14, 0)
+cell.shapes(psd).insert(db.DBox(0.19, 2.47, 2.69, 3.37))
+cell.shapes(psd).insert(db.DBox(0.19, 4.19, 2.69, 5.09))
+cell.shapes(layout.layer(8, 0)).insert(db.DBox(0.0, -0.16, 2.88, 0.16))
+if sys.argv[3] != "none":
+    left, bottom, right, top = (float(value) for value in sys.argv[3].split())
+    cell.shapes(layout.layer(189, 4)).insert(db.DBox(left, bottom, right, top))
+layout.write(target)
+}
+
+# One line per pSD shape of the cell: left bottom right top and whether the
+# shape is a plain rectangle
+set read_bands {
+import sys
+import klayout.db as db
+
+layout = db.Layout()
+layout.read(sys.argv[1])
+cell = layout.cell(sys.argv[2])
+psd = layout.find_layer(14, 0)
+if cell is None or psd is None:
+    sys.exit("no cell or no pSD layer")
+for shape in cell.shapes(psd).each():
+    polygon = shape.dpolygon
+    box = polygon.bbox()
+    print(f"{box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} {int(polygon.is_box())}")
+}
+
+proc write_cell {name outline} {
+    global env folder write_cell
+    set path [file join $folder $name.gds]
+    exec $env(PYTHON_EXE) -c $write_cell $path test_cell $outline 2>@1
+    return $path
+}
+
+proc same_numbers {first second} {
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach a $first b $second {
+        if {![string is double -strict $a] || abs($a - $b) > 0.0005} {
+            return 0
+        }
+    }
+    return 1
+}
+
+set implants [file join $root tech implants.py]
+set width    2.88
+
+if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
+    record implants_set_up 0 "PYTHON_EXE is not set"
+} elseif {[catch {
+    set nominal      [write_cell nominal      "0 0 $width 7.56"]
+    set single       [write_cell single       "0 0 $width 3.78"]
+    set tall         [write_cell tall         "0 0 $width 7.565"]
+    set short        [write_cell short        "0 0 $width 7.555"]
+    set raised       [write_cell raised       "0 0.005 $width 7.565"]
+    set no_outline   [write_cell no_outline   none]
+} message]} {
+    record implants_set_up 0 $message
+} else {
+    set python $env(PYTHON_EXE)
+
+    # nominal cell and its bands read back
+    set output [file join $folder out nominal.gds]
+    if {[check implants_nominal [list $python $implants $nominal $output test_cell] \
+            0 {^$}]} {
+        set right    [format %.3f [expr {$width + 0.07}]]
+        set expected [list \
+            [list -0.070 1.760 $right 3.600 1] \
+            [list -0.070 3.960 $right 5.800 1]]
+        if {[catch {exec $python -c $read_bands $output test_cell 2>@1} text]} {
+            record implants_nominal_bands 0 "could not read back: $text"
+        } else {
+            set bands [lsort -real -index 1 [split [string trim $text] \n]]
+            set ok [expr {[llength $bands] == 2}]
+            foreach band $bands want $expected {
+                if {![same_numbers $band $want]} {
+                    set ok 0
+                }
+            }
+            record implants_nominal_bands $ok "pSD shapes {$bands}, expected {$expected}"
+        }
+    }
+
+    check_failure implants_missing_input \
+        [list $python $implants [file join $folder nokit.gds] \
+             [file join $folder out missing.gds] test_cell] \
+        {^implants: cannot read \S+/nokit.gds: } [file join $folder out missing.gds]
+
+    write_file [file join $folder garbled.gds] "not a stream file\n"
+    check_failure implants_garbled_input \
+        [list $python $implants [file join $folder garbled.gds] \
+             [file join $folder out garbled.gds] test_cell] \
+        {^implants: cannot read \S+/garbled.gds: } [file join $folder out garbled.gds]
+
+    check_failure implants_no_cell \
+        [list $python $implants $nominal [file join $folder out no_cell.gds] nokit_cell] \
+        {^implants: \S+/nominal.gds has no cell nokit_cell} [file join $folder out no_cell.gds]
+
+    foreach case {single tall short raised} {
+        check_failure implants_outline_$case \
+            [list $python $implants [set $case] [file join $folder out $case.gds] test_cell] \
+            {^implants: test_cell outline \S+ is not a double-height cell} \
+            [file join $folder out $case.gds]
+    }
+
+    check_failure implants_no_outline \
+        [list $python $implants $no_outline [file join $folder out no_outline.gds] test_cell] \
+        {^implants: test_cell has no cell outline on layer 189/4} \
+        [file join $folder out no_outline.gds]
+
+    check_failure implants_two_arguments \
+        [list $python $implants $nominal [file join $folder out two.gds]] \
+        {^implants: usage: } [file join $folder out two.gds]
+
+    check_failure implants_four_arguments \
+        [list $python $implants $nominal [file join $folder out four.gds] test_cell extra] \
+        {^implants: usage: } [file join $folder out four.gds]
+}
+
+# ----------------------------------------------------------------------------
 # run_magic.tcl
 # ----------------------------------------------------------------------------
 

@@ -1,0 +1,308 @@
+oscchain cell datasheet
+=======================
+
+The oscchain library gives each cell a section of this datasheet. The frame,
+device bands, tracks, site and pin access that the cells share are described
+in *oscchain cell template*. A dual-rail signal S is the rail pair (S, S_N).
+It carries the value 1 as (1, 0), the value 0 as (0, 1) and the spacer as
+(0, 0), and the pair (1, 1) is illegal. Sizes are in um.
+
+
+1 osc_footless_nand2_1
+----------------------
+
+osc_footless_nand2_1 is a footless dual-rail domino NAND2 with self-timed
+precharge, after the gate of *Design of Microcontroller with Completion
+Detection Capability by using Dual-Rail Domino Circuit* (Section 5.3). It has
+22 devices and is 5.28 wide (11 sites) and 7.56 tall. The rail Y carries
+A_N | B_N and the rail Y_N carries A & B, so the pair (Y, Y_N) is the NAND of
+the two inputs. In a chain, (Y, Y_N) of one stage drives (A, A_N) of the
+next.
+
+
+1.1 Function
+~~~~~~~~~~~~
+
+The output for each input value at the end of evaluation, and for the
+spacer, is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 24 20 28
+
+   * - A
+     - B
+     - A, A_N, B, B_N
+     - Y, Y_N
+     - Output value
+   * - 0
+     - 0
+     - 0, 1, 0, 1
+     - 1, 0
+     - 1
+   * - 0
+     - 1
+     - 0, 1, 1, 0
+     - 1, 0
+     - 1
+   * - 1
+     - 0
+     - 1, 0, 0, 1
+     - 1, 0
+     - 1
+   * - 1
+     - 1
+     - 1, 0, 1, 0
+     - 0, 1
+     - 0
+   * - spacer
+     - spacer
+     - 0, 0, 0, 0
+     - 0, 0
+     - spacer
+
+The inputs may arrive one after the other. Y rises as soon as either input is
+0, while Y_N rises only once both inputs are 1. With one input still at the
+spacer, the output is therefore 1 if the other input is 0 and stays at the
+spacer otherwise.
+
+
+1.2 Pins
+~~~~~~~~
+
+The pins and the meaning of each rail are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - A
+     - input
+     - true rail of input A, high for the value 1
+   * - A_N
+     - input
+     - complement rail of input A, high for the value 0
+   * - B
+     - input
+     - true rail of input B, high for the value 1
+   * - B_N
+     - input
+     - complement rail of input B, high for the value 0
+   * - P
+     - input
+     - precharge, high to precharge and low to evaluate
+   * - Y
+     - output
+     - true rail of the output (A_N | B_N), high for the value 1
+   * - Y_N
+     - output
+     - complement rail of the output (A & B), high for the value 0
+   * - VDD
+     - inout
+     - power, the middle rail
+   * - VSS
+     - inout
+     - ground, both outer rails, joined outside the cell
+
+
+1.3 Operation
+~~~~~~~~~~~~~
+
+The cell has two dynamic nodes, one per half. DN, in the bottom half, is
+pulled down by the A_N and B_N NMOS in parallel and drives Y through an
+inverter. DP, in the top half, is pulled down by the A and B NMOS in series
+(B next to VSS) and drives Y_N. Each input rail goes to the NMOS source of
+one control inverter, whose two gates are on P, and the inverter output
+(PC_A, PC_A_N, PC_B, PC_B_N) gates one PMOS of a precharge tree. The tree of
+DN is PC_A_N at VDD in series with PC_B_N at DN, and the tree of DP is PC_B
+at VDD in series with PC_A at DP. Each tree thus waits for exactly the rails
+of its own pull-down. A weak keeper PMOS from VDD holds each node, gated by
+the output that the node drives.
+
+In evaluation (P low) the control PMOS hold every PC node high and both trees
+are off. The control NMOS have their gate low and stay off whatever their
+rails do. One rail of each input then rises. DN discharges as soon as A_N or
+B_N is high, DP only once A and B are both high. The node that discharges
+raises its output, which turns its keeper off. The other node floats high and
+is held by its keeper against charge sharing in the series stack and against
+leakage at the slow corner.
+
+In precharge (P high) the control PMOS are off and the control NMOS conduct,
+so each PC node follows its rail down once that rail has fallen to 0. A tree
+conducts only when both of its PC nodes are low, that is when both rails of
+its pull-down are back at 0. The node then charges to VDD and its output
+falls, so each output returns to the spacer as soon as the inputs of its own
+node have. The pull-down of a node is off before its tree turns on, which is
+why the gate needs no foot device.
+
+
+1.4 Protocol
+~~~~~~~~~~~~
+
+The cell works only with inputs that keep the precharge protocol of *oscchain
+architecture* (Section 2.5). An input rail may rise only while P is low and
+may fall only while P is high, and every rail goes back to 0 in each
+precharge phase before it carries the next value. A rail held at 1 would keep
+its PC node high and its node from ever precharging. An input that is
+logically constant is therefore taken from a separator output and never tied
+to a supply. The separator at the head of each precharge chain forces its
+outputs to the spacer while P is high, so every stage of the chain sees
+inputs that return to the spacer.
+
+Sign-off's ``legal`` and ``precharge`` settings cannot express the return to
+the spacer. Driven from them, the logic check moves a rail from 1 straight to
+its complement while P is high, the series tree never turns on, and a correct
+cell fails. The cell's entry in the sign-off configuration therefore has a
+``vectors`` list of 17 steps. It starts with P high and every rail at 0, and
+for each of the four input values it sets P low, then the rails of the value,
+then P high, then every rail back to 0.
+
+
+1.5 Device sizes
+~~~~~~~~~~~~~~~~
+
+All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13, except the
+keepers with L = 0.5. The sizes and the reason for each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 14 44
+
+   * - Group
+     - Devices
+     - W/L
+     - Reason
+   * - Control inverters
+     - 4 PMOS, 4 NMOS, gates on P
+     - 0.3/0.13
+     - Each drives one tree gate only. Small devices keep the load on P and
+       the charge that a falling rail draws from its PC node low, and the
+       PMOS width bounds the separator PMOS (Section 1.6).
+   * - Precharge trees
+     - 4 PMOS, two in series per node
+     - 0.6/0.13
+     - The plan's starting size. It sets how fast a node charges once its
+       rails are at the spacer.
+   * - Pull-down of DN
+     - 2 NMOS in parallel
+     - 0.74/0.13
+     - The plan's starting size, equal to the NMOS of the kit's
+       sg13g2_nand2_1. Either device alone discharges DN.
+   * - Pull-down of DP
+     - 2 NMOS in series, B at VSS
+     - 0.96/0.13
+     - Wider than the parallel pair because the two conduct in series. The
+       plan starts at 1.0, and 0.96 is the widest single NMOS finger of the
+       template.
+   * - Output inverter NMOS
+     - 2 NMOS, one finger each
+     - 0.74/0.13
+     - The plan's starting size, equal to the NMOS of the kit's
+       sg13g2_nand2_1. It pulls the rail of the next stage down and so sets
+       constraint 2 (Section 1.6).
+   * - Output inverter PMOS
+     - 2 PMOS, each two fingers of 0.56
+     - 1.12/0.13
+     - The plan's starting size, equal to the PMOS of the kit's
+       sg13g2_nand2_1. It is drawn as two fingers with a shared drain
+       because one PMOS finger of the template is at most 1.01.
+   * - Keepers
+     - 2 PMOS, gated by Y and Y_N
+     - 0.3/0.5
+     - Weak enough for a pull-down to overcome, strong enough to hold a
+       floating node against charge sharing and leakage.
+
+The layout departs from the plan's starting sizes (*oscchain architecture*,
+Section 2.1) in two places. The series NMOS of DP are 0.96 instead of 1.0,
+because one NMOS finger of the template is at most 0.96 wide (*oscchain cell
+template*, Section 2.1). The 1.12 output PMOS keep their width but are drawn
+as two fingers of 0.56 each.
+
+
+1.6 Sizing constraints
+~~~~~~~~~~~~~~~~~~~~~~
+
+Two timing constraints of the footless gate (*Design of Microcontroller with
+Completion Detection Capability by using Dual-Rail Domino Circuit*, Section
+5.1) depend on device sizes, and the plan states the sizing rules in *oscchain
+architecture*, Section 2.1. For this cell they read as follows.
+
+Constraint 1 asks that a tree be off before its pull-down starts to conduct
+after P falls. It is a race in the first stage after P falls, where a
+separator PMOS raises an input rail while the control PMOS of this cell raise
+the PC nodes. A separator that drives this cell must therefore have a PMOS no
+wider than the 0.3 control PMOS.
+
+Constraint 2 asks that a pull-down stop before its tree starts to conduct
+after P rises. It depends on how fast an input rail falls against how fast
+its PC node follows. It is therefore set by the NMOS that pull the rails down
+(the separator NMOS, and the 0.74 output NMOS of the stage before), and only
+weakly by the 0.3 control NMOS of this cell.
+
+The review of the plan measured margins of only a few to a few tens of
+picoseconds, so every change to these sizes is judged at fan-out 1, 4 and 8
+with the constraint benches of *oscchain architecture* (Section 6.3). Those
+benches are not written yet.
+
+
+1.7 Area
+~~~~~~~~
+
+The cell measures 5.28 by 7.56, which is 39.917 um2 (sign-off figure
+osc_footless_nand2_1.area_um2). The kit's sg13g2_nand2_1 measures 1.92 by
+3.78, which is 7.258 um2, so the footless cell takes about 5.5 times its
+area. For that area it gives both rails of a dual-rail NAND2 and its own
+self-timed precharge.
+
+
+1.8 Checks
+~~~~~~~~~~
+
+Sign-off (signoff 1.6c) was run on the cell with ``signoff run
+signoff/oscchain.toml`` and ended with SIGNOFF OPEN. That run read the LEF
+that ``lef write -pinonly`` had written, before the LEF was rewritten with
+the full pin geometry (*oscchain cell template*, Section 4). The checks lock, drc, abutment, lvs, pex, lef, original, logic and rebuilt
+passed. The checks liberty and arcs are open because there is no Liberty
+yet, routed because no block is placed and routed yet, and spec because the
+chain, ring, constraint and mismatch benches are not written yet. The scope of
+the passed checks that have one, and of the project's own runs, is listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Run or check
+     - Result
+     - Scope
+   * - sign-off drc
+     - passed
+     - The kit's KLayout deck. Density rules run only on cells with
+       ``density = true``, and antenna rules are not run.
+   * - sign-off abutment
+     - passed
+     - Rows of 7.56 with sg13g2_nand2_1, sg13g2_inv_1 and sg13g2_fill_1.
+   * - sign-off lvs
+     - passed
+     - Magic extraction against the xschem netlist, compared by netgen.
+   * - sign-off logic
+     - passed
+     - The Verilog side, with the 17 vectors at tt 1.20 V 25 C and ss
+       1.08 V 125 C.
+   * - sign-off rebuilt
+     - passed
+     - The committed LEF and Verilog views against those just built.
+   * - ``make lvs-klayout``
+     - match
+     - The kit's KLayout LVS deck (``run_lvs.py``, flat) on the GDS against
+       the xschem netlist.
+   * - ``tclsh tests/run_vectors.tcl``
+     - correct
+     - The schematic netlist with 5 fF on each output, at tt and ss, for
+       every input value.
+
+In the vector run at tt with the value 11, Y_N rose 81.9 ps after A rose
+through 50 % and fell 166.9 ps after A fell through 50 %.
