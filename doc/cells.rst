@@ -261,11 +261,10 @@ self-timed precharge.
 1.8 Checks
 ~~~~~~~~~~
 
-Sign-off (signoff 1.6c) was run on the cell with ``signoff run
-signoff/oscchain.toml`` and ended with SIGNOFF OPEN. That run read the LEF
-that ``lef write -pinonly`` had written, before the LEF was rewritten with
-the full pin geometry (*oscchain cell template*, Section 4). The checks lock, drc, abutment, lvs, pex, lef, original, logic and rebuilt
-passed. The checks liberty and arcs are open because there is no Liberty
+Sign-off (signoff 1.6c) was run on the cell by ``make test``, which ``.ci/run``
+calls, on a fresh clone of commit 2531bc1 on two cores (``taskset -c 0,1``),
+and ended with SIGNOFF OPEN. The checks lock, drc, abutment, lvs, pex, lef,
+original, logic and rebuilt passed. The checks liberty and arcs are open because there is no Liberty
 yet, routed because no block is placed and routed yet, and spec because the
 chain, ring, constraint and mismatch benches are not written yet. The scope of
 the passed checks that have one, and of the project's own runs, is listed
