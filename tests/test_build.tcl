@@ -10,8 +10,7 @@ set scratch [file join $root build test build]
 set tclsh   [info nameofexecutable]
 set cell    osc_footless_nand2_1
 
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 file delete -force $scratch
 file mkdir $scratch
@@ -19,16 +18,6 @@ file mkdir $scratch
 # ----------------------------------------------------------------------------
 # Procedures
 # ----------------------------------------------------------------------------
-
-proc record {name ok {detail ""}} {
-    if {$ok} {
-        puts "PASS $name"
-        incr ::passed
-    } else {
-        puts "FAIL $name: $detail"
-        incr ::failed
-    }
-}
 
 proc read_file {path} {
     set handle [open $path r]
@@ -462,5 +451,4 @@ if {$make eq "" || [llength $tools] == 0} {
 # Summary
 # ----------------------------------------------------------------------------
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0 ? 1 : 0}]
+finish

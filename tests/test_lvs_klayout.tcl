@@ -15,22 +15,11 @@ set cell     sg13g2_inv_1
 set gds      [file join $work $cell.gds]
 set netlist  [file join $work $cell.cdl]
 
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-
-proc record {name ok {detail ""}} {
-    if {$ok} {
-        puts "PASS $name"
-        incr ::passed
-    } else {
-        puts "FAIL $name: $detail"
-        incr ::failed
-    }
-}
 
 proc read_file {path} {
     set channel [open $path r]
@@ -210,5 +199,4 @@ run_case missing_python 2 {^MISMATCH \(PYTHON_EXE is not set\)$} \
 # Summary
 # ----------------------------------------------------------------------------
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0 ? 1 : 0}]
+finish

@@ -18,22 +18,11 @@ set union   [file join $cases pin_access_union.lef]
 set metal2  [file join $cases pin_access_metal2.lef]
 set cell    osc_footless_nand2_1
 
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-
-proc record {name ok {detail ""}} {
-    if {$ok} {
-        puts "PASS $name"
-        incr ::passed
-    } else {
-        puts "FAIL $name: $detail"
-        incr ::failed
-    }
-}
 
 proc run_script {arguments} {
     set status 0
@@ -242,7 +231,10 @@ run_case missing_cell_argument 2 {^pin-access \?: error \(usage: } {} \
 # Real cells
 # ----------------------------------------------------------------------------
 
-# Kit LEF syntax (NETEXPR, ANTENNAMODEL, PROPERTY) with counts worked out by hand.
+# Kit LEF syntax (NETEXPR, ANTENNAMODEL, PROPERTY). Expected counts from the
+# rectangles: Y takes Via1_YY only in its 0.83-1.09 column (centres 0.935 to
+# 0.985, offset 0.12 alone, 5 cuts over 1.06-3.16); A and B hold one cut at one
+# offset each; edges are 1.92 - 1.60 and 0.33.
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     record kit_nand2_1 0 "PDK_ROOT is not set"
 } else {
@@ -262,5 +254,4 @@ record project_cell_measured [expr {$status in {0 1} && [regexp "^pin-access $ce
 # Summary
 # ----------------------------------------------------------------------------
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0 ? 1 : 0}]
+finish

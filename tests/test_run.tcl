@@ -10,8 +10,7 @@ set cases   [file join $root tests cases]
 set scratch [file join $root build test run]
 set tclsh   [info nameofexecutable]
 
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 file delete -force $scratch
 file mkdir $scratch
@@ -19,16 +18,6 @@ file mkdir $scratch
 # ----------------------------------------------------------------------------
 # Procedures
 # ----------------------------------------------------------------------------
-
-proc record {name ok {detail ""}} {
-    if {$ok} {
-        puts "PASS $name"
-        incr ::passed
-    } else {
-        puts "FAIL $name: $detail"
-        incr ::failed
-    }
-}
 
 # Run the runner with arguments and environment changes. The case passes on
 # the expected exit status, the expected last line (none when empty) and the
@@ -161,5 +150,4 @@ set runner [file join $root tests run.tcl]
 check option_unknown {-nokit x} 1 "" {}
 check option_without_value [list -suite] 1 "" {}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0 ? 1 : 0}]
+finish
