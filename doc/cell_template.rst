@@ -53,7 +53,7 @@ kit cell. All values are in global y.
      - -0.15 to 0.15 and 7.41 to 7.71, full width
      - -0.15 to 0.15, full width
    * - ntap Activ
-     - 3.63 to 3.93, full width less one gap for the P bridge
+     - 3.63 to 3.93, full width
      - 3.63 to 3.93, full width
    * - pSD of the ptap strips
      - -0.18 to 0.18 and 7.38 to 7.74
@@ -73,13 +73,7 @@ side in either row.
 
 Both VSS rails lie over a ptap strip and the VDD rail over an ntap strip,
 each 0.30 tall as in the kit. The contacts are 0.16 square and sit at
-x = 0.24 + 0.48 k, the centre of every site. The ntap strip is broken once,
-where the poly bridge of P passes under the VDD rail from the bottom half to
-the top half (Section 2.2). The gap keeps 0.07 (Gat.d) between the bridge and
-the ntap Activ on both sides, and a contact that would not keep its Activ
-enclosure next to the gap is left out. In osc_footless_nand2_1 the bridge
-lies at x 2.575 to 2.705, the gap at x 2.505 to 2.775, and the one contact at
-x = 2.64 is left out.
+x = 0.24 + 0.48 k, the centre of every site.
 
 
 1.2 pSD bands
@@ -145,17 +139,26 @@ osc_footless_nand2_1 are 0.30, 0.74 and 0.96 for the NMOS (tops at 0.78,
 2.47 and 2.51).
 
 
-2.2 P spines and bridge
-~~~~~~~~~~~~~~~~~~~~~~~
+2.2 P spines and strap
+~~~~~~~~~~~~~~~~~~~~~~
 
 P drives the gates of every control inverter in both halves. In each half a
 poly spine 0.13 wide (half-local y 3.43 to 3.56) runs above the PMOS band
 from the first to the last control gate column, 0.07 (Gat.d) below the ntap
 Activ at 3.63. The control gates hang from the spine through the PMOS band and
-the NMOS band below it. All other gates end 0.18 (Gat.b) below the spine. One
-poly bridge 0.13 wide joins the two spines under the VDD rail through the gap
-in the ntap strip (global y 3.56 to 4.00). P has one poly contact, on its
-Metal1 pin bar on track T4 of the bottom half.
+the NMOS band below it. All other gates end 0.18 (Gat.b) below the spine.
+Each half has one poly contact of P on track T4, at the first control gate.
+In the bottom half it lies on the P pin bar; in the top half it sits on a
+short Metal1 bar that a vertical Metal2 strap joins to the pin bar across the
+VDD rail (Section 3.2).
+
+An earlier drawing joined the two spines by a poly bridge through a gap in
+the ntap strip. Poly adds about 7 ohm a square, and extraction keeps all eight
+control gates on one node, so the delay of that path to the far control
+gates (about 1 ps at tt and up to 2 ps at ss, from a review simulation with a
+poly ladder) would have been missing from every bench, against constraint
+margins of a few picoseconds. The strap leaves each spine to feed only its
+own half.
 
 
 3 Routing
@@ -230,10 +233,14 @@ Via1 at each end. They are listed below in global coordinates.
      - 3.80 to 4.00
      - 4.595 to 6.855
      - output NMOS drain to the output PMOS drain
+   * - P
+     - 1.00 to 1.20
+     - 2.36 to 5.20
+     - P pin bar in the bottom half to the P contact of the top half
 
 The LEF lists the DN and DP straps as Metal2 obstruction (OBS), so a router
-neither connects to them nor routes Metal2 over them. The Y and Y_N straps
-belong to the Y and Y_N ports.
+neither connects to them nor routes Metal2 over them. The Y, Y_N and P straps
+belong to their ports.
 
 
 4 Pins

@@ -21,7 +21,6 @@ namespace eval osc {
     variable via          0.19
     variable half         bottom
     variable width        0.0
-    variable ntap_gaps    {}
 }
 
 # ----------------------------------------------------------------------------
@@ -86,8 +85,8 @@ proc osc::begin {cell cell_width} {
     snap internal
 }
 
-# rails, wells and tap strips; gaps is a list of {x1 x2} kept free of ntap
-proc osc::frame {{gaps {}}} {
+# rails, wells and tap strips
+proc osc::frame {} {
     variable width
     variable row_height
     variable cell_height
@@ -112,40 +111,13 @@ proc osc::frame {{gaps {}}} {
         paint_global metal1 0.0 [expr {$y - $half_rail}] $width [expr {$y + $half_rail}]
     }
 
-    # ptap strips under both VSS rails
-    foreach y [list 0.0 $cell_height] {
-        paint_global psubdiff 0.0 [expr {$y - $half_tap}] $width [expr {$y + $half_tap}]
+    # ptap strips under both VSS rails, ntap strip under the VDD rail
+    foreach {y diffusion cut} [list 0.0 psubdiff psc $row_height nsubdiff nsc \
+                                    $cell_height psubdiff psc] {
+        paint_global $diffusion 0.0 [expr {$y - $half_tap}] $width [expr {$y + $half_tap}]
         for {set x [expr {$tap_pitch / 2.0}]} {$x < $width} {set x [expr {$x + $tap_pitch}]} {
-            paint_global psc [expr {$x - $half_cut}] [expr {$y - $half_cut}] \
+            paint_global $cut [expr {$x - $half_cut}] [expr {$y - $half_cut}] \
                 [expr {$x + $half_cut}] [expr {$y + $half_cut}]
-        }
-    }
-
-    # ntap strip under the VDD rail, broken where poly crosses it
-    set pieces [list [list 0.0 $width]]
-    foreach gap $gaps {
-        lassign $gap g1 g2
-        set next {}
-        foreach piece $pieces {
-            lassign $piece p1 p2
-            if {$g2 <= $p1 || $g1 >= $p2} {
-                lappend next $piece
-                continue
-            }
-            if {$g1 > $p1} { lappend next [list $p1 $g1] }
-            if {$g2 < $p2} { lappend next [list $g2 $p2] }
-        }
-        set pieces $next
-    }
-    set y $row_height
-    foreach piece $pieces {
-        lassign $piece p1 p2
-        paint_global nsubdiff $p1 [expr {$y - $half_tap}] $p2 [expr {$y + $half_tap}]
-        for {set x [expr {$tap_pitch / 2.0}]} {$x < $width} {set x [expr {$x + $tap_pitch}]} {
-            if {$x - $half_cut - 0.07 >= $p1 - 1e-6 && $x + $half_cut + 0.07 <= $p2 + 1e-6} {
-                paint_global nsc [expr {$x - $half_cut}] [expr {$y - $half_cut}] \
-                    [expr {$x + $half_cut}] [expr {$y + $half_cut}]
-            }
         }
     }
 }
@@ -204,6 +176,17 @@ proc osc::via1 {x y} {
     paint metal2 [expr {$x - 0.10}] [expr {$y - $half_via - 0.05}] \
         [expr {$x + 0.10}] [expr {$y + $half_via + 0.05}]
     # the via1 region carries a 0.005 border around its 0.19 cut
+    paint via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# via1 centred on x y, with metal1 and metal2 end caps along x
+proc osc::via1x {x y} {
+    variable via
+    set half_via [expr {$via / 2.0}]
+    paint metal1 [expr {$x - $half_via - 0.05}] [expr {$y - $half_via - 0.01}] \
+        [expr {$x + $half_via + 0.05}] [expr {$y + $half_via + 0.01}]
+    paint metal2 [expr {$x - $half_via - 0.05}] [expr {$y - 0.10}] \
+        [expr {$x + $half_via + 0.05}] [expr {$y + 0.10}]
     paint via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 

@@ -14,8 +14,9 @@
 #
 # c1 and c2 are the control inverters, ta/tb the precharge tree, pa/pb the
 # pull-down, k the keeper and o1/o2 the output inverter (one NMOS finger,
-# two PMOS fingers). P reaches every control gate through poly spines above
-# both PMOS strips, joined by one bridge through a gap in the ntap strip.
+# two PMOS fingers). In each half a poly spine above the PMOS strip joins the
+# control gates; a Metal2 strap over the VDD rail carries P from the pin bar
+# in the bottom half to a second P contact in the top half.
 
 set root  $env(OSC_ROOT)
 set build $env(OSC_BUILD)
@@ -67,7 +68,7 @@ set p_tree_bot   2.47
 set p_out_bot    2.51
 set endcap       0.18
 set spine        {3.43 3.56}
-set bridge       {2.575 2.705}
+set p_strap      1.10
 
 # routing tracks
 set l1 1.435
@@ -90,7 +91,7 @@ set jog_left  0.95
 set jog_right 2.95
 
 osc::begin $cell $width
-osc::frame [list [list [expr {[lindex $bridge 0] - 0.07}] [expr {[lindex $bridge 1] + 0.07}]]]
+osc::frame
 
 # ----------------------------------------------------------------------------
 # One half of the cell
@@ -237,11 +238,20 @@ draw_half parallel
 osc::set_half top
 draw_half series
 
-# P bridge between the two spines, and the P pin bar in the bottom half
-osc::paint_global poly [lindex $bridge 0] [lindex $spine 1] [lindex $bridge 1] [expr {7.56 - [lindex $spine 1]}]
+# P: pin bar in the bottom half, second contact in the top half, and the
+# Metal2 strap between them; the spine's poly alone would delay the far
+# control gates of the other half by about a picosecond
+foreach {half bar_right} [list bottom 2.22 top [expr {$p_strap + 0.145}]] {
+    osc::set_half $half
+    osc::pcont 0.69 $t4
+    osc::paint metal1 0.56 [expr {$t4 - 0.105}] $bar_right [expr {$t4 + 0.105}]
+}
 osc::set_half bottom
-osc::pcont 0.69 $t4
-osc::paint metal1 0.56 [expr {$t4 - 0.105}] 2.22 [expr {$t4 + 0.105}]
+osc::via1x $p_strap $t4
+osc::set_half top
+osc::via1x $p_strap $t4
+osc::paint_global metal2 [expr {$p_strap - 0.10}] [expr {$t4 - 0.145}] \
+    [expr {$p_strap + 0.10}] [expr {7.56 - $t4 + 0.145}]
 
 # ----------------------------------------------------------------------------
 # Pins
