@@ -67,8 +67,13 @@ $(BUILD)/views/lef/oscchain_site.lef: tech/oscchain_site.lef
 	@mkdir -p $(@D)
 	cp $< $@
 
-$(BUILD)/views/lef/%.lef: $(BUILD)/lef/%.lef tech/stamp.tcl
-	tclsh tech/stamp.tcl "#" "Magic lef write" cells/$*/$*.tcl $< $@
+# the kit's LEF carries no poly, and poly in pins slows the router's pin access
+$(BUILD)/lef/clean/%.lef: $(BUILD)/lef/%.lef tech/lef_poly.tcl
+	@mkdir -p $(@D)
+	tclsh tech/lef_poly.tcl $< $@
+
+$(BUILD)/views/lef/%.lef: $(BUILD)/lef/clean/%.lef tech/stamp.tcl
+	tclsh tech/stamp.tcl "#" "Magic lef write and tech/lef_poly.tcl" cells/$*/$*.tcl $< $@
 
 $(BUILD)/views/verilog/%.v: cells/$$*/$$*.v tech/verilog_view.tcl
 	tclsh tech/verilog_view.tcl $* $@

@@ -294,10 +294,14 @@ their Metal1 label boxes in the layout script.
      - 2.82 to 3.98
      - 4.95 to 5.16
 
-Magic's ``lef write`` gives each LEF port the whole Metal1 of its net with the
-poly, and for Y and Y_N the Metal2 strap, so a port is larger than its label
-box. The ``-pinonly`` option is not used, because it wrote tile fragments of
-the bars as ports.
+Magic's ``lef write`` gives each LEF port the whole Metal1 of its net, and for
+Y, Y_N and P the Metal2 strap, so a port is larger than its label box. The
+``-pinonly`` option is not used, because it wrote tile fragments of the bars
+as ports. Magic also writes the poly of each net into its port and the
+remaining poly into OBS. ``tech/lef_poly.tcl`` drops that poly before the view
+is stamped, as the kit's LEF carries none; a review run of OpenROAD's pin
+access on 28 placed cells took 64 s with the poly and 30 s without it, with the
+same 848 access points.
 
 
 5 Site

@@ -210,7 +210,70 @@ The findings of both reviews are listed in the table below.
        run (step 9, ``plan:die:p_network_skew``).
 
 
-2 Status of the second review
+2 Review of the template as built
+---------------------------------
+
+The cell template departs from Section 3 of the plan in a few places: internal
+Metal2 straps, pSD bands added after Magic, a 0.96 um series NMOS, a
+two-finger output PMOS and, at first, a poly bridge for P through a gap in the
+ntap strip. One reviewer who had no part in the design read the plan, the kit
+notes and the template, and ran OpenROAD, KLayout and ngspice experiments on
+the built cell. Three cases survived; they are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T-1
+     - P reached the top half through about 64 squares of poly (about
+       470 ohm) from its one contact, while extraction, with ``c`` or
+       ``rc`` parasitics, kept all eight control gates on one node. A
+       simulation with a poly ladder put the far gates 1.0 to 1.2 ps late at
+       tt and up to 1.9 ps at ss, which made c1 of node DP read 1.2 to 1.9 ps
+       too high against a 2 ps marginal band.
+     - major
+     - P is carried to a second poly contact in the top half on a Metal2
+       strap across the VDD rail, and the poly bridge and ntap gap are
+       removed. The reviewer's simulation of that fix left a worst shift of
+       0.5 ps, from the spine within each half, which extraction still
+       leaves out.
+     - The layout of osc_footless_nand2_1, with sign-off's drc, lvs and
+       abutment. The remaining spine delay stays open as
+       ``plan:bench:p_spine_rc`` until the constraint benches (step 8)
+       account for it.
+   * - T-2
+     - Magic's LEF put the poly of each net into its port and the rest into
+       OBS, which the kit's LEF never does. OpenROAD's pin access on 28
+       placed cells took 64 s with the poly and 30 s without it, with the
+       same 848 access points.
+     - minor
+     - ``tech/lef_poly.tcl`` drops GatPoly from the ports and OBS before
+       the view is stamped.
+     - ``tests/test_lef_poly.tcl`` and sign-off's lef and rebuilt checks.
+   * - T-3
+     - The two-finger output PMOS gives 24 devices in the extracted netlist
+       against 22 in the schematic, which costs about 9 % more simulation
+       time in every footless bench, about 1.4 minutes of CI by the plan's
+       rates.
+     - minor
+     - None now. The chain and Monte Carlo issues time CI on two cores and
+       re-budget if needed.
+     - CI timing of steps 6 and 8 (``plan:bench:chains``,
+       ``plan:bench:constraints``).
+
+The reviewer also found, with separators of its own sizing (0.3 um PMOS and
+NMOS, not the project's separator, which is not drawn yet), c1 of node DP at
+-2.4 ps for a 20 ps fall of P. That figure is not a margin of this library,
+but it shows that the separator issue must check constraint 1 at FO1 before
+its sizes are fixed.
+
+
+3 Status of the second review
 -----------------------------
 
 Every case of the second review concerns a part that is not built yet, so
@@ -230,7 +293,7 @@ each is kept open by a pending row, as listed below.
   ``plan:die:p_network_skew``.
 
 
-3 Basis of the second review
+4 Basis of the second review
 ----------------------------
 
 The five cases of the second review were reasoned from the plan. Cases R2-3
