@@ -262,7 +262,7 @@ self-timed precharge.
 ~~~~~~~~~~
 
 Sign-off (signoff 1.6c) was run on the cell by ``make test``, which ``.ci/run``
-calls, on a fresh clone of commit 2531bc1 on two cores (``taskset -c 0,1``),
+calls, on a fresh clone of commit 01b5655 on two cores (``taskset -c 0,1``),
 and ended with SIGNOFF OPEN. The checks lock, drc, abutment, lvs, pex, lef,
 original, logic and rebuilt passed. The checks liberty and arcs are open because there is no Liberty
 yet, routed because no block is placed and routed yet, and spec because the
