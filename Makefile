@@ -19,7 +19,6 @@ export OSC_BUILD := $(CURDIR)/$(BUILD)
 SPICE      := $(CELLS:%=$(BUILD)/spice/%.spice)
 CDL        := $(CELLS:%=$(BUILD)/lvs/%.cdl)
 GDS        := $(CELLS:%=$(BUILD)/gds/%.gds)
-RAW_LEF    := $(CELLS:%=$(BUILD)/lef/%.lef)
 LEF        := $(CELLS:%=$(BUILD)/views/lef/%.lef) $(BUILD)/views/lef/oscchain_site.lef
 VERILOG    := $(CELLS:%=$(BUILD)/views/verilog/%.v)
 

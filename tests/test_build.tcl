@@ -38,34 +38,11 @@ proc write_file {path text} {
 # Run a command in a folder with environment changes (value -unset removes
 # the variable); returns the exit status and the merged output.
 proc run {command folder {environment {}}} {
-    global env
-    foreach {key value} $environment {
-        if {[info exists env($key)]} {
-            set saved($key) $env($key)
-        }
-        if {$value eq "-unset"} {
-            unset -nocomplain env($key)
-        } else {
-            set env($key) $value
-        }
-    }
     set previous [pwd]
     cd $folder
-    set status 0
-    if {[catch {exec {*}$command < /dev/null 2>@1} output details]} {
-        set code [dict get $details -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error"}]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
+    set outcome [run_command $command $environment]
     cd $previous
-    foreach {key value} $environment {
-        if {[info exists saved($key)]} {
-            set env($key) $saved($key)
-        } else {
-            unset -nocomplain env($key)
-        }
-    }
-    return [list $status $output]
+    return $outcome
 }
 
 # A case passes when the zero or non-zero exit status and the output pattern

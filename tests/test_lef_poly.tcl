@@ -40,16 +40,7 @@ proc write_bytes {path text} {
 }
 
 proc run_script {arguments} {
-    set status 0
-    if {[catch {exec [info nameofexecutable] $::script {*}$arguments 2>@1} output options]} {
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
-            return [list -1 $output]
-        }
-        set status [lindex $error_code 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
+    return [run_command [list [info nameofexecutable] $::script {*}$arguments]]
 }
 
 # The ruled banner of a case file is its first three lines and the blank line

@@ -41,49 +41,12 @@ proc kit_path {args} {
     return [file join $::env(PDK_ROOT) ihp-sg13g2 {*}$args]
 }
 
-# An empty value in overrides removes the variable for the runner.
-proc with_environment {overrides script} {
-    set saved {}
-    foreach {name value} $overrides {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-        }
-        if {$value eq ""} {
-            unset -nocomplain ::env($name)
-        } else {
-            set ::env($name) $value
-        }
-    }
-    set code [catch {uplevel 1 $script} result options]
-    foreach {name value} $overrides {
-        if {[dict exists $saved $name]} {
-            set ::env($name) [dict get $saved $name]
-        } else {
-            unset -nocomplain ::env($name)
-        }
-    }
-    return -options $options $result
-}
-
-proc run_runner {arguments} {
-    set status 0
-    if {[catch {exec [info nameofexecutable] $::runner {*}$arguments 2>@1} output options]} {
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
-            return [list -1 $output]
-        }
-        set status [lindex $error_code 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
-}
-
 # A case passes only on the expected exit status together with a verdict
 # line whose text matches the pattern, so a failure for another reason
 # (a missing fixture, say) is not taken for the failure under test.
 proc run_case {name expected_status pattern arguments {overrides {}}} {
-    set outcome [with_environment $overrides [list run_runner $arguments]]
-    lassign $outcome status output
+    lassign [run_command [list [info nameofexecutable] $::runner {*}$arguments] $overrides] \
+        status output
     set last [lindex [split [string trimright $output \n] \n] end]
     if {![regexp "^lvs-klayout $::cell: (.*)\$" $last -> verdict]} {
         record $name 0 "no verdict line, status $status: $last"

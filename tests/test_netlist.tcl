@@ -10,6 +10,7 @@ set scratch [file join $root build test netlist]
 set tclsh   [info nameofexecutable]
 set failures 0
 set passes   0
+source [file join $root tests harness.tcl]
 
 # ----------------------------------------------------------------------------
 # Procedures
@@ -55,29 +56,9 @@ proc fake_xschem {tree body} {
 # Run the script of tree with arguments and environment changes; compare the
 # exit status with the expected one.
 proc check {name tree arguments expected {environment {}}} {
-    global tclsh failures passes env
-    foreach {key value} $environment {
-        if {[info exists env($key)]} {
-            set saved($key) $env($key)
-        }
-        if {$value eq "-unset"} {
-            unset -nocomplain env($key)
-        } else {
-            set env($key) $value
-        }
-    }
-    set status 0
-    if {[catch {exec $tclsh [file join $tree tech netlist.tcl] {*}$arguments 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error"}]
-    }
-    foreach {key value} $environment {
-        if {[info exists saved($key)]} {
-            set env($key) $saved($key)
-        } else {
-            unset -nocomplain env($key)
-        }
-    }
+    global tclsh failures passes
+    lassign [run_command [list $tclsh [file join $tree tech netlist.tcl] {*}$arguments] \
+        $environment] status output
 
     set first [lindex [split $output \n] 0]
     if {($expected == 0) == ($status == 0)} {

@@ -25,16 +25,7 @@ source [file join $root tests harness.tcl]
 # ----------------------------------------------------------------------------
 
 proc run_script {arguments} {
-    set status 0
-    if {[catch {exec [info nameofexecutable] $::script {*}$arguments 2>@1} output options]} {
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
-            return [list -1 $output]
-        }
-        set status [lindex $error_code 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
+    return [run_command [list [info nameofexecutable] $::script {*}$arguments]]
 }
 
 # A case passes on the expected exit status when every expected line is

@@ -23,30 +23,8 @@ file mkdir $scratch
 # the expected exit status, the expected last line (none when empty) and the
 # per-suite verdicts in order.
 proc check {name arguments expected totals verdicts {environment {}}} {
-    global runner tclsh env
-    foreach {key value} $environment {
-        if {[info exists env($key)]} {
-            set saved($key) $env($key)
-        }
-        if {$value eq "-unset"} {
-            unset -nocomplain env($key)
-        } else {
-            set env($key) $value
-        }
-    }
-    set status 0
-    if {[catch {exec $tclsh $runner {*}$arguments < /dev/null 2>@1} output details]} {
-        set code [dict get $details -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error"}]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    foreach {key value} $environment {
-        if {[info exists saved($key)]} {
-            set env($key) $saved($key)
-        } else {
-            unset -nocomplain env($key)
-        }
-    }
+    global runner tclsh
+    lassign [run_command [list $tclsh $runner {*}$arguments] $environment] status output
 
     set lines [split [string trimright $output] \n]
     set last  [lindex $lines end]

@@ -10,6 +10,7 @@ set scratch [file join $root build test run_vectors]
 set tclsh   [info nameofexecutable]
 set failures 0
 set passes   0
+source [file join $root tests harness.tcl]
 
 file delete -force $scratch
 file mkdir $scratch
@@ -47,30 +48,9 @@ proc deck_variant {name replacements} {
 # Run the runner at tt with options and environment changes; compare the exit
 # status with the expected one. Returns the output.
 proc check {name options expected {environment {}}} {
-    global root tclsh scratch failures passes env
-    foreach {key value} $environment {
-        if {[info exists env($key)]} {
-            set saved($key) $env($key)
-        }
-        if {$value eq "-unset"} {
-            unset -nocomplain env($key)
-        } else {
-            set env($key) $value
-        }
-    }
-    set status 0
-    if {[catch {exec $tclsh [file join $root tests run_vectors.tcl] -corners tt \
-                    -work [file join $scratch $name] {*}$options 2>@1} output details]} {
-        set code [dict get $details -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error"}]
-    }
-    foreach {key value} $environment {
-        if {[info exists saved($key)]} {
-            set env($key) $saved($key)
-        } else {
-            unset -nocomplain env($key)
-        }
-    }
+    global root tclsh scratch failures passes
+    lassign [run_command [list $tclsh [file join $root tests run_vectors.tcl] -corners tt \
+        -work [file join $scratch $name] {*}$options] $environment] status output
 
     set last [lindex [split [string trim $output] \n] end]
     foreach line [split $output \n] {
