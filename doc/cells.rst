@@ -303,5 +303,6 @@ below.
      - The schematic netlist with 5 fF on each output, at tt and ss, for
        every input value.
 
-In the vector run at tt with the value 11, Y_N rose 81.9 ps after A rose
-through 50 % and fell 166.9 ps after A fell through 50 %.
+In the vector run at tt with the value 11 (``tclsh tests/run_vectors.tcl`` at
+commit 6fd06b6, schematic netlist with the 0.96 um series NMOS), Y_N rose
+83.0 ps after A rose through 50 % and fell 165.8 ps after A fell through 50 %.
