@@ -138,6 +138,14 @@ osc_footless_nand2_1 are 0.30, 0.74 and 0.96 for the NMOS (tops at 0.78,
 1.22 and 1.44) and 0.30, 0.60 and twice 0.56 for the PMOS (bottoms at 2.77,
 2.47 and 2.51).
 
+A contact needs 0.30 of Activ across it (a 0.16 cut and 0.07 of enclosure on
+each side), so a device narrower than 0.30 is drawn with its Activ widened to
+0.30 under each contact and left at the device width under the gate. The
+widened pads keep 0.07 (Gat.d) from the gate column, which puts a contact
+centre 0.285 from the gate centre instead of 0.255. The 0.15 PMOS of
+osc_separator_1 is drawn that way, with its Activ from 2.92 to 3.07 under the
+gate and from 2.77 to 3.07 under the contacts.
+
 
 2.2 P spines and strap
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -151,6 +159,10 @@ Each half has one poly contact of P on track T4, at the first control gate.
 In the bottom half it lies on the P pin bar; in the top half it sits on a
 short Metal1 bar that a vertical Metal2 strap joins to the pin bar across the
 VDD rail (Section 3.2).
+
+osc_separator_1 uses the same scheme for its two gate columns. Each half has
+a spine from its gate column to a P contact under a P bar on T4, and the two
+P bars are joined by a Metal2 strap, so P is a bar in both halves.
 
 An earlier drawing joined the two spines by a poly bridge through a gap in
 the ntap strip. Poly adds about 7 ohm a square, and extraction keeps all eight
@@ -241,6 +253,10 @@ Via1 at each end. They are listed below in global coordinates.
 The LEF lists the DN and DP straps as Metal2 obstruction (OBS), so a router
 neither connects to them nor routes Metal2 over them. The Y, Y_N and P straps
 belong to their ports.
+
+osc_separator_1 has one internal Metal2 strap, for P, at x 0.65 to 0.85 and
+y 2.36 to 5.20. It joins the P bars of the two halves and belongs to the P
+port.
 
 
 4 Pins
@@ -380,6 +396,26 @@ PC_A_N and the contact of DN, which leaves no track at three of the seven
 offsets. The bars of A and B_N lose the tracks near the Y and Y_N straps. For
 comparison, the same script gives least 0 landing points on every signal pin
 of the kit's sg13g2_nand2_1, whose pins lie 0.32 from the side edges.
+
+The same script gives the figures below for osc_separator_1 from its
+committed LEF.
+
+======  =======================  ======================  ============================
+Pin     least landing points     most landing points     side-edge distance (um)
+======  =======================  ======================  ============================
+A       3                        4                       0.500
+A_N     3                        4                       0.500
+P       2                        3                       0.500
+X       4                        5                       0.500
+X_N     4                        5                       0.500
+======  =======================  ======================  ============================
+
+Every pin of the separator reaches two landing points at every offset. Its
+bars all start 0.50 from the left edge and run right to their device columns.
+A first drawing 2.88 wide left the P bars 0.95 long, one landing point at
+some offsets, because the input column that crosses T4 limits them. The
+script counts one track once even where it crosses both P bars, so the cell
+was widened to 3.36 and the P bars are now 1.43 long.
 
 
 7 Regenerating views

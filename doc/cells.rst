@@ -234,7 +234,7 @@ Constraint 1 asks that a tree be off before its pull-down starts to conduct
 after P falls. It is a race in the first stage after P falls, where a
 separator PMOS raises an input rail while the control PMOS of this cell raise
 the PC nodes. A separator that drives this cell must therefore have a PMOS no
-wider than the 0.3 control PMOS.
+wider than the 0.3 control PMOS. osc_separator_1 uses 0.15 (Section 2.4).
 
 Constraint 2 asks that a pull-down stop before its tree starts to conduct
 after P rises. It depends on how fast an input rail falls against how fast
@@ -245,7 +245,8 @@ weakly by the 0.3 control NMOS of this cell.
 The review of the plan measured margins of only a few to a few tens of
 picoseconds, so every change to these sizes is judged at fan-out 1, 4 and 8
 with the constraint benches of *oscchain architecture* (Section 6.3). Those
-benches are not written yet.
+benches are not written yet. The sizing runs of the separator (Section 2.5)
+measured both margins of this cell in the first stage after a separator.
 
 
 1.7 Area
@@ -306,3 +307,279 @@ below.
 In the vector run at tt with the value 11 (``tclsh tests/run_vectors.tcl`` at
 commit 6fd06b6, schematic netlist with the 0.96 um series NMOS), Y_N rose
 83.0 ps after A rose through 50 % and fell 165.8 ps after A fell through 50 %.
+
+
+2 osc_separator_1
+-----------------
+
+osc_separator_1 heads every footless precharge chain, after the separator of
+*Design of Microcontroller with Completion Detection Capability by using
+Dual-Rail Domino Circuit* (Section 5.3.3). It passes one dual-rail signal
+while P is low and forces it to the spacer while P is high, so the first
+footless stage of a chain sees inputs that keep the precharge protocol even
+where the primary input does not return to the spacer. It has 4 devices and
+is 3.36 wide (7 sites) and 7.56 tall. X carries A & !P and X_N carries
+A_N & !P.
+
+
+2.1 Function
+~~~~~~~~~~~~
+
+The outputs for each state of P and of the input are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 26 30
+
+   * - P
+     - A, A_N
+     - X, X_N
+     - Output value
+   * - 1
+     - any
+     - 0, 0
+     - spacer
+   * - 0
+     - 1, 0
+     - 1, 0
+     - 1
+   * - 0
+     - 0, 1
+     - 0, 1
+     - 0
+   * - 0
+     - 0, 0
+     - 0, 0
+     - spacer
+
+
+2.2 Pins
+~~~~~~~~
+
+The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - A
+     - input
+     - true rail of the input, passed to X
+   * - A_N
+     - input
+     - complement rail of the input, passed to X_N
+   * - P
+     - input
+     - precharge, high to hold both outputs at 0 and low to pass the input
+   * - X
+     - output
+     - true rail of the output (A & !P)
+   * - X_N
+     - output
+     - complement rail of the output (A_N & !P)
+   * - VDD
+     - inout
+     - power, the middle rail
+   * - VSS
+     - inout
+     - ground, both outer rails, joined outside the cell
+
+
+2.3 Operation
+~~~~~~~~~~~~~
+
+Each rail has a PMOS whose source is the input rail and whose drain is the
+output, and an NMOS from the output to VSS. All four gates are on P. The rail
+A is drawn in the bottom half and A_N in the top half.
+
+While P is high the NMOS hold both outputs at 0 and the PMOS are off, since
+their gates are at VDD and their sources no higher. When P falls the NMOS
+turn off and the PMOS pass a high input rail to its output. A PMOS passes a
+low level only down to about its threshold, but under the protocol of
+*oscchain architecture* (Section 2.5) an input rail never falls while P is
+low, so an output falls only through its NMOS when P rises. The input may be
+valid before P falls. The first stage after the separator then sees its
+rails rise on the P edge itself, which is the case that constraint 1 limits
+(Section 2.5).
+
+
+2.4 Device sizes
+~~~~~~~~~~~~~~~~
+
+All devices have L = 0.13. The sizes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 14 44
+
+   * - Group
+     - Devices
+     - W/L
+     - Reason
+   * - Pass PMOS
+     - 2 PMOS, gates on P
+     - 0.15/0.13
+     - The narrowest device of the kit. Constraint 1 needs it no wider
+       than the 0.3 control PMOS of osc_footless_nand2_1, and at 0.3 the
+       first stage failed that constraint at the ff corner (Section 2.5).
+   * - Pull-down NMOS
+     - 2 NMOS, gates on P
+     - 0.96/0.13
+     - The widest single NMOS finger of the template. It gave the largest
+       constraint 2 margin at fan-out 8 of the widths tried (Section 2.5).
+
+The PMOS is narrower than a contact, so its Activ is widened to 0.30 under
+each contact (*oscchain cell template*, Section 2.1).
+
+
+2.5 Sizing runs
+~~~~~~~~~~~~~~~
+
+The sizes were chosen with ``tclsh benches/review/separator_sizing.tcl``, a
+review script that is not run in CI and has no tests of its own. It drives
+one footless stage (the extracted osc_footless_nand2_1) from two separators,
+with fan-out 1, 4 or 8 on every separator output (the stage and its load
+gates, each a real extracted cell) and 1 fF plus 0.5 fF per fan-out of wire
+on each rail. Both inputs are valid before P falls, and P falls and rises
+with a 20 ps ramp. The first cycle carries the value 11, which discharges
+DP, and the second the value 00, which discharges DN. The script reports c1
+and c2 of each node by the event table of *oscchain architecture* (Section
+6.3), at tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C), for
+PMOS widths of 0.15, 0.22 and 0.30 and NMOS widths of 0.30, 0.60, 0.96 and
+1.92 with models of those sizes, and once more with the drawn and extracted
+separator.
+
+The margins of the drawn separator are listed below in ps. Each device is
+taken as conducting while its gate overdrive is positive, with vth read from
+the device and vgs taken from the terminal on the supply side of its
+network (Section 2.6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Corner
+     - Fan-out
+     - c1 of DP
+     - c2 of DP
+     - c1 of DN
+     - c2 of DN
+   * - tt
+     - 1
+     - 55.3
+     - 17.9
+     - 19.8
+     - 18.3
+   * - tt
+     - 4
+     - 145.9
+     - 29.7
+     - 81.3
+     - 32.0
+   * - tt
+     - 8
+     - 265.9
+     - 43.0
+     - 172.4
+     - 47.2
+   * - ss
+     - 1
+     - 118.9
+     - 35.9
+     - 61.1
+     - 37.9
+   * - ss
+     - 4
+     - 299.9
+     - 60.4
+     - 194.3
+     - 65.0
+   * - ss
+     - 8
+     - 560.4
+     - 87.0
+     - 384.1
+     - 97.5
+   * - ff
+     - 1
+     - 34.1
+     - 9.8
+     - 8.8
+     - 10.1
+   * - ff
+     - 4
+     - 91.4
+     - 14.7
+     - 44.0
+     - 16.1
+   * - ff
+     - 8
+     - 166.0
+     - 16.4
+     - 98.0
+     - 17.5
+
+Constraint 1 is tightest at fan-out 1 on node DN, whose parallel pull-down
+turns on with the first rail. With the models of the sizes tried, a 0.30
+PMOS gave c1 of DN at -1.6 ps at ff (0.96 NMOS), 0.22 gave 2.5 ps and 0.15
+gave 6.7 ps, while the delay from P to X at fan-out 8 and tt grew from 271 to
+351 and 365 ps. The 0.15 PMOS was taken for the margin, at about 4 % more
+delay than 0.22.
+
+Constraint 2 is the case of DR-5 (*Design review of the first plan*). A rail
+that falls slowly lets the PC nodes of the stage follow it and turn the tree
+on while the pull-down still conducts, and fan-out 8 makes the rail slowest.
+With a 0.15 PMOS, c2 of DN at fan-out 8 was -69.3, -9.9, 17.6 and 15.5 ps at
+ff for NMOS widths of 0.30, 0.60, 0.96 and 1.92, and 62.8, 63.5, 47.0 and
+29.9 ps at tt. A wider NMOS speeds the rail but also the PC nodes, which
+discharge into the rail through the control NMOS, so the margin peaks near
+0.96 at ff and falls again above it. The 0.96 NMOS, one finger of the
+template, is therefore the one that keeps fan-out 8 positive at every corner
+tried with the most margin at ff, the corner where it is smallest.
+
+The margins are nominal. Whether they hold under mismatch is measured by the
+Monte Carlo benches at fan-out 4 and 8 (*oscchain architecture*, Section
+6.3), which are not written yet.
+
+One margin was also read by hand from a saved waveform of the run at tt and
+fan-out 8 with the drawn separator. On node DN both input rails cross the
+threshold of their pull-down NMOS (about 0.45 V) about 74.7 ps after P rose
+through 50 %. PC_A_N reaches VDD less the threshold of its tree PMOS at about
+113 ps, and the inner tree PMOS, whose source is the internal node of the
+tree, turns on at about 122 ps. The hand value of c2 is thus 47.3 ps against
+47.2 ps from the script.
+
+
+2.6 Events taken from the device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan reads gate overdrive as vgs less vth, both as the device reports
+them (*oscchain architecture*, Section 6.3). The kit's PSP model reports vgs
+from whichever terminal is the source at the moment. In the sizing runs a
+fast falling rail coupled the discharged node below VSS, down to -0.39 V at
+fan-out 1, and the rising PC nodes coupled the inner tree node above VDD, up
+to 1.52 V.
+A pull-down NMOS whose drain has gone below VSS then reports a positive
+overdrive from that node, and so does a tree PMOS whose inner terminal has
+risen above VDD. Both conduct backwards, bringing the node back to its rail,
+and neither fights the precharge or the evaluation. Read that way, the drawn
+separator gives c2 of DN at -25.2 ps at fan-out 8 and tt, against 47.2 ps
+from the supply-side terminal, and c1 of DN at -9.8 ps at ff and fan-out 1,
+against 8.8 ps. The sizes above were chosen with the supply-side reading.
+The constraint benches have to settle which reading they report before
+their limits can be judged. The case is listed in *Design review findings*
+(S-1) and kept open on the pending list.
+
+
+2.7 Area
+~~~~~~~~
+
+The cell measures 3.36 by 7.56, which is 25.402 um2 (sign-off figure
+osc_separator_1.area_um2). Per rail it computes A & !P, the function of the
+kit's sg13g2_nor2b_1 (!(A | !B_N) with P on A and the rail on B_N), which
+measures 2.40 by 3.78, 9.072 um2. Two of them, one per rail, take
+18.144 um2, so the separator takes about 1.4 times their area. Most of its
+area holds the pin bars, which run 0.5 clear of both side edges.

@@ -272,6 +272,10 @@ NMOS, not the project's separator, which is not drawn yet), c1 of node DP at
 but it shows that the separator issue must check constraint 1 at FO1 before
 its sizes are fixed.
 
+The separator was then sized with constraint 1 checked at FO1, as that
+finding asked. Its runs are described in *oscchain cell datasheet* (Section
+2.5), and they raised the case S-1 below.
+
 
 3 Status of the second review
 -----------------------------
@@ -303,3 +307,42 @@ The command is given in the second line of each deck. Those decks record the
 runs only; they are not part of CI and carry no tests of their own. Cases
 R2-1, R2-2 and R2-5 need the die, the Monte Carlo benches or a routed P
 network, so they were not simulated, and their figures remain estimates.
+
+
+5 Findings of the separator sizing
+----------------------------------
+
+The sizing runs of osc_separator_1 (*oscchain cell datasheet*, Section 2.5)
+found one case in the plan's definition of the constraint events. It is
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S-1
+     - The plan takes vgs as the device reports it. The kit's PSP model
+       reports vgs from whichever terminal is the source at the moment, so
+       a pull-down NMOS whose drain a falling rail has coupled below VSS,
+       or a tree PMOS whose inner node the PC nodes have coupled above VDD,
+       reads as conducting while it only returns that node to its rail.
+       With the drawn separator and the extracted footless stage, c2 of DN
+       reads -25.2 ps at FO8 and tt that way, against 47.2 ps with vgs
+       taken from the terminal on the supply side (47.3 ps by hand from the
+       saved waveform). The locked rows ``constraints_fo8_c2`` and
+       ``constraints_fo1_c1`` would fail on a reading that counts backward
+       conduction.
+     - major, because it decides the sign of the margins that the study
+       reports
+     - None in the plan yet. The separator was sized with the supply-side
+       reading. The one-gate c2 sweep of the characterisation (step 3) and
+       the constraint benches (step 7) use the same events and must choose
+       the reading. The choice changes Section 6.3 of the plan, so it needs
+       a review of its own.
+     - Not built yet. The c2 sweep of step 3 and the constraint benches of
+       step 7 (``plan:bench:constraints_event_source``).

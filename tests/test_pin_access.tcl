@@ -16,7 +16,6 @@ set limits  [file join $cases pin_access_limits.lef]
 set garbled [file join $cases pin_access_garbled.lef]
 set union   [file join $cases pin_access_union.lef]
 set metal2  [file join $cases pin_access_metal2.lef]
-set cell    osc_footless_nand2_1
 
 source [file join $root tests harness.tcl]
 
@@ -236,10 +235,17 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
               sg13g2_nand2_1]
 }
 
-lassign [run_script [list [file join $root views lef $cell.lef] $cell]] status output
-set last [lindex [split [string trimright $output \n] \n] end]
-record project_cell_measured [expr {$status in {0 1} && [regexp "^pin-access $cell: (ok|short) " $last]}] \
-    "status $status: $last"
+# every committed cell view is measured; shortfalls stand on the pending list
+set views [lsort [glob -nocomplain -directory [file join $root views lef] osc_*.lef]]
+record project_views_found [expr {[llength $views] > 0}] "no views/lef/osc_*.lef"
+foreach view $views {
+    set name [file rootname [file tail $view]]
+    lassign [run_script [list $view $name]] status output
+    set last [lindex [split [string trimright $output \n] \n] end]
+    record project_cell_measured_$name \
+        [expr {$status in {0 1} && [regexp "^pin-access $name: (ok|short) " $last]}] \
+        "status $status: $last"
+}
 
 # ----------------------------------------------------------------------------
 # Summary
