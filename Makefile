@@ -2,7 +2,7 @@
 # Makefile    oscchain cell library views, checks and sign-off
 # ============================================================================
 
-CELLS      := osc_footless_nand2_1 osc_separator_1
+CELLS      := osc_footless_nand2_1 osc_separator_1 osc_footed_nand2_1
 BUILD      := build
 KIT         = $(PDK_ROOT)/ihp-sg13g2
 MAGICRC     = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc

@@ -17,7 +17,8 @@ which is 0 at the outer VSS rail and 3.78 at the VDD rail in both halves, so
 one set of numbers describes the bottom half and, mirrored, the top half.
 The layout scripts draw with the template's Magic procedures, and a GDS step
 after Magic adds the pSD bands (Section 1.2). The example cell throughout is
-osc_footless_nand2_1, 5.28 um wide.
+osc_footless_nand2_1, 5.28 um wide. osc_separator_1 (3.36 wide) and
+osc_footed_nand2_1 (4.32 wide) are drawn on the same template.
 
 
 1 Frame
@@ -258,6 +259,14 @@ osc_separator_1 has one internal Metal2 strap, for P, at x 0.65 to 0.85 and
 y 2.36 to 5.20. It joins the P bars of the two halves and belongs to the P
 port.
 
+osc_footed_nand2_1 has two. A strap for CLK at x 0.80 to 1.00 and y 2.805 to
+4.755 joins the CLK pads of the two halves and belongs to the CLK port. A
+strap for FOOT at x 0.15 to 0.35 and y 0.95 to 6.81, with a short jog to the
+right in the top half, joins the foot fingers of the two halves and is listed
+as OBS. It is the only Metal2 of the library that lies nearer than 0.5 to a
+side edge, which costs the router the Metal2 track nearest the left edge over
+that height.
+
 
 4 Pins
 ------
@@ -416,6 +425,25 @@ A first drawing 2.88 wide left the P bars 0.95 long, one landing point at
 some offsets, because the input column that crosses T4 limits them. The
 script counts one track once even where it crosses both P bars, so the cell
 was widened to 3.36 and the P bars are now 1.43 long.
+
+The figures of osc_footed_nand2_1 from its committed LEF are listed below.
+Its A_N, B and CLK pins are pads 0.70 wide over the left columns, B_N is a
+0.51 tall pad on L1, A is a pad over the internal node of the series pair,
+and Y and Y_N are bars on T4.
+
+======  =======================  ======================  ============================
+Pin     least landing points     most landing points     side-edge distance (um)
+======  =======================  ======================  ============================
+A       3                        4                       1.440
+A_N     2                        4                       0.560
+B       2                        4                       0.560
+B_N     2                        3                       1.170
+CLK     2                        4                       0.560
+Y       3                        4                       0.830
+Y_N     3                        4                       0.830
+======  =======================  ======================  ============================
+
+Every pin of the footed cell reaches two landing points at every offset.
 
 
 7 Regenerating views

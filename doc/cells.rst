@@ -259,50 +259,8 @@ area. For that area it gives both rails of a dual-rail NAND2 and its own
 self-timed precharge.
 
 
-1.8 Checks
-~~~~~~~~~~
-
-Sign-off (signoff 1.6c) was run on the cell by ``make test``, which ``.ci/run``
-calls, on a fresh clone of commit 01b5655 on two cores (``taskset -c 0,1``),
-and ended with SIGNOFF OPEN. The checks lock, drc, abutment, lvs, pex, lef,
-original, logic and rebuilt passed. The checks liberty and arcs are open because there is no Liberty
-yet, routed because no block is placed and routed yet, and spec because the
-chain, ring, constraint and mismatch benches are not written yet. The scope of
-the passed checks that have one, and of the project's own runs, is listed
-below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 14 58
-
-   * - Run or check
-     - Result
-     - Scope
-   * - sign-off drc
-     - passed
-     - The kit's KLayout deck. Density rules run only on cells with
-       ``density = true``, and antenna rules are not run.
-   * - sign-off abutment
-     - passed
-     - Rows of 7.56 with sg13g2_nand2_1, sg13g2_inv_1 and sg13g2_fill_1.
-   * - sign-off lvs
-     - passed
-     - Magic extraction against the xschem netlist, compared by netgen.
-   * - sign-off logic
-     - passed
-     - The Verilog side, with the 17 vectors at tt 1.20 V 25 C and ss
-       1.08 V 125 C.
-   * - sign-off rebuilt
-     - passed
-     - The committed LEF and Verilog views against those just built.
-   * - ``make lvs-klayout``
-     - match
-     - The kit's KLayout LVS deck (``run_lvs.py``, flat) on the GDS against
-       the xschem netlist.
-   * - ``tclsh tests/run_vectors.tcl``
-     - correct
-     - The schematic netlist with 5 fF on each output, at tt and ss, for
-       every input value.
+1.8 Delays of the vector run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the vector run at tt with the value 11 (``tclsh tests/run_vectors.tcl`` at
 commit 6fd06b6, schematic netlist with the 0.96 um series NMOS), Y_N rose
@@ -583,3 +541,252 @@ kit's sg13g2_nor2b_1 (!(A | !B_N) with P on A and the rail on B_N), which
 measures 2.40 by 3.78, 9.072 um2. Two of them, one per rail, take
 18.144 um2, so the separator takes about 1.4 times their area. Most of its
 area holds the pin bars, which run 0.5 clear of both side edges.
+
+
+3 osc_footed_nand2_1
+--------------------
+
+osc_footed_nand2_1 is the footed dynamic DCVSL NAND2 that the footless gate is
+measured against, the reference gate of *Design of Microcontroller with
+Completion Detection Capability by using Dual-Rail Domino Circuit* (Section
+5.2.1) with the two keepers that the cell library of that thesis counts
+(Table 3.1). It has 13 devices and is 4.32 wide (9 sites) and 7.56 tall.
+The rail Y carries CLK & (A_N | B_N) and the rail Y_N carries CLK & A & B, so
+in evaluation the pair (Y, Y_N) is the NAND of the two inputs, as for
+osc_footless_nand2_1.
+
+
+3.1 Function
+~~~~~~~~~~~~
+
+The outputs are listed below for CLK low and, at the end of evaluation with
+CLK high, for each input value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 22 18 22
+
+   * - CLK
+     - A
+     - B
+     - A, A_N, B, B_N
+     - Y, Y_N
+     - Output value
+   * - 0
+     - any
+     - any
+     - any
+     - 0, 0
+     - spacer
+   * - 1
+     - 0
+     - 0
+     - 0, 1, 0, 1
+     - 1, 0
+     - 1
+   * - 1
+     - 0
+     - 1
+     - 0, 1, 1, 0
+     - 1, 0
+     - 1
+   * - 1
+     - 1
+     - 0
+     - 1, 0, 0, 1
+     - 1, 0
+     - 1
+   * - 1
+     - 1
+     - 1
+     - 1, 0, 1, 0
+     - 0, 1
+     - 0
+
+
+3.2 Pins
+~~~~~~~~
+
+The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - A
+     - input
+     - true rail of input A, high for the value 1
+   * - A_N
+     - input
+     - complement rail of input A, high for the value 0
+   * - B
+     - input
+     - true rail of input B, high for the value 1
+   * - B_N
+     - input
+     - complement rail of input B, high for the value 0
+   * - CLK
+     - input
+     - clock, low to precharge and high to evaluate
+   * - Y
+     - output
+     - true rail of the output (CLK & (A_N | B_N)), high for the value 1
+   * - Y_N
+     - output
+     - complement rail of the output (CLK & A & B), high for the value 0
+   * - VDD
+     - inout
+     - power, the middle rail
+   * - VSS
+     - inout
+     - ground, both outer rails, joined outside the cell
+
+
+3.3 Operation
+~~~~~~~~~~~~~
+
+The cell has the two dynamic nodes of osc_footless_nand2_1. DN, in the bottom
+half, is pulled down by the A_N and B_N NMOS in parallel and drives Y through
+an inverter. DP, in the top half, is pulled down by the A and B NMOS in series
+(B next to the foot) and drives Y_N. Both networks end on the node FOOT,
+which one NMOS gated by CLK joins to VSS. Each node has one precharge PMOS
+gated by CLK and a keeper PMOS gated by its output.
+
+While CLK is low the precharge PMOS charge both nodes to VDD, both outputs
+are at 0, and the foot is off, so the inputs may change without a path from
+VDD to VSS. When CLK rises the precharge PMOS turn off and the foot turns on.
+The node whose network conducts then discharges and raises its output. The
+inputs must be valid or rise monotonically while CLK is high, because a
+node, once discharged, is not charged again before CLK falls. Unlike the
+footless gate the cell needs no spacer between values, and sign-off drives it
+from ``legal = "(A ^ A_N) & (B ^ B_N)"`` and ``precharge = "!CLK"``.
+
+
+3.4 Device sizes
+~~~~~~~~~~~~~~~~
+
+All devices have L = 0.13, except the keepers with L = 0.5. The sizes are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 14 44
+
+   * - Group
+     - Devices
+     - W/L
+     - Reason
+   * - Precharge
+     - 2 PMOS, gates on CLK
+     - 0.6/0.13
+     - The width of one tree PMOS of the footless gate, so that both
+       styles precharge through devices of one size.
+   * - Pull-down of DN
+     - 2 NMOS in parallel
+     - 0.74/0.13
+     - As in osc_footless_nand2_1.
+   * - Pull-down of DP
+     - 2 NMOS in series, B at the foot
+     - 0.96/0.13
+     - As in osc_footless_nand2_1.
+   * - Foot
+     - 1 NMOS, gate on CLK, drawn as two fingers of 0.96, one per half
+     - 1.92/0.13
+     - Twice the series width, the usual choice for a foot that closes a
+       stack of three in the DP network.
+   * - Output inverters
+     - 2 NMOS, 2 PMOS of two fingers
+     - 0.74 and 1.12/0.13
+     - As in osc_footless_nand2_1, so both styles drive their loads alike.
+   * - Keepers
+     - 2 PMOS, gated by Y and Y_N
+     - 0.3/0.5
+     - As in osc_footless_nand2_1.
+
+The pull-down, output and keeper devices have the sizes of the footless cell,
+so the two styles differ only in how they precharge and in the foot.
+
+
+3.5 Layout
+~~~~~~~~~~
+
+Each half holds one foot finger next to its pull-down network, and the
+precharge PMOS above it. The gate of the foot finger and that of the
+precharge PMOS are one poly shape with a single CLK contact, so about 12
+squares of poly (roughly 85 ohm) lie between the contact and the middle of
+each foot finger. Extraction keeps capacitance only, so that resistance is in
+no simulation. Against about 1.5 fF of gate on each poly shape it adds a
+delay of the order of 0.1 ps (a hand estimate), small beside the gate delay. A Metal2 strap at x
+0.80 to 1.00 joins the CLK pads of the two halves across the VDD rail.
+
+The node FOOT of the two halves is joined by a Metal2 strap that runs along
+the left edge (x 0.15 to 0.35, y 0.95 to 6.81). The LEF lists it as Metal2
+obstruction, so the router loses the Metal2 track nearest the left edge over
+most of the cell height. In the top half the diffusion of the internal node
+SN of the series pair is 0.30 longer than the least spacing, with its middle
+narrowed to 0.30, to make room for the A pad above it. That adds some
+capacitance to SN, which was not simulated apart from the logic check.
+
+
+3.6 Area
+~~~~~~~~
+
+The cell measures 4.32 by 7.56, which is 32.659 um2 (sign-off figure
+osc_footed_nand2_1.area_um2), about 4.5 times the 7.258 um2 of the kit's
+sg13g2_nand2_1 and 0.82 times osc_footless_nand2_1. For that area it gives
+both rails of a dual-rail NAND2.
+
+
+4 Checks
+--------
+
+Sign-off (signoff 1.6c) was run on the three cells by ``make test``, which
+``.ci/run`` calls, on a fresh clone on two cores (``taskset -c 0,1``), and
+ended with SIGNOFF OPEN. The checks lock, drc, abutment, lvs, pex, lef,
+original, logic and rebuilt passed for every cell. The checks liberty and
+arcs are open because there is no Liberty yet, routed because no block is
+placed and routed yet, and spec because the chain, ring, constraint and
+mismatch benches are not written yet. The scope of the passed checks that
+have one, and of the project's own runs, is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Run or check
+     - Result
+     - Scope
+   * - sign-off drc
+     - passed
+     - The kit's KLayout deck. Density rules run only on cells with
+       ``density = true``, and antenna rules are not run.
+   * - sign-off abutment
+     - passed
+     - Every pair of the three cells in every flip, in rows of 7.56 with
+       sg13g2_nand2_1, sg13g2_inv_1 and sg13g2_fill_1.
+   * - sign-off lvs
+     - passed
+     - Magic extraction against the xschem netlist, compared by netgen.
+   * - sign-off logic
+     - passed
+     - The Verilog side at tt 1.20 V 25 C and ss 1.08 V 125 C. The
+       footless cell runs its 17 vectors, the separator runs from
+       ``precharge = "P"`` and the footed cell from ``legal`` and
+       ``precharge = "!CLK"``.
+   * - sign-off rebuilt
+     - passed
+     - The committed LEF and Verilog views against those just built.
+   * - ``make lvs-klayout``
+     - match
+     - The kit's KLayout LVS deck (``run_lvs.py``, flat) on the GDS of each
+       cell against its xschem netlist.
+   * - ``tclsh tests/run_vectors.tcl``
+     - correct
+     - osc_footless_nand2_1 only, on the schematic netlist with 5 fF on each
+       output, at tt and ss, for every input value.
+
+The sign-off figures of area are 39.917 um2 (osc_footless_nand2_1), 25.402
+um2 (osc_separator_1) and 32.659 um2 (osc_footed_nand2_1).

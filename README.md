@@ -7,8 +7,9 @@ constraints at 130 nm under device mismatch, against a footed DCVSL gate and the
 kit's `sg13g2_nand2_1`.
 
 Every cell is two kit rows tall (7.56 um, VSS-VDD-VSS), sits on the project's
-`DoubleSite` site and abuts the kit's `sg13g2_stdcell` cells. The first cell,
-`osc_footless_nand2_1`, is drawn; the separator, the footed NAND2, the AOI21,
+`DoubleSite` site and abuts the kit's `sg13g2_stdcell` cells. Three cells are
+drawn: the footless NAND2 `osc_footless_nand2_1`, the separator
+`osc_separator_1` and the footed NAND2 `osc_footed_nand2_1`. The AOI21,
 characterisation, benches and the die follow.
 
 ## Commands
@@ -43,7 +44,7 @@ project names is served here, so no substitute is used.
 ## Status
 
 Sign-off of the library ends with `SIGNOFF OPEN`: the checks that exist for the
-drawn cell pass, and every open item stands in `signoff/pending` with its
+drawn cells pass, and every open item stands in `signoff/pending` with its
 reason. Nothing is released while that list holds a row.
 
 ## Repository
@@ -54,5 +55,6 @@ reason. Nothing is released while that list holds a row.
 | `tech/` | cell template procs, site LEF, netlist, Magic, implant, view and LVS scripts |
 | `views/` | committed LEF and Verilog views |
 | `signoff/` | sign-off configuration, locked limits, pending list |
+| `benches/review/` | one-off review and sizing runs, not part of CI |
 | `tests/` | the project's tests, their cases and fixtures |
 | `doc/` | cell template, cell datasheet, design review |
