@@ -744,8 +744,8 @@ both rails of a dual-rail NAND2.
 --------
 
 Sign-off (signoff 1.6c) was run on the three cells by ``make test``, which
-``.ci/run`` calls, on a fresh clone on two cores (``taskset -c 0,1``), and
-ended with SIGNOFF OPEN. The checks lock, drc, abutment, lvs, pex, lef,
+``.ci/run`` calls, on a fresh clone of commit 5010ced on two cores
+(``taskset -c 0,1``), and ended with SIGNOFF OPEN. The whole run took 148 s. The checks lock, drc, abutment, lvs, pex, lef,
 original, logic and rebuilt passed for every cell. The checks liberty and
 arcs are open because there is no Liberty yet, routed because no block is
 placed and routed yet, and spec because the chain, ring, constraint and

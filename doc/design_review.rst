@@ -334,9 +334,12 @@ listed below.
        With the drawn separator and the extracted footless stage, c2 of DN
        reads -25.2 ps at FO8 and tt that way, against 47.2 ps with vgs
        taken from the terminal on the supply side (47.3 ps by hand from the
-       saved waveform). The locked rows ``constraints_fo8_c2`` and
-       ``constraints_fo1_c1`` would fail on a reading that counts backward
-       conduction.
+       saved waveform). A second run with a deck of its own, made by a
+       helper that did not see the sizing script, gave -26.1 and 46.1 ps
+       and found the pull-down current flowing from VSS into DN over that
+       span. Read the device's way, the first stage alone is
+       below zero at tt for the figures of the locked rows
+       ``constraints_fo1_c2`` (c2 of DP, -2.1 ps) and ``constraints_fo8_c2``.
      - major, because it decides the sign of the margins that the study
        reports
      - None in the plan yet. The separator was sized with the supply-side
