@@ -397,7 +397,11 @@ each contact (*oscchain cell template*, Section 2.1).
 ~~~~~~~~~~~~~~~
 
 The sizes were chosen with ``tclsh benches/review/separator_sizing.tcl``, a
-review script that is not run in CI and has no tests of its own. It drives
+review script that is not run in CI and has no tests of its own. The figures
+of this section and of Section 2.6 come from its runs on the cells as
+committed in 2adbf07, with the argument ``forward`` for the supply-side
+reading and ``device`` for the device's own, and ``drawn`` for the drawn
+separator. It drives
 one footless stage (the extracted osc_footless_nand2_1) from two separators,
 with fan-out 1, 4 or 8 on every separator output (the stage and its load
 gates, each a real extracted cell) and 1 fF plus 0.5 fF per fan-out of wire

@@ -334,8 +334,10 @@ listed below.
        With the drawn separator and the extracted footless stage, c2 of DN
        reads -25.2 ps at FO8 and tt that way, against 47.2 ps with vgs
        taken from the terminal on the supply side (47.3 ps by hand from the
-       saved waveform). A second run with a deck of its own, made by a
-       helper that did not see the sizing script, gave -26.1 and 46.1 ps
+       saved waveform), from ``benches/review/separator_sizing.tcl`` on
+       the cells of 2adbf07. A second run with a deck of its own, made by a
+       helper that did not see the sizing script and not kept in the
+       repository, gave -26.1 and 46.1 ps
        and found the pull-down current flowing from VSS into DN over that
        span. Read the device's way, the first stage alone is
        below zero at tt for the figures of the locked rows

@@ -126,6 +126,11 @@ proc osc::frame {} {
 # Devices and wiring, half-local coordinates
 # ----------------------------------------------------------------------------
 
+# centre of a pair of gate edges
+proc osc::mid {edges} {
+    return [expr {([lindex $edges 0] + [lindex $edges 1]) / 2.0}]
+}
+
 # diffusion rectangle: kind is n or p
 proc osc::diff {kind x1 y1 x2 y2} {
     paint [expr {$kind eq "n" ? "ndiff" : "pdiff"}] $x1 $y1 $x2 $y2
@@ -190,6 +195,14 @@ proc osc::via1x {x y} {
     paint via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
+# Metal2 strap centred on x across the VDD rail, from the via at half-local
+# y in the bottom half to its mirror in the top half
+proc osc::rail_strap {x y} {
+    variable cell_height
+    paint_global metal2 [expr {$x - 0.10}] [expr {$y - 0.145}] \
+        [expr {$x + 0.10}] [expr {$cell_height - $y + 0.145}]
+}
+
 # metal1 wire of width w along one axis, given as a centre line
 proc osc::wire {layer x1 y1 x2 y2 {w 0.16}} {
     set hw [expr {$w / 2.0}]
@@ -226,6 +239,21 @@ proc osc::pin_global {name index direction use x1 y1 x2 y2 {layer metal1}} {
     port use $use
     if {$use in {power ground}} {
         port shape abutment
+    }
+}
+
+# the three rails as VDD and VSS ports, VSS in two pieces
+proc osc::supply_pins {vdd_index vss_index} {
+    variable width
+    variable row_height
+    variable cell_height
+    variable rail_width
+    set half_rail [expr {$rail_width / 2.0}]
+    pin_global VDD $vdd_index inout power 0.0 [expr {$row_height - $half_rail}] \
+        $width [expr {$row_height + $half_rail}]
+    foreach y [list 0.0 $cell_height] {
+        pin_global VSS $vss_index inout ground 0.0 [expr {$y - $half_rail}] \
+            $width [expr {$y + $half_rail}]
     }
 }
 

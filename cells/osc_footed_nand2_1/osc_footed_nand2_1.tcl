@@ -56,10 +56,6 @@ set x_input_a 1.98
 set x_clock  0.90
 set strap    {0.15 0.35}
 
-proc mid {edges} {
-    return [expr {([lindex $edges 0] + [lindex $edges 1]) / 2.0}]
-}
-
 # ----------------------------------------------------------------------------
 # Heights (half-local y, um)
 # ----------------------------------------------------------------------------
@@ -109,7 +105,7 @@ set pad_input [box {0.56 1.26} {1.33 2.245}]
 set pad_clock [box {0.56 1.26} {2.425 3.38}]
 set pad_b_n   [box {1.81 3.15} {1.33 1.84}]
 set pad_a     [box {1.44 2.06} {0.40 1.84}]
-set bar_out   [box [list [expr {[mid $g_keep] - 0.13}] [expr {$x_out1 + 0.08}]] \
+set bar_out   [box [list [expr {[osc::mid $g_keep] - 0.13}] [expr {$x_out1 + 0.08}]] \
                    [list [expr {$t4 - $bar / 2.0}] [expr {$t4 + $bar / 2.0}]]]
 
 osc::begin $cell $width
@@ -175,7 +171,7 @@ proc draw_half {kind} {
 
     # keeper and output gates; both output fingers join above the strip
     osc::gate $g_keep [expr {$t4 - 0.15}] $cap_top
-    osc::pcont [mid $g_keep] $t4
+    osc::pcont [osc::mid $g_keep] $t4
     osc::gate $g_out1 $gate_low [expr {$cap_top + 0.13}]
     osc::gate $g_out2 [expr {$p_out_bot - $endcap}] [expr {$cap_top + 0.13}]
     osc::poly [lindex $g_out1 0] $cap_top [lindex $g_out2 1] [expr {$cap_top + 0.13}]
@@ -254,8 +250,7 @@ draw_half series
 set top $osc::cell_height
 osc::paint_global metal2 [lindex $strap 0] [expr {$via_foot - 0.10}] \
     [lindex $strap 1] [expr {$top - $via_foot + 0.10}]
-osc::paint_global metal2 [expr {$x_clock - 0.10}] [expr {$via_clock - 0.145}] \
-    [expr {$x_clock + 0.10}] [expr {$top - $via_clock + 0.145}]
+osc::rail_strap $x_clock $via_clock
 
 # ----------------------------------------------------------------------------
 # Pins
@@ -272,8 +267,6 @@ osc::pin B_N   4 input  signal {*}$pad_b_n
 osc::pin CLK   5 input  signal {*}$pad_clock
 osc::pin Y     6 output signal {*}$bar_out
 
-osc::pin_global VDD 8 inout power  0.0 3.56 $width 4.00
-osc::pin_global VSS 9 inout ground 0.0 -0.22 $width 0.22
-osc::pin_global VSS 9 inout ground 0.0 7.34 $width 7.78
+osc::supply_pins 8 9
 
 osc::finish $cell $build DoubleSite

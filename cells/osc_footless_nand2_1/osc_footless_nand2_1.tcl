@@ -49,10 +49,6 @@ set go1 {3.58 3.71}
 set go2 {4.09 4.22}
 set c2  {4.60 4.73}
 
-proc mid {edges} {
-    return [expr {([lindex $edges 0] + [lindex $edges 1]) / 2.0}]
-}
-
 # ----------------------------------------------------------------------------
 # Heights (half-local y, um)
 # ----------------------------------------------------------------------------
@@ -158,11 +154,11 @@ proc draw_half {kind} {
     osc::gate $ga  [expr {$tree_y - 0.15}] $gate_high
     osc::gate $gb  [expr {$tree_y - 0.15}] $gate_high
 
-    osc::pcont [mid $go1] $t2
-    osc::pcont [mid $go2] $t2
-    osc::pcont [mid $gk]  $t4
-    osc::pcont [mid $ga]  $tree_y
-    osc::pcont [mid $gb]  $tree_y
+    osc::pcont [osc::mid $go1] $t2
+    osc::pcont [osc::mid $go2] $t2
+    osc::pcont [osc::mid $gk]  $t4
+    osc::pcont [osc::mid $ga]  $tree_y
+    osc::pcont [osc::mid $gb]  $tree_y
 
     # pull-down gates: the right one always through a jog under the
     # dynamic node contact, the left one too where that contact is DN
@@ -175,7 +171,7 @@ proc draw_half {kind} {
         osc::pcont $jog_left $l1_pc
     } else {
         osc::gate $ga $gate_low $pd_y
-        osc::pcont [mid $ga] $pd_y y
+        osc::pcont [osc::mid $ga] $pd_y y
     }
 
     # supplies
@@ -191,11 +187,11 @@ proc draw_half {kind} {
     set wall_high [expr {[lindex $pc_top 1] - 0.08}]
     osc::wire metal1 $x0 $wall_low $x0 $wall_high
     osc::wire metal1 $x7 $wall_low $x7 $wall_high
-    osc::wire metal1 $x0 $t3 [mid $ga] $t3
-    osc::wire metal1 $x7 $t3 [mid $gb] $t3
+    osc::wire metal1 $x0 $t3 [osc::mid $ga] $t3
+    osc::wire metal1 $x7 $t3 [osc::mid $gb] $t3
     if {$kind eq "series"} {
-        osc::wire metal1 [mid $ga] $t3 [mid $ga] $tree_y
-        osc::wire metal1 [mid $gb] $t3 [mid $gb] $tree_y
+        osc::wire metal1 [osc::mid $ga] $t3 [osc::mid $ga] $tree_y
+        osc::wire metal1 [osc::mid $gb] $t3 [osc::mid $gb] $tree_y
     }
 
     # inputs to the pull-down gates; the left input is a wide pad over c1
@@ -203,8 +199,8 @@ proc draw_half {kind} {
     osc::wire metal1 $x6 $l1 $jog_right $l1 $bar
     osc::paint metal1 0.60 [lindex $nc_low 0] 1.04 1.88
     if {$kind eq "series"} {
-        osc::wire metal1 1.04 $l1 [mid $ga] $l1 $bar
-        osc::wire metal1 [mid $ga] $l1 [mid $ga] $pd_y
+        osc::wire metal1 1.04 $l1 [osc::mid $ga] $l1 $bar
+        osc::wire metal1 [osc::mid $ga] $l1 [osc::mid $ga] $pd_y
     }
 
     # dynamic node: strap across the tree gate route, then to the output gates
@@ -215,9 +211,9 @@ proc draw_half {kind} {
     osc::wire metal1 $x3 $wall_low $x3 $t2
     if {$kind eq "parallel"} {
         osc::wire metal1 $x1p [expr {[lindex $nc_wide 0] + 0.08}] $x1p $t2
-        osc::wire metal1 $x1p $t2 [mid $go2] $t2
+        osc::wire metal1 $x1p $t2 [osc::mid $go2] $t2
     } else {
-        osc::wire metal1 $x3 $t2 [mid $go2] $t2
+        osc::wire metal1 $x3 $t2 [osc::mid $go2] $t2
     }
 
     # output and keeper gate
@@ -225,7 +221,7 @@ proc draw_half {kind} {
     osc::via1 $x5 2.82
     osc::wire metal2 $x5 0.85 $x5 2.82 0.20
     osc::paint metal1 [expr {$x5 - 0.105}] [expr {$t4 - 0.105}] [expr {$x5 + 0.105}] 2.82
-    osc::wire metal1 [mid $gk] $t4 $x5 $t4 $bar
+    osc::wire metal1 [osc::mid $gk] $t4 $x5 $t4 $bar
 }
 
 # ----------------------------------------------------------------------------
@@ -250,8 +246,7 @@ osc::set_half bottom
 osc::via1x $p_strap $t4
 osc::set_half top
 osc::via1x $p_strap $t4
-osc::paint_global metal2 [expr {$p_strap - 0.10}] [expr {$t4 - 0.145}] \
-    [expr {$p_strap + 0.10}] [expr {7.56 - $t4 + 0.145}]
+osc::rail_strap $p_strap $t4
 
 # ----------------------------------------------------------------------------
 # Pins
@@ -268,8 +263,6 @@ osc::pin B_N   4 input  signal 2.82 1.33 4.49 1.54
 osc::pin P     5 input  signal 0.56 2.40 2.22 2.61
 osc::pin Y     6 output signal 2.82 2.40 3.98 2.61
 
-osc::pin_global VDD 8 inout power  0.0 3.56 $width 4.00
-osc::pin_global VSS 9 inout ground 0.0 -0.22 $width 0.22
-osc::pin_global VSS 9 inout ground 0.0 7.34 $width 7.78
+osc::supply_pins 8 9
 
 osc::finish $cell $build DoubleSite

@@ -113,8 +113,7 @@ draw_half
 osc::set_half top
 draw_half
 
-osc::paint_global metal2 [expr {$x_via - 0.10}] [expr {$y_p - 0.145}] \
-    [expr {$x_via + 0.10}] [expr {7.56 - $y_p + 0.145}]
+osc::rail_strap $x_via $y_p
 
 # ----------------------------------------------------------------------------
 # Pins
@@ -131,8 +130,6 @@ osc::set_half top
 osc::pin A_N 2 input  signal $left [expr {$y_in - $half_bar}]  [expr {$x_in + 0.08}]  [expr {$y_in + $half_bar}]
 osc::pin X_N 5 output signal $left [expr {$y_out - $half_bar}] [expr {$x_out + 0.08}] [expr {$y_out + $half_bar}]
 
-osc::pin_global VDD 6 inout power  0.0 3.56 $width 4.00
-osc::pin_global VSS 7 inout ground 0.0 -0.22 $width 0.22
-osc::pin_global VSS 7 inout ground 0.0 7.34 $width 7.78
+osc::supply_pins 6 7
 
 osc::finish $cell $build DoubleSite
