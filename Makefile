@@ -7,6 +7,7 @@ BUILD      := build
 KIT         = $(PDK_ROOT)/ihp-sg13g2
 MAGICRC     = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF    := signoff/oscchain.toml
+JOBS       ?= 2
 TOOLS      := tclsh xschem magic klayout ngspice netgen signoff
 
 export OSC_ROOT  := $(CURDIR)
@@ -21,15 +22,19 @@ CDL        := $(CELLS:%=$(BUILD)/lvs/%.cdl)
 GDS        := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF        := $(CELLS:%=$(BUILD)/views/lef/%.lef) $(BUILD)/views/lef/oscchain_site.lef
 VERILOG    := $(CELLS:%=$(BUILD)/views/verilog/%.v)
+EXTRACTED  := $(CELLS:%=$(BUILD)/extracted/%.spice)
+CORNERS    := tt ss
+LIB        := $(CORNERS:%=$(BUILD)/views/lib/oscchain_%.lib)
+CHAR       := $(wildcard char/*.tcl)
 
-.PHONY: all views check-env netlists layouts update-views lvs-klayout \
+.PHONY: all views check-env netlists layouts extracted update-views lvs-klayout \
         unit-tests signoff test clean
 .SECONDEXPANSION:
 .SECONDARY:
 
 all: views
 
-views: check-env netlists layouts $(LEF) $(VERILOG)
+views: check-env netlists layouts $(LEF) $(LIB) $(VERILOG)
 
 netlists: $(SPICE) $(CDL)
 
@@ -74,13 +79,31 @@ $(BUILD)/lef/clean/%.lef: $(BUILD)/lef/%.lef tech/lef_poly.tcl
 $(BUILD)/views/lef/%.lef: $(BUILD)/lef/clean/%.lef tech/stamp.tcl
 	tclsh tech/stamp.tcl "#" "Magic lef write and tech/lef_poly.tcl" cells/$*/$*.tcl $< $@
 
-$(BUILD)/views/verilog/%.v: cells/$$*/$$*.v tech/verilog_view.tcl
-	tclsh tech/verilog_view.tcl $* $@
+# signoff extract writes the netlists that every simulation of the cells uses
+extracted: $(BUILD)/extracted/.done
+
+$(BUILD)/extracted/.done: $(GDS) $(SPICE)
+	@mkdir -p $(BUILD)/log
+	signoff extract $(SIGNOFF) > $(BUILD)/log/extract.log 2>&1 || { tail -20 $(BUILD)/log/extract.log >&2; exit 1; }
+	@for cell in $(CELLS); do \
+	    test -s $(BUILD)/extracted/$$cell.spice || { echo "error: no extracted netlist of $$cell" >&2; exit 1; }; \
+	done
+	touch $@
+
+# one characteriser run writes the Liberty of every corner
+$(LIB) &: $(BUILD)/extracted/.done $(CHAR) $(LEF)
+	tclsh char/char.tcl -jobs $(JOBS) -lef $(BUILD)/views/lef -out $(BUILD)/views/lib
+
+$(BUILD)/views/verilog/%.v: cells/$$*/$$*.v tech/verilog_view.tcl char/libread.tcl char/liberty.tcl \
+        $(BUILD)/views/lib/oscchain_tt.lib
+	tclsh tech/verilog_view.tcl $* $@ $(BUILD)/views/lib/oscchain_tt.lib
 
 # copy the views just built over the committed ones
 update-views: views
 	cp $(LEF) views/lef/
 	cp $(VERILOG) views/verilog/
+	mkdir -p views/lib
+	cp $(LIB) views/lib/
 
 # ----------------------------------------------------------------------------
 # Checks

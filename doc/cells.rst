@@ -259,12 +259,11 @@ area. For that area it gives both rails of a dual-rail NAND2 and its own
 self-timed precharge.
 
 
-1.8 Delays of the vector run
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+1.8 Delays
+~~~~~~~~~~
 
-In the vector run at tt with the value 11 (``tclsh tests/run_vectors.tcl`` at
-commit 6fd06b6, schematic netlist with the 0.96 um series NMOS), Y_N rose
-83.0 ps after A rose through 50 % and fell 165.8 ps after A fell through 50 %.
+The cell's arc delays at 50 ps and 10 fF are listed with those of the other
+cells in Section 4.
 
 
 2 osc_separator_1
@@ -744,17 +743,234 @@ sg13g2_nand2_1 and 0.82 times osc_footless_nand2_1. For that area it gives
 both rails of a dual-rail NAND2.
 
 
-4 Checks
+4 Delays
+--------
+
+The delays and output slews of every arc at an input slew of 50 ps and a
+load of 10 fF are listed below, read from the committed Liberty files by
+``tclsh char/datasheet.tcl`` and, for sg13g2_nand2_1, from the kit's
+``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``
+at the same point. The Liberty files are those of the characterisation run
+described in *oscchain characterisation* on the cells of this release. A
+rising footless arc is an evaluation delay and a falling one the precharge
+delay from the last rail of the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 16 9 9 9 9
+
+   * - Cell
+     - Arc
+     - Condition
+     - tt delay (ps)
+     - tt slew (ps)
+     - ss delay (ps)
+     - ss slew (ps)
+   * - osc_footless_nand2_1
+     - A_N to Y rise
+     - ``!P & !B_N``
+     - 96.9
+     - 55.3
+     - 143.0
+     - 86.0
+   * - osc_footless_nand2_1
+     - A_N to Y fall
+     - ``P & !B_N``
+     - 218.7
+     - 67.2
+     - 343.0
+     - 107.7
+   * - osc_footless_nand2_1
+     - B_N to Y rise
+     - ``!P & !A_N``
+     - 97.3
+     - 55.3
+     - 143.7
+     - 85.9
+   * - osc_footless_nand2_1
+     - B_N to Y fall
+     - ``P & !A_N``
+     - 229.1
+     - 67.1
+     - 360.2
+     - 107.7
+   * - osc_footless_nand2_1
+     - A to Y_N rise
+     - ``!P & B``
+     - 103.2
+     - 57.1
+     - 154.2
+     - 88.7
+   * - osc_footless_nand2_1
+     - A to Y_N fall
+     - ``P & !B``
+     - 227.1
+     - 64.1
+     - 352.7
+     - 103.0
+   * - osc_footless_nand2_1
+     - B to Y_N rise
+     - ``!P & A``
+     - 103.7
+     - 57.1
+     - 156.3
+     - 88.7
+   * - osc_footless_nand2_1
+     - B to Y_N fall
+     - ``P & !A``
+     - 209.5
+     - 63.9
+     - 325.8
+     - 102.5
+   * - osc_separator_1
+     - A to X rise
+     - ``!P``
+     - 189.3
+     - 218.9
+     - 326.7
+     - 394.7
+   * - osc_separator_1
+     - P to X rise
+     - ``A``
+     - 190.1
+     - 219.0
+     - 331.6
+     - 394.7
+   * - osc_separator_1
+     - P to X fall
+     - ``A``
+     - 44.0
+     - 29.8
+     - 58.6
+     - 44.4
+   * - osc_separator_1
+     - A_N to X_N rise
+     - ``!P``
+     - 189.3
+     - 218.9
+     - 326.7
+     - 394.7
+   * - osc_separator_1
+     - P to X_N rise
+     - ``A_N``
+     - 190.1
+     - 219.0
+     - 331.6
+     - 394.7
+   * - osc_separator_1
+     - P to X_N fall
+     - ``A_N``
+     - 44.0
+     - 29.8
+     - 58.6
+     - 44.4
+   * - osc_footed_nand2_1
+     - CLK to Y rise
+     - ``A_N | B_N``
+     - 106.2
+     - 56.6
+     - 161.2
+     - 88.0
+   * - osc_footed_nand2_1
+     - CLK to Y fall
+     - ``A_N | B_N``
+     - 148.4
+     - 55.6
+     - 224.4
+     - 89.7
+   * - osc_footed_nand2_1
+     - A_N to Y rise
+     - ``CLK & !B_N``
+     - 101.1
+     - 56.6
+     - 149.6
+     - 88.0
+   * - osc_footed_nand2_1
+     - B_N to Y rise
+     - ``CLK & !A_N``
+     - 101.8
+     - 56.6
+     - 150.8
+     - 88.0
+   * - osc_footed_nand2_1
+     - CLK to Y_N rise
+     - ``A & B``
+     - 118.2
+     - 58.6
+     - 181.7
+     - 91.3
+   * - osc_footed_nand2_1
+     - CLK to Y_N fall
+     - ``A & B``
+     - 146.8
+     - 55.4
+     - 221.6
+     - 89.2
+   * - osc_footed_nand2_1
+     - A to Y_N rise
+     - ``CLK & B``
+     - 110.2
+     - 58.7
+     - 165.8
+     - 91.3
+   * - osc_footed_nand2_1
+     - B to Y_N rise
+     - ``CLK & A``
+     - 112.8
+     - 58.7
+     - 171.1
+     - 91.3
+   * - sg13g2_nand2_1
+     - A to Y rise
+     - ``any``
+     - 60.4
+     - 55.6
+     - 85.6
+     - 81.0
+   * - sg13g2_nand2_1
+     - A to Y fall
+     - ``any``
+     - 80.1
+     - 72.3
+     - 120.5
+     - 114.6
+   * - sg13g2_nand2_1
+     - B to Y rise
+     - ``any``
+     - 65.3
+     - 58.9
+     - 91.9
+     - 85.8
+   * - sg13g2_nand2_1
+     - B to Y fall
+     - ``any``
+     - 84.4
+     - 70.2
+     - 128.1
+     - 112.7
+
+At tt the footless gate evaluates in 97 to 104 ps at this point, against 60
+to 84 ps for sg13g2_nand2_1, and the footed gate in 101 to 118 ps. The
+separator passes a rising rail in 189 ps through its 0.15 um PMOS, which
+constraint 1 keeps narrow, and a rail driven by it rises with a 219 ps slew
+at 10 fF.
+
+
+5 Checks
 --------
 
 Sign-off (signoff 1.6c) was run on the three cells by ``make test``, which
-``.ci/run`` calls, on a fresh clone of commit 5010ced on two cores
-(``taskset -c 0,1``), and ended with SIGNOFF OPEN. The whole run took 148 s. The checks lock, drc, abutment, lvs, pex, lef,
-original, logic and rebuilt passed for every cell. The checks liberty and
-arcs are open because there is no Liberty yet, routed because no block is
-placed and routed yet, and spec because the chain, ring, constraint and
-mismatch benches are not written yet. The scope of the passed checks that
-have one, and of the project's own runs, is listed below.
+``.ci/run`` calls, on a fresh clone of commit @COMMIT@ on two cores
+(``taskset -c 0,1``), and ended with SIGNOFF OPEN. The whole CI run took
+@TIME@ s. The checks lock, drc, abutment, lvs, pex, lef, original, logic and
+rebuilt passed for every cell. The liberty and arcs checks passed every item
+but three, which stand as ``tool:`` rows in ``signoff/pending``: the
+completeness of the footless cell's Y_N arcs at tt and ss, and the
+capacitance of its rail A (*oscchain characterisation*, Section 7). The
+routed check is open because no block is placed and routed yet, and spec
+because the chain, ring, constraint and mismatch benches are not written
+yet; its row ``footless_c2_at_max_transition`` passed. The scope of the
+passed checks that have one, and of the project's own runs, is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -776,21 +992,36 @@ have one, and of the project's own runs, is listed below.
      - Magic extraction against the xschem netlist, compared by netgen.
    * - sign-off logic
      - passed
-     - The Verilog side at tt 1.20 V 25 C and ss 1.08 V 125 C. The
-       footless cell runs its 17 vectors, the separator runs from
-       ``precharge = "P"`` and the footed cell from ``legal`` and
-       ``precharge = "!CLK"``.
+     - The Verilog and Liberty functions at tt 1.20 V 25 C and ss 1.08 V
+       125 C. The footless cell runs its 49 vectors, the separator runs
+       from ``legal`` and ``precharge = "P"`` and the footed cell from
+       ``legal``, which admits the spacer, and ``precharge = "!CLK"``.
+   * - sign-off liberty
+     - passed but for two ``tool:`` items
+     - OpenSTA and Yosys read both Liberty files with no complaint; pins,
+       area, conditions and senses agree with the other views, and every
+       Verilog delay comes from the tables.
+   * - sign-off arcs
+     - passed but for two ``tool:`` items
+     - One grid point of every delay and slew table that sign-off can
+       show, pin capacitance, the energy of each output and three leakage
+       states of each cell, at tt and ss.
+   * - sign-off spec, ``footless_c2_at_max_transition``
+     - passed
+     - 31.65 ps at tt and 154.93 ps at ss for a 600 ps fall slew, against
+       at least 6 ps.
    * - sign-off rebuilt
      - passed
-     - The committed LEF and Verilog views against those just built.
+     - The committed LEF, Liberty and Verilog views against those just
+       built.
    * - ``make lvs-klayout``
      - match
      - The kit's KLayout LVS deck (``run_lvs.py``, flat) on the GDS of each
        cell against its xschem netlist.
-   * - ``tclsh tests/run_vectors.tcl``
-     - correct
-     - osc_footless_nand2_1 only, on the schematic netlist with 5 fF on each
-       output, at tt and ss, for every input value.
+   * - ``tests/test_liberty_own.tcl``
+     - passed
+     - The falling Y_N arcs and rail A's falling edge of the footless cell,
+       and ``max_capacitance`` of Y, at tt and ss.
 
 The sign-off figures of area are 39.917 um2 (osc_footless_nand2_1), 25.402
 um2 (osc_separator_1) and 32.659 um2 (osc_footed_nand2_1).

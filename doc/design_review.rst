@@ -4,7 +4,8 @@ Design review findings
 The oscchain plan was reviewed before design work began. The first review
 worked concrete cases with the kit's models and kept ten faults (DR-1 to DR-10,
 described in *Design review of the first plan*). A second review added five
-cases (R2-1 to R2-5) that were reasoned from the plan. Each finding is kept
+cases (R2-1 to R2-5) that were reasoned from the plan, and a review of their
+fixes kept four more (A-1 to A-4). Each finding is kept
 here with its failing case, its severity, the fix or the reason why none is
 made, and the test or run that covers it. Where that cover is not built yet,
 the entry names the step of the order of work (*oscchain architecture*,
@@ -48,9 +49,12 @@ The findings of both reviews are listed in the table below.
      - Footless cells carry no arc from P. Their falling arcs are data arcs
        in which the last rail of a tree falls while its other rails are
        already 0 (Section 5).
-     - Not built yet. The liberty and arcs checks on the characteriser's
-       Liberty with no arc left unsimulated (step 3, ``oscchain:liberty:*``
-       and ``oscchain:arcs:*``).
+     - The liberty and arcs checks on the characteriser's Liberty (step 3).
+       No arc from P is written. Sign-off cannot show the falling arcs of
+       Y_N, where the last rail of the series tree falls with the other at
+       0, because its function A & B changes no output there. Those arcs
+       are simulated by ``tests/test_liberty_own.tcl`` and kept open as
+       the ``tool:`` rows of ``oscchain:liberty`` and ``oscchain:arcs``.
    * - DR-3
      - Synthesis with the kit's Liberty removes a gate whose output is left
        open. Every FO4 and FO8 chain of the die would shrink to FO1 while
@@ -71,7 +75,7 @@ The findings of both reviews are listed in the table below.
        set by the type of network (Section 6.3). Each bench runs both data
        values so that every node discharges.
      - Not built yet. The constraint benches and the margin read from one
-       saved waveform (step 8, ``plan:bench:constraints`` and
+       saved waveform (step 7, ``plan:bench:constraints`` and
        ``plan:check:figures_second_calculation``).
    * - DR-5
      - At FO8 and tt a 0.3 um separator NMOS gave c2 = -46 ps, against
@@ -82,9 +86,9 @@ The findings of both reviews are listed in the table below.
        and the separator and output-inverter NMOS set constraint 2. Benches
        run at FO1, FO4 and FO8, Monte Carlo at FO4 and FO8, and a corner
        study is added (Sections 2.1 and 6.3).
-     - Not built yet. The nominal and sampled constraint rows and
-       ``signoff/study.toml`` (step 8, ``plan:bench:constraints`` and
-       ``plan:study:corners``).
+     - Not built yet. The nominal constraint rows (step 7) and the sampled
+       rows and ``signoff/study.toml`` (step 8), kept open by
+       ``plan:bench:constraints`` and ``plan:study:corners``.
    * - DR-6
      - The domino chains hold 8,568 transistors and, at 5.25 ms per
        transistor per ns, take 29 minutes on two cores by themselves. The
@@ -105,7 +109,7 @@ The findings of both reviews are listed in the table below.
        lasts 20 ns, and ring benches run at least 60 ns (Sections 6.1 and
        6.2).
      - Not built yet. The chain ``functional`` rows and the ring swing rows
-       at ss (steps 6 and 7, ``plan:bench:chains`` and
+       at ss (steps 6 and 9, ``plan:bench:chains`` and
        ``plan:bench:rings``).
    * - DR-8
      - Fifty clean samples only bound the violation rate below 5.8 % at
@@ -125,8 +129,9 @@ The findings of both reviews are listed in the table below.
      - critical (together with DR-6)
      - One ngspice process serves one arc at one corner and loops over the
        points with ``alterparam``, at about 0.36 s a point (Section 5).
-     - Not built yet. The CI time recorded in the characterisation issue
-       (step 3, ``oscchain:liberty:*``).
+     - The characteriser runs one process per arc and corner with
+       ``alterparam`` (step 3). Its time and the CI time are given in
+       *oscchain characterisation*, Section 9.
    * - DR-10
      - At 10 fF the arc is 85 ps and the output inverter alone 46 ps, so a
        table halved by a bug (43 ps) would lie within 7 % of the hand value.
@@ -136,7 +141,7 @@ The findings of both reviews are listed in the table below.
      - Each kind of bench figure is compared with a second calculation
        whose window rejects half and double the value (Section 6.4).
      - Not built yet. One test per row of the second-calculation table
-       (steps 6 to 8, ``plan:check:figures_second_calculation``).
+       (steps 6 to 9, ``plan:check:figures_second_calculation``).
    * - R2-1
      - A die whose gates violate c1 or c2 by about 10 ps still shifts out
        correct scan values, returns completion to 0, keeps the 11 detector
@@ -147,7 +152,7 @@ The findings of both reviews are listed in the table below.
      - A footless array on its own supply pad has scan-selected delays
        between separator P and gate P that remove each overlap. Its charge
        per cycle is compared with and without the delays.
-     - Not built yet. The constraint monitor of the die (step 9,
+     - Not built yet. The constraint monitor of the die (step 10,
        ``plan:die:constraint_monitor``).
    * - R2-2
      - Fixed crossing thresholds leave out the threshold mismatch of the
@@ -170,15 +175,16 @@ The findings of both reviews are listed in the table below.
      - The rail fall slew at which c2 less three sigma reaches zero is
        written as max_transition on footless inputs with a matching
        max_capacitance, and routed blocks are checked against both.
-     - Not built yet. The limits on footless inputs written by the
-       characteriser and the routed check against them (steps 3 and 4,
-       ``plan:char:footless_max_transition``). A one-gate run at tt on the
-       extracted osc_footless_nand2_1 (deck ``benches/review/r2_3_c2_slew.sp``)
-       shows the effect: c2 of node DN falls from +37 ps at a 200 ps fall
-       slew to zero at 832 ps with thresholds taken at 0.05 V drain bias,
-       and to zero at 300 ps with thresholds taken in saturation. The case
-       therefore holds inside the planned table range, and the threshold
-       bias must be fixed before the limit is set.
+     - The characteriser's one-gate c2 bench and the sign-off row
+       ``footless_c2_at_max_transition`` (step 3), and the routed check
+       against both limits (step 4, ``plan:die:core``). With device events
+       the case does not hold at tt or ss inside the table range, but it
+       does at ff (case C-1, Section 7 below). Before the bench was
+       written, a one-gate run at tt on the extracted osc_footless_nand2_1
+       (deck ``benches/review/r2_3_c2_slew.sp``) put c2 of node DN at zero
+       for an 832 ps fall slew with thresholds taken at 0.05 V drain bias,
+       and for 300 ps with thresholds taken in saturation, which showed
+       that the threshold bias had to be fixed before the limit was set.
    * - R2-4
      - The energy windows open at 15 and 25 ns and miss the recharge of
        every PC node at the evaluation edge (5 ns). For the FO4 chain this
@@ -207,7 +213,56 @@ The findings of both reviews are listed in the table below.
        constraint benches run once with the P network extracted from the
        routed core.
      - Not built yet. The P network of the die and the extracted constraint
-       run (step 9, ``plan:die:p_network_skew``).
+       run (step 10, ``plan:die:p_network_skew``).
+   * - A-1
+     - A discharged node's pull-down carries 38 pA while fully on and each
+       tree 25 to 33 pA before P falls, so a current threshold of
+       100 nA x W/L marks none of the switching. Coupling pushes DP to
+       1.435 V and -0.34 V at the P edges, each device crosses such a
+       threshold two to six times per edge, and c1 of DP read +50 ps or
+       0.0 ps by the crossing taken.
+     - critical
+     - A device conducts while its gate overdrive is positive, with vth
+       read from the device (Section 6.3), and vgs taken against the
+       terminal on its network's supply side (case S-1 below).
+     - ``tests/test_c2_slew.tcl``, case ``a1_event_at_overdrive_crossing``:
+       a saved waveform of the c2 bench in which DN lies below VSS at the
+       event, where the pull-down stop is taken at the overdrive crossing
+       and not where the device's own reading ends. The constraint benches
+       follow in step 7 (``plan:bench:constraints``).
+   * - A-2
+     - One footless NAND2 with 50 ps ideal P edges: the P source delivered
+       -4.16 fJ at the fall and +6.94 fJ at the rise, or -333 fJ in the
+       evaluation window of the 80 gates of the FO4 chain, while the footed
+       chain's CLK counts positive in its own window.
+     - major
+     - P, CLK and the data inputs are driven through kit buffers on the
+       measured supply, and only supply energy is counted (Section 6.1).
+     - Not built yet. The chain benches (step 6,
+       ``plan:bench:chain_energy_window``) and the energy second calculation
+       (``plan:check:figures_second_calculation``).
+   * - A-3
+     - Gate P delayed 250 ps against separator P with a weak separator gave
+       c1 = -87 ps and 37.54 fC a cycle against 38.71 fC with no delay,
+       because the charge that a rising rail lifts into PC comes from the
+       data supply.
+     - major
+     - The monitor's separators and data drivers share its supply, and its
+       step first simulates charge against delay (Section 7).
+     - Not built yet. The constraint monitor (step 10,
+       ``plan:die:constraint_monitor``).
+   * - A-4
+     - The schematic's XMN_DP_A is X16 after extraction; a probe of the
+       schematic name read 0 with no warning, and a probe of X16 would read
+       another device after a layout edit.
+     - major
+     - Benches that probe devices are sign-off ``command`` benches that
+       find each device by its terminal nets, W and L, and fail unless
+       exactly one matches (Section 6.3).
+     - ``char/devices.tcl`` with ``tests/test_c2_slew.tcl``, cases
+       ``finder_no_match``, ``finder_two_matches`` and
+       ``command_two_matching_devices``, and the c2 bench that uses it. The
+       constraint benches follow in step 7.
 
 
 2 Review of the template as built
@@ -244,7 +299,7 @@ the built cell. Three cases survived; they are listed below.
        leaves out.
      - The layout of osc_footless_nand2_1, with sign-off's drc, lvs and
        abutment. The remaining spine delay stays open as
-       ``plan:bench:p_spine_rc`` until the constraint benches (step 8)
+       ``plan:bench:p_spine_rc`` until the constraint benches (step 7)
        account for it.
    * - T-2
      - Magic's LEF put the poly of each net into its port and the rest into
@@ -280,16 +335,17 @@ finding asked. Its runs are described in *oscchain cell datasheet* (Section
 3 Status of the second review
 -----------------------------
 
-Every case of the second review concerns a part that is not built yet, so
-each is kept open by a pending row, as listed below.
+The cases of the second review and their state are listed below.
 
 - R2-1 is not built yet (constraint monitor of the die) and is kept open by
   ``plan:die:constraint_monitor``.
 - R2-2 is not built yet (threshold shift in the Monte Carlo benches) and is
   kept open by ``plan:bench:constraints_threshold_mismatch``.
-- R2-3 is not built yet (max_transition and max_capacitance on footless
-  inputs) and is kept open by ``plan:char:footless_max_transition``. The
-  one-gate run confirms the case.
+- R2-3 is built for the first release's corners: the characteriser sets
+  max_transition and max_capacitance on footless inputs, and sign-off's
+  row ``footless_c2_at_max_transition`` holds it. The limit at ff is case
+  C-1, kept open by ``plan:char:ff_limit``, and the routed check against
+  both limits comes with the routed block (``plan:die:core``).
 - R2-4 is not built yet (energy window of the domino chain benches) and is
   kept open by ``plan:bench:chain_energy_window``. The one-gate run confirms
   the case.
@@ -344,10 +400,108 @@ listed below.
        ``constraints_fo1_c2`` (c2 of DP, -2.1 ps) and ``constraints_fo8_c2``.
      - major, because it decides the sign of the margins that the study
        reports
-     - None in the plan yet. The separator was sized with the supply-side
-       reading. The one-gate c2 sweep of the characterisation (step 3) and
-       the constraint benches (step 7) use the same events and must choose
-       the reading. The choice changes Section 6.3 of the plan, so it needs
-       a review of its own.
-     - Not built yet. The c2 sweep of step 3 and the constraint benches of
-       step 7 (``plan:bench:constraints_event_source``).
+     - A device's overdrive is taken from its gate against the terminal on
+       the supply side of its network, with the device's own vth, held at
+       its last forward value while the device is reversed. The rule was
+       reviewed on its own (Section 6 below) and is used by the c2 bench of
+       the characterisation (step 3).
+     - ``char/events.tcl`` with ``tests/test_c2_slew.tcl``, cases
+       ``events_held_vth`` and ``a1_event_at_overdrive_crossing``. The
+       constraint benches follow in step 7
+       (``plan:bench:constraints_event_source``).
+
+
+6 Review of the event rule
+--------------------------
+
+The fix of case S-1 changes Section 6.3 of the plan, so one reviewer who had
+no part in the plan or the change read the requirements and the plan with
+the new rule, and worked cases with decks of its own on the extracted cells
+(an FO8 stage chain with P driven through sg13g2_buf_4 and sg13g2_buf_16,
+one-gate slew sweeps at tt, ss and ff, 30 mismatch samples with seeds 1001
+to 1030, and a sweep of P skew). Its decks are not kept in the repository.
+It found no case in which the rule passes a node through which charge flows
+from VDD to VSS. Two faults survived, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E-1
+     - When P falls, the rising PC nodes push the inner tree node tn of
+       stage 1 to 1.33 to 1.49 V. The outer tree PMOS is then reversed and
+       returns charge to VDD, yet the rule keeps it on until its gate passes
+       VDD - \|vth\|. Over 30 samples at FO8 and tt, c1 of DN read a mean
+       of +7.7 ps with sigma 3.3 ps (one sample at -1.2 ps, mean less three
+       sigma -2.1 ps), while at most 1.5e-6 fC flowed from VDD through the
+       tree in any sample.
+     - major, because c1 then reads 30 to 50 ps low and can decide the
+       study's verdict, although the design is no less safe
+     - The event is named the device's switching, not its conduction, and
+       the constraint benches also print the charge from VDD to VSS through
+       each node per edge, so that a negative margin with no such charge is
+       seen as an effect of the rule. Taking a reversed device as off is no
+       fix, since c2 would then follow DN's coupling below VSS.
+     - Not built yet. The constraint benches (step 7,
+       ``plan:bench:constraints_event_source``).
+   * - E-2
+     - The upper device of the series stack and the inner tree devices are
+       read against the inner nodes sn, tn and tp, which pass the rails at
+       the P edges (sn to -0.348 V, tn to 1.489 V, tp to 1.518 V). Their
+       events follow that coupling (the upper DP device turned off 16 ps
+       after the lower one), and their held vth is 21 to 29 mV old when
+       they turn forward again. In every run a device on a rail decided
+       the event, so no margin moved.
+     - minor, until a cell has a tree in which an inner device decides
+       (the three-high trees of the AOI21)
+     - An inner-node device is read against its inner node clamped at the
+       rail of its network.
+     - Not built yet. The constraint benches (step 7) and the AOI21 (step
+       5), kept open by ``plan:bench:constraints_event_source``.
+
+The reviewer also swept one gate's fall slew with the new rule and found
+the least c2 at ss growing with slew, at tt reaching 6 ps only beyond 2 ns
+of ramp, and at ff already at -74 ps for a 1000 ps ramp. It concluded that
+Section 5's limit taken at the slower corner is the loosest, not the
+tightest. The characteriser therefore takes the least limit over its
+corners; the fast corner is case C-1 below.
+
+
+7 Findings of the characterisation
+----------------------------------
+
+The c2 bench of the characteriser (*oscchain characterisation*, Section 6)
+found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C-1
+     - With the events of Section 6.3, the least c2 of one footless gate
+       stays above 6 ps at tt up to an 899 ps fall slew, and at ss it grows
+       with slew (25.95 ps at 20 ps, 154.93 ps at 600 ps, above 200 ps from
+       1.2 to 3.2 ns), so neither corner limits the footless rails inside
+       the table's 600 ps. At ff (1.32 V, -40 C) the same bench reaches
+       6 ps at 109 ps. The first release has no ff corner, so its
+       max_transition of 600 ps does not hold at ff.
+     - major, because a block timed against the first release's Liberty
+       can break constraint 2 at the fast corner
+     - None in this release. The ff corner of the second release must
+       carry its own limit, and the limit of every Liberty is to be the
+       least over all corners.
+     - ``plan:char:ff_limit``. The tt and ff figures are from ``tclsh
+       char/c2_slew.tcl sweep`` with ``--corner tt --slews "300 600 1200"``
+       and ``--corner ff`` on the cells of this step, the ss figures from
+       the characteriser's own sweep and, past 600 ps, from a run of the
+       same script with slews up to 3200 ps.

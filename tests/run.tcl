@@ -38,7 +38,6 @@ if {[llength $argv] == 0} {
         fail "the default suite list was asked for from inside a suite"
     }
     set suites [lsort [glob -nocomplain -directory [file join $root tests] test_*.tcl]]
-    set checks [list [file join $root tests run_vectors.tcl]]
 }
 if {[llength $suites] + [llength $checks] == 0} {
     fail "no suites to run"

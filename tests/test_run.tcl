@@ -105,19 +105,13 @@ file copy [file join $root tests run.tcl] [file join $tree tests]
 file copy [fixture pass] [file join $tree tests test_b.tcl]
 file copy [fixture fail] [file join $tree tests test_a.tcl]
 file copy [fixture pass] [file join $tree tests other_pass.tcl]
-file copy [fixture fail] [file join $tree tests run_vectors.tcl]
 set runner [file join $tree tests run.tcl]
 
 check default_list {} \
-    1 "5 passed, 2 failed" {{FAIL test_a.tcl} {PASS test_b.tcl} {FAIL run_vectors.tcl}} \
+    1 "5 passed, 1 failed" {{FAIL test_a.tcl} {PASS test_b.tcl}} \
     {OSC_TEST_RUN -unset}
 check default_list_inside_run {} \
     1 "" {} {OSC_TEST_RUN 1}
-
-file delete [file join $tree tests run_vectors.tcl]
-check default_check_missing {} \
-    1 "5 passed, 2 failed" {{FAIL test_a.tcl} {PASS test_b.tcl} {FAIL run_vectors.tcl}} \
-    {OSC_TEST_RUN -unset}
 
 set runner [file join $root tests run.tcl]
 

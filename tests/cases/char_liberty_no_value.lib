@@ -1,0 +1,4 @@
+/* char_liberty_no_value.lib    an attribute without a value */
+library (no_value) {
+  time_unit : ;
+}

@@ -1,0 +1,199 @@
+# ============================================================================
+# test_liberty_own.tcl    Liberty figures that sign-off does not simulate
+# ============================================================================
+
+package require Tcl 8.6
+
+set root    [file normalize [file join [file dirname [info script]] ..]]
+set scratch [file join $root build test liberty_own]
+set libs    [file join $root build views lib]
+set netlists [file join $root build extracted]
+
+source [file join $root tests harness.tcl]
+source [file join $root char corners.tcl]
+source [file join $root char libread.tcl]
+source [file join $root char liberty.tcl]
+
+file delete -force $scratch
+file mkdir $scratch
+
+# ----------------------------------------------------------------------------
+# Procedures
+# ----------------------------------------------------------------------------
+
+# Timing group of a cell for a related pin and edge.
+proc group_of {library cell output related edge} {
+    set pin [osc::libread::child [osc::libread::child $library cell $cell] pin $output]
+    set found {}
+    foreach timing [osc::libread::children $pin timing] {
+        if {[osc::libread::attribute $timing related_pin] eq $related
+                && [llength [osc::libread::children $timing cell_$edge]] == 1} {
+            lappend found $timing
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] $edge groups from $related to $cell/$output"
+    }
+    return [lindex $found 0]
+}
+
+# One footless gate driven through a step list (2 ns a step, 20 ps edges),
+# the last step at the given slew; prints delay, slew and the related
+# source's charge over the arc.
+proc footless_run {name corner_name steps related output slew load} {
+    global scratch netlists env
+    set corner [osc::corners::get $corner_name]
+    set vdd [dict get $corner vdd]
+    set levels {P 1 A 0 A_N 0 B 0 B_N 0}
+    set points [dict create]
+    dict for {pin level} $levels {
+        dict set points $pin [list 0 [expr {$level * $vdd}]]
+    }
+    set time 1e-9
+    set last [expr {[llength $steps] - 1}]
+    set index 0
+    foreach step $steps {
+        foreach {pin level} $step {
+            set ramp [expr {$index == $last ? $slew / 0.6 : 20e-12}]
+            dict lappend points $pin $time [expr {[dict get $levels $pin] * $vdd}] \
+                [expr {$time + $ramp}] [expr {$level * $vdd}]
+            dict set levels $pin $level
+        }
+        if {$index < $last} {
+            set time [expr {$time + 2e-9}]
+        }
+        incr index
+    }
+    set arc $time
+    set stop [expr {$arc + $slew / 0.6 + 3e-9}]
+    set in_edge [expr {[dict get $levels $related] ? "RISE" : "FALL"}]
+    set out_edge [expr {$in_edge eq "RISE" ? "RISE" : "FALL"}]
+    set text "* $name\n[osc::corners::header $corner]"
+    append text ".include [file join $netlists osc_footless_nand2_1.spice]\n"
+    append text "X1 a a_n b b_n p y y_n vdd 0 osc_footless_nand2_1\nVdd vdd 0 $vdd\n"
+    dict for {pin list} $points {
+        append text "V[string tolower $pin] [string tolower $pin] 0 PWL([join [lmap value $list {format %.6g $value}]])\n"
+    }
+    append text "Cy y 0 $load\nCyn y_n 0 $load\n.control\nset num_threads = 1\n"
+    append text "tran 1p [format %.6g $stop] 0 2p\n"
+    set half [expr {$vdd / 2}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set node [string tolower $output]
+    set source "v[string tolower $related]"
+    append text "meas tran delay TRIG v([string tolower $related]) VAL=$half $in_edge=1 TD=[format %.6g $arc] TARG v($node) VAL=$half $out_edge=1 TD=[format %.6g $arc]\n"
+    if {$out_edge eq "RISE"} {
+        append text "meas tran first WHEN v($node)=$low RISE=1 TD=[format %.6g $arc]\n"
+        append text "meas tran second WHEN v($node)=$high RISE=1 TD=[format %.6g $arc]\n"
+    } else {
+        append text "meas tran first WHEN v($node)=$high FALL=1 TD=[format %.6g $arc]\n"
+        append text "meas tran second WHEN v($node)=$low FALL=1 TD=[format %.6g $arc]\n"
+    }
+    append text "meas tran charge INTEG i($source) FROM=[format %.6g $arc] TO=[format %.6g [expr {$arc + 1e-9}]]\n"
+    append text "echo figures \$&delay \$&first \$&second \$&charge\n.endc\n.end\n"
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set handle [open [file join $folder deck.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+    set status [catch {exec env PDK=ihp-sg13g2 sh -c "cd '$folder' && exec ngspice -b deck.sp" 2>@1} log]
+    if {$status || ![regexp -line {^figures (\S+) (\S+) (\S+) (\S+)$} $log -> delay first second charge]
+            || ![string is double -strict $delay] || ![string is double -strict $charge]} {
+        error "ngspice run $name gave no figures"
+    }
+    return [list $delay [expr {abs($second - $first)}] [expr {abs($charge) / $vdd}]]
+}
+
+proc within {table simulated} {
+    return [expr {abs($table - $simulated) <= max(0.05 * abs($simulated), 2e-12)}]
+}
+
+# ----------------------------------------------------------------------------
+# Footless falling arcs of Y_N and the falling edge of rail A
+# ----------------------------------------------------------------------------
+
+# Y_N holds 1 until both A and B are 0; sign-off's function cannot show that
+# arc, so it is simulated here at the middle grid point of each corner.
+set arcs {
+    A {{P 0} {B 1} {A 1} {P 1} {B 0} {A 0}}
+    B {{P 0} {A 1} {B 1} {P 1} {A 0} {B 0}}
+}
+foreach corner_name {tt ss} {
+    set path [file join $libs oscchain_$corner_name.lib]
+    if {[catch {osc::libread::load $path} library]} {
+        record $corner_name/liberty 0 $library
+        continue
+    }
+    foreach {related steps} $arcs {
+        set name $corner_name/$related-Y_N/fall
+        if {[catch {
+            set timing [group_of $library osc_footless_nand2_1 Y_N $related fall]
+            lassign [osc::libread::table $library [lindex [osc::libread::children $timing cell_fall] 0]] \
+                index1 index2 delays
+            lassign [osc::libread::table $library [lindex [osc::libread::children $timing fall_transition] 0]] \
+                index1 index2 slews
+            set slew [expr {[lindex $index1 2] * 1e-9}]
+            set load [expr {[lindex $index2 2] * 1e-12}]
+            lassign [footless_run [string map {/ _} $name] $corner_name $steps $related Y_N $slew $load] \
+                delay output_slew capacitance
+            set table_delay [expr {[lindex $delays 2 2] * 1e-9}]
+            set table_slew [expr {[lindex $slews 2 2] * 1e-9}]
+        } message]} {
+            record $name 0 $message
+            continue
+        }
+        record $name/delay [within $table_delay $delay] \
+            [format "table %.1f ps, ngspice %.1f ps" [expr {$table_delay * 1e12}] [expr {$delay * 1e12}]]
+        record $name/slew [within $table_slew $output_slew] \
+            [format "table %.1f ps, ngspice %.1f ps" [expr {$table_slew * 1e12}] [expr {$output_slew * 1e12}]]
+
+        # the larger phase of rail A is this falling edge
+        if {$related eq "A"} {
+            set stated [expr {[osc::libread::attribute \
+                [osc::libread::child [osc::libread::child $library cell osc_footless_nand2_1] pin A] capacitance] * 1e-12}]
+            record $corner_name/capacitance/A [expr {abs($stated - $capacitance) <= 0.1 * $capacitance}] \
+                [format "Liberty %.3f fF, falling edge %.3f fF" [expr {$stated * 1e15}] [expr {$capacitance * 1e15}]]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# max_capacitance of the footless outputs
+# ----------------------------------------------------------------------------
+
+# At its max_capacitance, with its input rail at max_transition, the falling
+# Y must reach max_transition and not pass it.
+foreach corner_name {tt ss} {
+    set path [file join $libs oscchain_$corner_name.lib]
+    if {[catch {
+        set library [osc::libread::load $path]
+        set cell [osc::libread::child $library cell osc_footless_nand2_1]
+        set limit [expr {[osc::libread::attribute [osc::libread::child $cell pin A_N] max_transition] * 1e-9}]
+        set load [expr {[osc::libread::attribute [osc::libread::child $cell pin Y] max_capacitance] * 1e-12}]
+        set table_end [expr {[lindex [lindex [osc::libread::table $library [lindex [osc::libread::children \
+            [group_of $library osc_footless_nand2_1 Y A_N fall] fall_transition] 0]] 1] end] * 1e-12}]
+        set worst 0
+        foreach {related steps} {
+            A_N {{P 0} {A_N 1} {B 1} {P 1} {A_N 0}}
+            A_N {{P 0} {B 1} {A_N 1} {P 1} {B 0} {A_N 0}}
+            A_N {{P 0} {B_N 1} {A_N 1} {P 1} {B_N 0} {A_N 0}}
+            B_N {{P 0} {B_N 1} {A 1} {P 1} {B_N 0}}
+            B_N {{P 0} {A 1} {B_N 1} {P 1} {A 0} {B_N 0}}
+            B_N {{P 0} {A_N 1} {B_N 1} {P 1} {A_N 0} {B_N 0}}
+        } {
+            lassign [footless_run ${corner_name}_max_capacitance_[incr run] $corner_name $steps $related Y \
+                $limit $load] delay output_slew
+            set worst [expr {max($worst, $output_slew)}]
+        }
+    } message]} {
+        record $corner_name/max_capacitance/Y 0 $message
+        continue
+    }
+    set reaches [expr {$load >= $table_end * (1 - 1e-6) || $worst >= 0.95 * $limit}]
+    record $corner_name/max_capacitance/Y [expr {$worst <= 1.05 * $limit && $reaches}] \
+        [format "max_capacitance %.2f fF: falling Y slew %.1f ps against a limit of %.1f ps" \
+            [expr {$load * 1e15}] [expr {$worst * 1e12}] [expr {$limit * 1e12}]]
+}
+
+finish

@@ -9,8 +9,9 @@ kit's `sg13g2_nand2_1`.
 Every cell is two kit rows tall (7.56 um, VSS-VDD-VSS), sits on the project's
 `DoubleSite` site and abuts the kit's `sg13g2_stdcell` cells. Three cells are
 drawn: the footless NAND2 `osc_footless_nand2_1`, the separator
-`osc_separator_1` and the footed NAND2 `osc_footed_nand2_1`. The AOI21,
-characterisation, benches and the die follow.
+`osc_separator_1` and the footed NAND2 `osc_footed_nand2_1`, each with
+Liberty at tt and ss from the project's characteriser. The AOI21, the routed
+block, the benches and the die follow.
 
 ## Commands
 
@@ -18,11 +19,13 @@ Two commands do all the work from a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view: xschem netlists, Magic layouts and GDS, LEF and Verilog views under `build/` |
+| `make` | builds every view: xschem netlists, Magic layouts and GDS, extracted netlists, LEF, Liberty and Verilog views under `build/` |
 | `make test` | builds, runs the project's own tests, the kit's KLayout LVS of every cell (`make lvs-klayout`), and sign-off |
 
-`make update-views` copies the LEF and Verilog views just built over the
-committed ones in `views/`; sign-off compares the two on every run.
+`make update-views` copies the LEF, Liberty and Verilog views just built over
+the committed ones in `views/`; sign-off compares the two on every run. The
+characteriser runs `JOBS` ngspice processes at once (`make JOBS=4`; the
+default is 2).
 
 ## Required tools
 
@@ -53,8 +56,9 @@ reason. Nothing is released while that list holds a row.
 |---|---|
 | `cells/<cell>/` | xschem schematic and symbol, Magic Tcl layout script, Verilog function model |
 | `tech/` | cell template procs, site LEF, netlist, Magic, implant, view and LVS scripts |
-| `views/` | committed LEF and Verilog views |
+| `char/` | characteriser, its constraint-2 slew bench, Liberty reader and writer |
+| `views/` | committed LEF, Liberty and Verilog views |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `benches/review/` | one-off review and sizing runs, not part of CI |
 | `tests/` | the project's tests, their cases and fixtures |
-| `doc/` | cell template, cell datasheet, design review |
+| `doc/` | cell template, cell datasheet, characterisation, design review |
