@@ -355,9 +355,11 @@ proc osc::c2::least {margins} {
     return $worst
 }
 
-# Slew at which the least margin falls to the threshold. The sweep points
-# run first; bisection then halves the first bracket to 1 ps. The command
-# prefix evaluate returns the least margin at a slew.
+# Slew at which the least margin falls to the threshold, as {low high
+# reason}. The sweep points run first; bisection then halves the first
+# bracket to 1 ps (reason c2). A margin that holds at the last slew gives
+# that slew (reason table). The command prefix evaluate returns the least
+# margin at a slew.
 proc osc::c2::limit {slews evaluate threshold} {
     if {[llength $slews] < 2} {
         error "at least two sweep slews are needed"

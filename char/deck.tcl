@@ -173,20 +173,26 @@ proc osc::deck::arc {cell arc corner netlist slews loads} {
 # Results
 # ----------------------------------------------------------------------------
 
+# A run's log must hold no ngspice error or failed measure and end with its
+# own count of results.
+proc osc::deck::check_log {log count what} {
+    foreach line [split $log \n] {
+        if {[regexp -nocase {(^|\s)(error|failed)} $line]} {
+            error "ngspice: [string trim $line]"
+        }
+    }
+    if {![regexp -line {^done (\d+)$} $log -> done] || $done != $count} {
+        error "ngspice stopped before the last $what"
+    }
+}
+
 # Result lines of an arc run: a dict point -> state -> {delay slew supply_charge
 # input_charge leak_before leak_after window}. Every point and state must
 # have one numeric line; a failed measure, an ngspice error or a missing
 # line is an error.
 proc osc::deck::read_arc {log points states arc_s slews loads} {
     variable settle_s
-    foreach line [split $log \n] {
-        if {[regexp -nocase {(^|\s)(error|failed)} $line]} {
-            error "ngspice: [string trim $line]"
-        }
-    }
-    if {![regexp -line {^done (\d+)$} $log -> count] || $count != $points} {
-        error "ngspice stopped before the last table point"
-    }
+    check_log $log $points "table point"
     set results [dict create]
     foreach line [split $log \n] {
         if {![string match "result *" $line]} {
@@ -280,14 +286,7 @@ proc osc::deck::capacitance {cell corner netlist load} {
 # Charge lines of a capacitance run: the largest charge over swing of each
 # pin, in farads.
 proc osc::deck::read_capacitance {log edges vdd pins} {
-    foreach line [split $log \n] {
-        if {[regexp -nocase {(^|\s)(error|failed)} $line]} {
-            error "ngspice: [string trim $line]"
-        }
-    }
-    if {![regexp -line {^done (\d+)$} $log -> count] || $count != $edges} {
-        error "ngspice stopped before the last edge"
-    }
+    check_log $log $edges "edge"
     set largest [dict create]
     set seen 0
     foreach line [split $log \n] {
@@ -432,14 +431,7 @@ proc osc::deck::settle {cell corner netlist} {
 
 # Final levels of a settling run: a dict net -> volts, every probe present.
 proc osc::deck::read_levels {log probes} {
-    foreach line [split $log \n] {
-        if {[regexp -nocase {(^|\s)(error|failed)} $line]} {
-            error "ngspice: [string trim $line]"
-        }
-    }
-    if {![regexp -line {^done (\d+)$} $log -> count] || $count != $probes} {
-        error "ngspice stopped before the last net"
-    }
+    check_log $log $probes "net"
     set levels [dict create]
     foreach line [split $log \n] {
         if {![string match "level *" $line]} {
@@ -500,14 +492,7 @@ proc osc::deck::leakage {cell corner netlist levels} {
 
 # Power lines of a leakage run, in watts, in state order.
 proc osc::deck::read_leakage {log states} {
-    foreach line [split $log \n] {
-        if {[regexp -nocase {(^|\s)(error|failed)} $line]} {
-            error "ngspice: [string trim $line]"
-        }
-    }
-    if {![regexp -line {^done (\d+)$} $log -> count] || $count != $states} {
-        error "ngspice stopped before the last leakage state"
-    }
+    check_log $log $states "leakage state"
     set powers [dict create]
     foreach line [split $log \n] {
         if {![string match "power *" $line]} {

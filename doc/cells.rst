@@ -960,13 +960,13 @@ at 10 fF.
 --------
 
 Sign-off (signoff 1.6c) was run on the three cells by ``make test``, which
-``.ci/run`` calls, on a fresh clone of commit @COMMIT@ on two cores
+``.ci/run`` calls, on a fresh clone of commit 2d5717f on two cores
 (``taskset -c 0,1``), and ended with SIGNOFF OPEN. The whole CI run took
-@TIME@ s. The checks lock, drc, abutment, lvs, pex, lef, original, logic and
+598 s. The checks lock, drc, abutment, lvs, pex, lef, original, logic and
 rebuilt passed for every cell. The liberty and arcs checks passed every item
-but three, which stand as ``tool:`` rows in ``signoff/pending``: the
-completeness of the footless cell's Y_N arcs at tt and ss, and the
-capacitance of its rail A (*oscchain characterisation*, Section 7). The
+but four, which stand under two ``tool:`` rows in ``signoff/pending``: the
+completeness of the footless cell's Y_N arcs and the capacitance of its
+rail A, each at tt and ss (*oscchain characterisation*, Section 7). The
 routed check is open because no block is placed and routed yet, and spec
 because the chain, ring, constraint and mismatch benches are not written
 yet; its row ``footless_c2_at_max_transition`` passed. The scope of the

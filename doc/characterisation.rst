@@ -291,10 +291,10 @@ one of these outputs stays below it at 40 fF, so each carries 40 fF.
 
 Sign-off's liberty and arcs checks read both Liberty files and simulate the
 arcs again at one grid point each, with the pin capacitances, the energy of
-each output and the three leakage states. Three items remain open as
+each output and the three leakage states. Four items remain open under two
 ``tool:`` rows of ``signoff/pending``: the completeness of the footless
-cell's Y_N arcs at tt and ss, and the capacitance of its rail A, whose
-largest edge lies in the arc that sign-off cannot show.
+cell's Y_N arcs and the capacitance of its rail A, whose largest edge lies
+in the arc that sign-off cannot show, each at tt and ss.
 
 The tests of the characteriser are listed below.
 
@@ -352,5 +352,7 @@ arcs, three capacitance runs, three settling runs and three leakage runs.
 Run with ``taskset -c 0,1 make views`` on the sources of this release, after
 the layouts were built, it reported 64 runs in 318.2 s with two jobs, 10.4
 minutes of processor time. The two c2 sweeps ran side by side first and
-took 53 s.
-Sign-off's arcs check took 79 s and its c2 row 12 s on eight cores.
+took 53 s. In the CI run of commit 2d5717f on two cores
+(``taskset -c 0,1``), the characteriser reported 64 runs in 332.1 s,
+sign-off's arcs check took 127 s and its spec check, with the c2 row at tt
+and ss, 21 s. The whole CI run took 598 s.
