@@ -166,16 +166,21 @@ proc job_done {channel job log} {
     set handle [open $log w]
     puts -nonewline $handle $text
     close $handle
+    set problem ""
     if {$status} {
         set lines [lsearch -all -inline -regexp [split $text \n] {(?i)error|fatal|abort|failed}]
         if {[llength $lines] == 0} {
             set lines [lrange [split [string trim $text] \n] end-5 end]
         }
-        set pool(failed) "$name: the run failed ($log)\n    [join [lrange $lines 0 5] "\n    "]"
+        set problem "$name: the run failed ($log)\n    [join [lrange $lines 0 5] "\n    "]"
     } elseif {[catch {uplevel #0 [list {*}[dict get $job finish] $text]} result]} {
-        set pool(failed) "$name: $result ($log)"
+        set problem "$name: $result ($log)"
     } else {
         lappend pool(done) $name
+    }
+    # the first failure is the one reported
+    if {$problem ne "" && $pool(failed) eq ""} {
+        set pool(failed) $problem
     }
     if {$pool(failed) eq "" && [llength $pool(done)] == [llength $pool(jobs)]} {
         set ::pool_finished 1
