@@ -9,6 +9,7 @@ set osc_char [file dirname [file normalize [info script]]]
 source [file join $osc_char corners.tcl]
 source [file join $osc_char devices.tcl]
 source [file join $osc_char events.tcl]
+source [file join $osc_char libread.tcl]
 
 namespace eval osc::c2 {
     variable cell          osc_footless_nand2_1
@@ -411,54 +412,6 @@ proc osc::c2::limit {slews evaluate threshold} {
 # Liberty
 # ----------------------------------------------------------------------------
 
-# Body of the group "kind (name) { ... }" inside text, or "" when absent;
-# name is a regular expression.
-proc osc::c2::group {text kind name} {
-    set pattern "\\m$kind\\s*\\(\\s*\"?$name\"?\\s*\\)"
-    append pattern {\s*\{}
-    if {![regexp -indices -- $pattern $text match]} {
-        return ""
-    }
-    set start [expr {[lindex $match 1] + 1}]
-    set depth 1
-    set length [string length $text]
-    for {set k $start} {$k < $length} {incr k} {
-        switch -- [string index $text $k] {
-            "\{" { incr depth }
-            "\}" {
-                incr depth -1
-                if {$depth == 0} {
-                    return [string range $text $start [expr {$k - 1}]]
-                }
-            }
-        }
-    }
-    error "group $kind ($name) is not closed"
-}
-
-# Statements of a group body outside its nested groups.
-proc osc::c2::own_statements {body} {
-    set result ""
-    set depth 0
-    foreach character [split $body ""] {
-        if {$character eq "\{"} {
-            incr depth
-        } elseif {$character eq "\}"} {
-            incr depth -1
-        } elseif {$depth == 0} {
-            append result $character
-        }
-    }
-    return $result
-}
-
-proc osc::c2::attribute {text name} {
-    if {[regexp -- "\\m$name\\s*:\\s*\"?(\[^;\"\]+)\"?\\s*;" $text -> value]} {
-        return [string trim $value]
-    }
-    return ""
-}
-
 # max_transition of the pin in ps, taken as the 20-80 % fall time.
 proc osc::c2::max_transition {path} {
     variable cell
@@ -466,14 +419,8 @@ proc osc::c2::max_transition {path} {
     if {![file isfile $path]} {
         error "Liberty not found: $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\n} $text " " text
-
-    set library [own_statements [group $text library {[^)]*}]]
-    set unit [attribute $library time_unit]
+    set library [osc::libread::load $path]
+    set unit [expr {[osc::libread::has $library time_unit] ? [osc::libread::attribute $library time_unit] : ""}]
     if {$unit eq ""} {
         set scale 1000.0
     } elseif {[regexp {^(\d+)(ns|ps)$} $unit -> count prefix]} {
@@ -483,24 +430,27 @@ proc osc::c2::max_transition {path} {
     }
     foreach {name wanted} {slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80
                            slew_derate_from_library 1} {
-        set value [attribute $library $name]
-        if {$value ne "" && (![string is double -strict $value] || $value != $wanted)} {
+        if {![osc::libread::has $library $name]} {
+            continue
+        }
+        set value [osc::libread::attribute $library $name]
+        if {![string is double -strict $value] || $value != $wanted} {
             error "$path: $name is $value; the bench reads max_transition as the 20-80 % time"
         }
     }
 
-    set body [group $text cell $cell]
-    if {$body eq ""} {
+    set cells [osc::libread::children $library cell $cell]
+    if {[llength $cells] != 1} {
         error "$path: no cell $cell"
     }
-    set pin_body [group $body pin $pin]
-    if {$pin_body eq ""} {
+    set pins [osc::libread::children [lindex $cells 0] pin $pin]
+    if {[llength $pins] != 1} {
         error "$path: cell $cell has no pin $pin"
     }
-    set value [attribute [own_statements $pin_body] max_transition]
-    if {$value eq ""} {
+    if {![osc::libread::has [lindex $pins 0] max_transition]} {
         error "$path: pin $pin of $cell has no max_transition"
     }
+    set value [osc::libread::attribute [lindex $pins 0] max_transition]
     if {![string is double -strict $value] || $value <= 0} {
         error "$path: max_transition '$value' of pin $pin is not a positive number"
     }

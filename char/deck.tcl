@@ -63,6 +63,24 @@ proc osc::deck::pwl {pin reset history arc_s vdd {arc_pin ""}} {
     return "PWL([join $points])"
 }
 
+# Instance k of a cell with its own supply and an input source per pin,
+# each driven through the history; with no history the inputs hold the
+# reset levels.
+proc osc::deck::instance {cell k vdd history arc_s {arc_pin ""}} {
+    set reset [osc::cells::get $cell reset]
+    set text "X$k [join [lmap port [osc::cells::get $cell ports] {net $port $k}]] $cell\n"
+    append text "Vsupply_$k [net VDD $k] 0 $vdd\n"
+    foreach pin [osc::cells::get $cell inputs] {
+        if {[llength $history] == 0} {
+            set source [expr {[dict get $reset $pin] ? $vdd : 0}]
+        } else {
+            set source [pwl $pin $reset $history $arc_s $vdd $arc_pin]
+        }
+        append text "Vin_${k}_[string tolower $pin] [net $pin $k] 0 $source\n"
+    }
+    return $text
+}
+
 # ----------------------------------------------------------------------------
 # Arc deck
 # ----------------------------------------------------------------------------
@@ -76,9 +94,6 @@ proc osc::deck::arc {cell arc corner netlist slews loads} {
     variable window_s
     variable max_step_s
     set vdd     [dict get $corner vdd]
-    set ports   [osc::cells::get $cell ports]
-    set reset   [osc::cells::get $cell reset]
-    set inputs  [osc::cells::get $cell inputs]
     set related [dict get $arc related]
     set output  [dict get $arc output]
     set states  [dict get $arc states]
@@ -100,7 +115,7 @@ proc osc::deck::arc {cell arc corner netlist slews loads} {
     append text ".param cload = [lindex $loads 0]\n"
     append text ".include $netlist\n"
     # A tight truncation-error bound, not a small fixed step, keeps the edges
-    # within about 1 ps of a 1 ps-step run at a fifth of the time.
+    # within about 1 ps of a 1 ps-step run at a small part of its time.
     append text ".option method = gear reltol = 1e-4 trtol = 0.2\n\n"
 
     set k 0
@@ -112,13 +127,7 @@ proc osc::deck::arc {cell arc corner netlist slews loads} {
         if {[dict get [lindex $history end] $related] != $input_rises} {
             error "$cell: side state $k of the arc from $related moves it the other way"
         }
-        set nets [lmap port $ports {net $port $k}]
-        append text "X$k [join $nets] $cell\n"
-        append text "Vsupply_$k [net VDD $k] 0 $vdd\n"
-        foreach pin $inputs {
-            set points [pwl $pin $reset $history $arc_s $vdd $related]
-            append text "Vin_${k}_[string tolower $pin] [net $pin $k] 0 $points\n"
-        }
+        append text [instance $cell $k $vdd $history $arc_s $related]
         foreach {pin function} [osc::cells::get $cell outputs] {
             append text "Cload_${k}_[string tolower $pin] [net $pin $k] 0 {cload}\n"
         }
@@ -245,9 +254,6 @@ proc osc::deck::capacitance {cell corner netlist load} {
     variable step_s
     variable edge_s
     set vdd    [dict get $corner vdd]
-    set ports  [osc::cells::get $cell ports]
-    set reset  [osc::cells::get $cell reset]
-    set inputs [osc::cells::get $cell inputs]
     set history [concat {*}[osc::cells::get $cell blocks]]
     set arc_s [expr {$lead_s + ([llength $history] - 1) * $step_s}]
     set stop [expr {$arc_s + $step_s}]
@@ -257,12 +263,7 @@ proc osc::deck::capacitance {cell corner netlist load} {
     append text ".param slew = 50p\n"
     append text ".include $netlist\n"
     append text ".option method = gear reltol = 1e-4 trtol = 0.2\n\n"
-    append text "X1 [join [lmap port $ports {net $port 1}]] $cell\n"
-    append text "Vsupply_1 [net VDD 1] 0 $vdd\n"
-    foreach pin $inputs {
-        set points [pwl $pin $reset $history $arc_s $vdd]
-        append text "Vin_1_[string tolower $pin] [net $pin 1] 0 $points\n"
-    }
+    append text [instance $cell 1 $vdd $history $arc_s]
     foreach {pin function} [osc::cells::get $cell outputs] {
         append text "Cload_1_[string tolower $pin] [net $pin 1] 0 [format %.6g $load]\n"
     }
@@ -378,9 +379,6 @@ proc osc::deck::settle {cell corner netlist} {
     variable lead_s
     variable step_s
     set vdd    [dict get $corner vdd]
-    set ports  [osc::cells::get $cell ports]
-    set reset  [osc::cells::get $cell reset]
-    set inputs [osc::cells::get $cell inputs]
     set states [osc::cells::get $cell leakage]
     set inner  [internal_nets $netlist $cell]
 
@@ -399,17 +397,7 @@ proc osc::deck::settle {cell corner netlist} {
     set probes {}
     foreach state $states {
         incr k
-        set history [dict get $state history]
-        append text "X$k [join [lmap port $ports {net $port $k}]] $cell\n"
-        append text "Vsupply_$k [net VDD $k] 0 $vdd\n"
-        foreach pin $inputs {
-            set source "Vin_${k}_[string tolower $pin]"
-            if {[llength $history] == 0} {
-                append text "$source [net $pin $k] 0 [expr {[dict get $reset $pin] ? $vdd : 0}]\n"
-            } else {
-                append text "$source [net $pin $k] 0 [pwl $pin $reset $history $last_s $vdd]\n"
-            }
-        }
+        append text [instance $cell $k $vdd [dict get $state history] $last_s]
         foreach {pin function} [osc::cells::get $cell outputs] {
             lappend probes $k [net $pin $k] "v([net $pin $k])"
         }

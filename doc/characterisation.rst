@@ -51,10 +51,11 @@ processes running (``make JOBS=N``, default 2), each in its own folder under
 ``build/char/``, and stops starting runs at the first failure.
 
 The decks use Gear integration with ``reltol = 1e-4`` and ``trtol = 0.2`` and a
-100 ps largest step. On the arc from A_N to Y (rising) of
-osc_footless_nand2_1 at tt, at slews of 20 and 300 ps and loads of 1 and
-40 fF, these settings put delays and slews within 0.7 ps and 2.5 % of a run
-with a 1 ps largest step, at about a fifth of its time.
+100 ps largest step. In a one-off comparison on the cells of this release
+(a scratch script around ``osc::deck::arc``, not kept), on the arc from A_N
+to Y (rising) of osc_footless_nand2_1 at tt, at slews of 20 and 300 ps and
+loads of 1 and 40 fF, these settings put delays and slews within 0.8 ps and
+2.6 % of a run with a 1 ps largest step, in 3.4 s against 46.7 s.
 
 
 2 Corners and tables
@@ -191,9 +192,10 @@ its arcs.
 The capacitance of an input is the largest charge over swing that its
 source delivers on any of its edges while the cell runs through all of its
 vector blocks at 1 fF. For a footless rail this is the larger of its two
-phases: rail A draws about 3.2 fF rising and 6.0 fF falling as the last rail
-of the series tree at tt, since its falling edge also discharges PC_A and
-takes the coupling of DP as the tree precharges it.
+phases: in the capacitance run of the CI run of commit 03fe1b6, rail A drew
+at most 3.2 fF rising and 6.0 fF falling as the last rail of the series
+tree at tt, since its falling edge also discharges PC_A and takes the
+coupling of DP as the tree precharges it.
 
 Leakage is given in three states of each cell, with the cell's leakage as
 their mean. A dynamic node has no operating point of its own, so each state
@@ -248,8 +250,8 @@ Monte Carlo of step 8 measures sigma. The sweep runs 20, 50, 100, 150, 200,
 still holds at 600 ps leaves the end of the table as the limit. The
 footless ``max_transition`` is the least limit of the corners, floored to
 1 ps, and stands in both Liberty files. The least c2 of each slew of the
-characterisation run of 2026-12-19 is listed below (case B_N at every
-point).
+characteriser's sweeps in the CI run of commit 03fe1b6 is listed below
+(case B_N at every point).
 
 .. list-table::
    :header-rows: 1
