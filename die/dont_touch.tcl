@@ -1,0 +1,16 @@
+# ============================================================================
+# dont_touch.tcl    hold every core instance and net as generated
+# ============================================================================
+
+# Load gates drive nothing, so dead-logic removal and repair would take or
+# rebuild them; the chains must reach routing exactly as die/core.tcl wrote them.
+set block [ord::get_db_block]
+foreach inst [$block getInsts] {
+    $inst setDoNotTouch 1
+}
+foreach net [$block getNets] {
+    if {[$net getSigType] eq "SIGNAL"} {
+        $net setDoNotTouch 1
+    }
+}
+puts "dont_touch: [llength [$block getInsts]] instances, signal nets of [llength [$block getNets]] nets"
