@@ -1,0 +1,630 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# wires_judge.tcl    extracted wire load of the core's chain nets
+# ============================================================================
+#
+# tclsh die/wires_judge.tcl -spef SPEF -lef TECH_LEF -odb ODB -out FOLDER
+# tclsh die/wires_judge.tcl -spef SPEF -lef TECH_LEF -dump DUMP -out FOLDER
+
+package require Tcl 8.6
+
+namespace eval osc::wires {
+    variable root         [file dirname [file dirname [file normalize [info script]]]]
+    variable dump_script  die/wires.tcl
+    variable styles       {footless footed static}
+    variable dual_rail    {footless footed}
+
+    # a second calculation at half or double the SPEF figure fails
+    variable ratio_low    0.5
+    variable ratio_high   2.0
+
+    # A ratio that rounding puts a hair inside a bound counts as on it, so
+    # that an estimate of exactly half the SPEF figure cannot pass.
+    variable rounding     1e-9
+
+    # SPEF totals carry six digits
+    variable sum_tolerance 1e-4
+}
+
+# ----------------------------------------------------------------------------
+# Chain nets
+# ----------------------------------------------------------------------------
+
+# Stage-to-stage nets as {style fanout net}, named as die/core.tcl names them
+proc osc::wires::chain_nets {} {
+    variable root
+    variable styles
+    variable dual_rail
+    source [file join $root die core.tcl]
+    set nets {}
+    foreach style $styles {
+        foreach fanout $osc::core::fanouts {
+            for {set k 1} {$k < $osc::core::stages} {incr k} {
+                set net ${style}_fo${fanout}_y[format %02d $k]
+                lappend nets [list $style $fanout $net]
+                if {$style in $dual_rail} {
+                    lappend nets [list $style $fanout ${net}_n]
+                }
+            }
+        }
+    }
+    return $nets
+}
+
+# ----------------------------------------------------------------------------
+# SPEF
+# ----------------------------------------------------------------------------
+
+proc osc::wires::spef_number {text path line_number} {
+    if {![string is double -strict $text] || $text < 0} {
+        error "$path line $line_number: not a capacitance: $text"
+    }
+    return $text
+}
+
+# Returns a dict net -> {total fF coupling fF}. The file must state that pin
+# capacitance is left out, and every net's total must equal the sum of its
+# ground and coupling capacitors.
+proc osc::wires::read_spef {path} {
+    variable sum_tolerance
+    if {![file isfile $path]} {
+        error "no SPEF $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set names [dict create]
+    set totals [dict create]
+    set flow ""
+    set scale ""
+    set section header
+    set net ""
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string range $line 0 1] eq "//"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set keyword [lindex $fields 0]
+        set garbled "$path line $line_number: garbled line: $line"
+
+        # net sections
+        if {$keyword eq "*D_NET"} {
+            if {$net ne ""} {
+                error "$path line $line_number: *D_NET inside net $net"
+            }
+            if {[llength $fields] != 3} {
+                error $garbled
+            }
+            set reference [lindex $fields 1]
+            set net [expr {[dict exists $names $reference] ? [dict get $names $reference] : $reference}]
+            if {[dict exists $totals $net]} {
+                error "$path line $line_number: net $net is listed twice"
+            }
+            set total [spef_number [lindex $fields 2] $path $line_number]
+            set sum 0.0
+            set coupling 0.0
+            set section conn
+            continue
+        }
+        if {$net ne ""} {
+            switch -- $keyword {
+                *CONN { set section conn }
+                *CAP  { set section cap }
+                *RES  { set section res }
+                *END {
+                    if {[llength $fields] != 1} {
+                        error $garbled
+                    }
+                    if {abs($sum - $total) > $sum_tolerance * max($total, 1e-6)} {
+                        error "$path: net $net totals $total, its capacitors add up to $sum"
+                    }
+                    dict set totals $net [dict create total [expr {$total * $scale}] \
+                        coupling [expr {$coupling * $scale}]]
+                    set net ""
+                    set section nets
+                }
+                default {
+                    switch -- $section {
+                        conn {
+                            if {$keyword ni {*I *P} || [llength $fields] < 3} {
+                                error $garbled
+                            }
+                        }
+                        cap {
+                            if {[llength $fields] ni {3 4} || ![string is integer -strict $keyword]} {
+                                error $garbled
+                            }
+                            set value [spef_number [lindex $fields end] $path $line_number]
+                            set sum [expr {$sum + $value}]
+                            if {[llength $fields] == 4} {
+                                set coupling [expr {$coupling + $value}]
+                            }
+                        }
+                        res {
+                            if {[llength $fields] != 4 || ![string is integer -strict $keyword]
+                                || ![string is double -strict [lindex $fields end]]} {
+                                error $garbled
+                            }
+                        }
+                    }
+                }
+            }
+            continue
+        }
+
+        # header, name map and ports
+        switch -- $keyword {
+            *DESIGN_FLOW {
+                set flow [regexp -all -inline {"[^"]*"} $line]
+            }
+            *C_UNIT {
+                if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 1]]} {
+                    error $garbled
+                }
+                switch -- [string toupper [lindex $fields 2]] {
+                    PF      { set scale [expr {[lindex $fields 1] * 1000.0}] }
+                    FF      { set scale [expr {double([lindex $fields 1])}] }
+                    default { error "$path line $line_number: capacitance unit [lindex $fields 2] is not read" }
+                }
+            }
+            *NAME_MAP { set section names }
+            *PORTS    { set section ports }
+            default {
+                if {$section eq "header" && [string index $keyword 0] eq "*"} {
+                    continue
+                }
+                if {$section eq "names" && [llength $fields] == 2
+                    && [regexp {^\*[0-9]+$} $keyword]} {
+                    dict set names $keyword [lindex $fields 1]
+                } elseif {$section eq "ports" && [llength $fields] >= 2
+                          && [lindex $fields 1] in {I O B}} {
+                } else {
+                    error $garbled
+                }
+            }
+        }
+    }
+    if {$net ne ""} {
+        error "$path: net $net never ends"
+    }
+    if {"\"PIN_CAP NONE\"" ni $flow} {
+        error "$path: the *DESIGN_FLOW line does not state PIN_CAP NONE, so pin capacitance may be included"
+    }
+    if {$scale eq ""} {
+        error "$path: no *C_UNIT"
+    }
+    if {[dict size $totals] == 0} {
+        error "$path: no net"
+    }
+    return $totals
+}
+
+# ----------------------------------------------------------------------------
+# Tech LEF
+# ----------------------------------------------------------------------------
+
+# Capacitance per um of a routing layer at its default width, from the LEF
+# as CPERSQDIST x WIDTH + 2 x EDGECAPACITANCE (pF), returned in fF/um with
+# the three figures: layer -> {per_um width area edge}
+proc osc::wires::read_lef {path} {
+    if {![file isfile $path]} {
+        error "no tech LEF $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all -line {#.*$} $text {} text
+    set tokens [regexp -all -inline {"[^"]*"|;|[^\s;"]+} $text]
+
+    set units [dict create]
+    set count [llength $tokens]
+    set i 0
+    while {$i < $count} {
+        set keyword [string toupper [lindex $tokens $i]]
+        if {$keyword in {PROPERTYDEFINITIONS UNITS SPACING}} {
+            set i [block_end $tokens $i $keyword $path]
+        } elseif {$keyword in {LAYER VIA VIARULE SITE MACRO NONDEFAULTRULE}} {
+            set name [lindex $tokens $i+1]
+            set statements [block_statements $tokens [expr {$i + 2}] $name $path]
+            set i [lindex $statements 0]
+            if {$keyword eq "LAYER"} {
+                set unit [layer_unit $name [lindex $statements 1] $path]
+                if {$unit ne ""} {
+                    dict set units $name $unit
+                }
+            }
+        } elseif {$keyword eq "END"} {
+            incr i 2
+        } else {
+            set i [statement_end $tokens $i $path]
+        }
+    }
+    if {[dict size $units] == 0} {
+        error "$path: no routing layer with a capacitance"
+    }
+    return $units
+}
+
+# LEF keywords are read in any case, as the kit LEF writes Via.
+
+# Index after the ; that closes the statement at i
+proc osc::wires::statement_end {tokens i path} {
+    set end [lsearch -exact -start $i $tokens ";"]
+    if {$end < 0} {
+        error "$path: statement [lindex $tokens $i] never ends"
+    }
+    return [expr {$end + 1}]
+}
+
+# Index after END keyword
+proc osc::wires::block_end {tokens i keyword path} {
+    for {set j [expr {$i + 1}]} {$j < [llength $tokens] - 1} {incr j} {
+        if {[string equal -nocase [lindex $tokens $j] END]
+            && [string equal -nocase [lindex $tokens $j+1] $keyword]} {
+            return [expr {$j + 2}]
+        }
+    }
+    error "$path: $keyword never ends"
+}
+
+# Statements of a named block up to END name, as {next_index statements}
+proc osc::wires::block_statements {tokens i name path} {
+    set statements {}
+    while 1 {
+        if {$i >= [llength $tokens]} {
+            error "$path: $name never ends"
+        }
+        if {[string equal -nocase [lindex $tokens $i] END] && [lindex $tokens $i+1] eq $name} {
+            return [list [expr {$i + 2}] $statements]
+        }
+        set end [statement_end $tokens $i $path]
+        lappend statements [lrange $tokens $i [expr {$end - 2}]]
+        set i $end
+    }
+}
+
+proc osc::wires::layer_unit {layer statements path} {
+    set values [dict create]
+    set type ""
+    foreach statement $statements {
+        switch -- [string toupper [lindex $statement 0]] {
+            TYPE {
+                set type [lindex $statement 1]
+            }
+            WIDTH {
+                if {[llength $statement] == 2} {
+                    dict set values WIDTH [lef_number [lindex $statement 1] $path $layer]
+                }
+            }
+            CAPACITANCE {
+                if {[llength $statement] != 3
+                    || ![string equal -nocase [lindex $statement 1] CPERSQDIST]} {
+                    error "$path: layer $layer: garbled CAPACITANCE statement"
+                }
+                dict set values CPERSQDIST [lef_number [lindex $statement 2] $path $layer]
+            }
+            EDGECAPACITANCE {
+                if {[llength $statement] != 2} {
+                    error "$path: layer $layer: garbled EDGECAPACITANCE statement"
+                }
+                dict set values EDGECAPACITANCE [lef_number [lindex $statement 1] $path $layer]
+            }
+        }
+    }
+    if {![string equal -nocase $type ROUTING]} {
+        return ""
+    }
+    foreach key {WIDTH CPERSQDIST EDGECAPACITANCE} {
+        if {![dict exists $values $key]} {
+            error "$path: routing layer $layer has no $key"
+        }
+    }
+    set width [dict get $values WIDTH]
+    set area  [dict get $values CPERSQDIST]
+    set edge  [dict get $values EDGECAPACITANCE]
+    return [dict create per_um [expr {($area * $width + 2.0 * $edge) * 1000.0}] \
+        width $width area $area edge $edge]
+}
+
+proc osc::wires::lef_number {text path layer} {
+    if {![string is double -strict $text] || $text < 0} {
+        error "$path: layer $layer: not a number: $text"
+    }
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Dump of die/wires.tcl
+# ----------------------------------------------------------------------------
+
+# Returns a dict net -> {vias count lengths {layer um ...}}
+proc osc::wires::read_dump {path} {
+    if {![file isfile $path]} {
+        error "no dump $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set nets [dict create]
+    set ended 0
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {$ended} {
+            error "$path line $line_number: text after end"
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set garbled "$path line $line_number: garbled line: $line"
+        switch -- [lindex $fields 0] {
+            net {
+                if {[llength $fields] < 4 || [llength $fields] % 2 != 0
+                    || [lindex $fields 2] ne "vias"
+                    || ![string is integer -strict [lindex $fields 3]]} {
+                    error $garbled
+                }
+                set lengths [dict create]
+                foreach {layer length} [lrange $fields 4 end] {
+                    if {![string is double -strict $length] || $length < 0
+                        || [dict exists $lengths $layer]} {
+                        error $garbled
+                    }
+                    dict set lengths $layer $length
+                }
+                dict set nets [lindex $fields 1] [dict create vias [lindex $fields 3] lengths $lengths]
+            }
+            end {
+                if {[llength $fields] != 2 || [lindex $fields 1] != [dict size $nets]} {
+                    error "$path line $line_number: the end line does not match the [dict size $nets] nets"
+                }
+                set ended 1
+            }
+            default {
+                error $garbled
+            }
+        }
+    }
+    if {!$ended} {
+        error "$path ends without its end line"
+    }
+    return $nets
+}
+
+# ----------------------------------------------------------------------------
+# Judging
+# ----------------------------------------------------------------------------
+
+# One entry per chain net: SPEF figure, routed length, second calculation
+proc osc::wires::judge {chain_nets totals lengths units} {
+    variable ratio_low
+    variable ratio_high
+    variable rounding
+    set entries {}
+    foreach item $chain_nets {
+        lassign $item style fanout net
+        if {![dict exists $totals $net]} {
+            error "net $net is not in the SPEF"
+        }
+        if {![dict exists $lengths $net]} {
+            error "net $net is not in the ODB dump"
+        }
+        set length 0.0
+        set estimate 0.0
+        dict for {layer um} [dict get $lengths $net lengths] {
+            if {![dict exists $units $layer]} {
+                error "net $net runs on $layer, which has no capacitance in the tech LEF"
+            }
+            set length [expr {$length + $um}]
+            set estimate [expr {$estimate + $um * [dict get $units $layer per_um]}]
+        }
+        if {$length <= 0} {
+            error "net $net has no routed length"
+        }
+        set spef [dict get $totals $net total]
+        set coupling [dict get $totals $net coupling]
+        set ratio [expr {$spef / $estimate}]
+        lappend entries [dict create style $style fanout $fanout net $net spef $spef \
+            coupling $coupling ground_ratio [expr {($spef - $coupling) / $estimate}] \
+            length $length layers [dict get $lengths $net lengths] \
+            vias [dict get $lengths $net vias] estimate $estimate ratio $ratio \
+            inside [expr {$ratio > $ratio_low * (1.0 + $rounding)
+                          && $ratio < $ratio_high * (1.0 - $rounding)}]]
+    }
+    return $entries
+}
+
+# Count, mean, least and greatest of one key per style and fan-out
+proc osc::wires::statistics {entries key} {
+    set groups [dict create]
+    foreach entry $entries {
+        dict lappend groups "[dict get $entry style] [dict get $entry fanout]" [dict get $entry $key]
+    }
+    set table {}
+    dict for {group values} $groups {
+        set sum 0.0
+        foreach value $values {
+            set sum [expr {$sum + $value}]
+        }
+        lappend table [list {*}$group [llength $values] [expr {$sum / [llength $values]}] \
+            [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    }
+    return $table
+}
+
+# ----------------------------------------------------------------------------
+# Text
+# ----------------------------------------------------------------------------
+
+proc osc::wires::report_lines {entries units spef_path lef_path} {
+    variable ratio_low
+    variable ratio_high
+    set lines [list "# Written by die/wires_judge.tcl; chain net wire load of the routed core" ""]
+
+    lappend lines "Wire capacitance of the stage-to-stage nets from $spef_path (fF, pin capacitance excluded)" \
+        [format "%-9s %6s %6s %8s %8s %8s %10s" style fanout nets mean least greatest "mean um"]
+    set caps [statistics $entries spef]
+    set runs [statistics $entries length]
+    foreach row $caps run $runs {
+        lassign $row style fanout count mean least greatest
+        lappend lines [format "%-9s %6s %6d %8.2f %8.2f %8.2f %10.1f" \
+            $style $fanout $count $mean $least $greatest [lindex $run 3]]
+    }
+
+    lappend lines "" "Unit capacitance from $lef_path, CPERSQDIST x WIDTH + 2 x EDGECAPACITANCE" \
+        [format "%-10s %8s %12s %12s %10s" layer "width um" "pF/um2" "pF/um" "fF/um"]
+    dict for {layer unit} $units {
+        lappend lines [format "%-10s %8.3f %12.3e %12.3e %10.4f" $layer [dict get $unit width] \
+            [dict get $unit area] [dict get $unit edge] [dict get $unit per_um]]
+    }
+
+    lappend lines "" "Second calculation over SPEF figure, window $ratio_low to $ratio_high exclusive" \
+        [format "%-9s %6s %8s %8s" style fanout least greatest]
+    foreach row [statistics $entries ratio] {
+        lassign $row style fanout count mean least greatest
+        lappend lines [format "%-9s %6s %8.3f %8.3f" $style $fanout $least $greatest]
+    }
+
+    lappend lines "" "The LEF figure leaves out coupling to neighbouring wires, which the SPEF total holds." \
+        "The SPEF ground part over the LEF figure is given for comparison and is not judged." \
+        [format "%-9s %6s %8s %8s %15s" style fanout least greatest "coupling share"]
+    set fractions [lmap entry $entries {
+        dict set entry fraction [expr {[dict get $entry coupling] / [dict get $entry spef]}]
+    }]
+    foreach row [statistics $entries ground_ratio] fraction [statistics $fractions fraction] {
+        lassign $row style fanout count mean least greatest
+        lappend lines [format "%-9s %6s %8.3f %8.3f %14.0f%%" $style $fanout $least $greatest \
+            [expr {100.0 * [lindex $fraction 3]}]]
+    }
+
+    lappend lines "" "Every chain net (lengths in um, capacitance in fF)" \
+        [format "%-20s %8s %5s %8s %8s %8s %7s  %s" net length vias SPEF coupling estimate ratio layers]
+    foreach entry $entries {
+        set layers {}
+        dict for {layer um} [dict get $entry layers] {
+            lappend layers "$layer $um"
+        }
+        lappend lines [format "%-20s %8.2f %5d %8.3f %8.3f %8.3f %7.3f  %s" [dict get $entry net] \
+            [dict get $entry length] [dict get $entry vias] [dict get $entry spef] \
+            [dict get $entry coupling] [dict get $entry estimate] [dict get $entry ratio] \
+            [join $layers ", "]]
+    }
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
+# OpenROAD
+# ----------------------------------------------------------------------------
+
+proc osc::wires::run_openroad {odb folder} {
+    variable root
+    variable dump_script
+    if {[auto_execok openroad] eq ""} {
+        error "openroad not found on PATH"
+    }
+    set dump [file join $folder wires.dump]
+    set log  [file join $folder wires.log]
+    file delete $dump
+    set ::env(OSC_WIRES_ODB)  $odb
+    set ::env(OSC_WIRES_DUMP) $dump
+    set failed [catch {exec openroad -no_init -no_splash -exit \
+        [file join $root $dump_script] < /dev/null >& $log}]
+    unset ::env(OSC_WIRES_ODB) ::env(OSC_WIRES_DUMP)
+    if {$failed} {
+        error "OpenROAD failed; see $log"
+    }
+    if {![file isfile $dump]} {
+        error "OpenROAD wrote no dump; see $log"
+    }
+    return $dump
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+proc osc::wires::usage {} {
+    return "usage: tclsh die/wires_judge.tcl -spef SPEF -lef TECH_LEF -odb ODB|-dump DUMP -out FOLDER"
+}
+
+proc osc::wires::main {arguments} {
+    variable ratio_low
+    variable ratio_high
+    set options [dict create spef "" lef "" odb "" dump "" out ""]
+    if {[llength $arguments] % 2 != 0} {
+        error "an option without a value; [usage]"
+    }
+    foreach {option value} $arguments {
+        set key [string range $option 1 end]
+        if {[string index $option 0] ne "-" || ![dict exists $options $key]} {
+            error "unknown option $option; [usage]"
+        }
+        dict set options $key $value
+    }
+    foreach key {spef lef out} {
+        if {[dict get $options $key] eq ""} {
+            error "no -$key; [usage]"
+        }
+    }
+    if {([dict get $options odb] eq "") == ([dict get $options dump] eq "")} {
+        error "give one of -odb and -dump; [usage]"
+    }
+    foreach key {spef lef odb dump} {
+        set path [dict get $options $key]
+        if {$path ne "" && ![file isfile $path]} {
+            error "no [string toupper $key] file $path"
+        }
+    }
+    set folder [dict get $options out]
+    file mkdir $folder
+
+    set dump [dict get $options dump]
+    if {$dump eq ""} {
+        set dump [run_openroad [file normalize [dict get $options odb]] [file normalize $folder]]
+    }
+    set units   [read_lef [dict get $options lef]]
+    set totals  [read_spef [dict get $options spef]]
+    set lengths [read_dump $dump]
+    set entries [judge [chain_nets] $totals $lengths $units]
+
+    set lines [report_lines $entries $units [dict get $options spef] [dict get $options lef]]
+    set path [file join $folder wires.rpt]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+
+    set ratios [lmap entry $entries {dict get $entry ratio}]
+    set outside [lmap entry $entries {
+        if {[dict get $entry inside]} continue
+        format "net %s: SPEF %.3f fF, second calculation %.3f fF, ratio %.3f outside %s to %s" \
+            [dict get $entry net] [dict get $entry spef] [dict get $entry estimate] \
+            [dict get $entry ratio] $ratio_low $ratio_high
+    }]
+    foreach row [statistics $entries spef] {
+        lassign $row style fanout count mean least greatest
+        puts [format "wires %-9s fo%s %3d nets, mean %.2f fF, least %.2f fF, greatest %.2f fF" \
+            $style $fanout $count $mean $least $greatest]
+    }
+    foreach line $outside {
+        puts "error: $line"
+    }
+    set verdict [expr {[llength $outside] == 0 ? "ok" : "FAIL"}]
+    puts [format "wires: %s, %d chain nets, second calculation ratio %.3f to %.3f; report %s" \
+        $verdict [llength $entries] [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios] $path]
+    return [expr {$verdict eq "ok" ? 0 : 1}]
+}
+
+# exit 0 every net inside the window, 1 a net outside it, 2 nothing judged
+if {[info exists argv0] && [file tail $argv0] eq "wires_judge.tcl"} {
+    if {[catch {osc::wires::main $argv} status]} {
+        puts "error: $status"
+        exit 2
+    }
+    exit $status
+}

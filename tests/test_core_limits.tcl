@@ -1,0 +1,349 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# test_core_limits.tcl    cases of the core limit and wire-load judges
+# ============================================================================
+
+package require Tcl 8.6
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set limits  [file join $root die limits_judge.tcl]
+set wires   [file join $root die wires_judge.tcl]
+set cases   [file join $root tests cases]
+set scratch [file join $root build test core_limits]
+set liberty [file join $cases core_limits_tt.lib]
+set tech    [file join $cases core_wires_tech.lef]
+
+source [file join $root tests harness.tcl]
+source $wires
+
+file delete -force $scratch
+file mkdir $scratch
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+# The script must raise an error whose message matches pattern.
+proc expect_error {name pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        record $name 0 "no error, returned '$message'"
+    } elseif {![regexp -- $pattern $message]} {
+        record $name 0 "message '$message' does not match '$pattern'"
+    } else {
+        record $name 1
+    }
+}
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+# Judge one tt dump; returns the exit status and the output.
+proc judge_dump {dump {library ""}} {
+    if {$library eq ""} {
+        set library $::liberty
+    }
+    return [run_command [list [info nameofexecutable] $::limits -out [file join $::scratch limits] \
+        -corner tt -lib $library -dump $dump]]
+}
+
+# A command must exit with the given status and print a line matching
+# every pattern.
+proc expect_run {name wanted patterns result} {
+    lassign $result status output
+    if {$status != $wanted} {
+        record $name 0 "exit $status, expected $wanted: [string trim $output]"
+        return
+    }
+    set lines [split $output \n]
+    foreach pattern $patterns {
+        if {[lsearch -regexp $lines $pattern] < 0} {
+            record $name 0 "no line matches '$pattern' in: [string trim $output]"
+            return
+        }
+    }
+    record $name 1
+}
+
+proc near {value wanted} {
+    return [expr {abs($value - $wanted) < 1e-9}]
+}
+
+# ----------------------------------------------------------------------------
+# Limits just inside and just past
+# ----------------------------------------------------------------------------
+
+expect_run limits_just_inside 0 {
+    {^limits: ok, 0 violations}
+    {^tt  footless_fo4  rise slew least slack      0.1 ps at footless_fo4_stage01/A }
+    {^tt  footless_fo4  fall slew least slack      0.1 ps at footless_fo4_stage01/A_N }
+    {^tt  footless_fo4  load      least slack     0.01 fF at footless_fo4_sep_data/X }
+} [judge_dump [case core_limits_inside.dump]]
+
+expect_run limits_slew_just_past 1 {
+    {^error: corner tt: footless_fo4_stage01/A_N fall slew 600.1 ps over its max_transition 600.0 ps$}
+    {^limits: FAIL, 1 violations}
+} [judge_dump [case core_limits_slew_past.dump]]
+
+expect_run limits_load_just_past 1 {
+    {^error: corner tt: footless_fo4_stage01/Y load 40.01 fF on net footless_fo4_y01 over its max_capacitance 40.00 fF$}
+    {^limits: FAIL, 1 violations}
+} [judge_dump [case core_limits_load_past.dump]]
+
+set report [file join $scratch limits limits.rpt]
+if {![file isfile $report]} {
+    record limits_report_written 0 "no $report"
+} else {
+    set handle [open $report r]
+    set text [read $handle]
+    close $handle
+    record limits_report_written [regexp {Violations: 1\ncorner tt: footless_fo4_stage01/Y load 40.01 fF} $text] \
+        "the report does not list the violation"
+}
+
+# ----------------------------------------------------------------------------
+# Least slack in both orders
+# ----------------------------------------------------------------------------
+
+foreach order {ab ba} {
+    expect_run limits_least_slack_$order 0 {
+        {^tt  footless_fo4  rise slew least slack    100.0 ps at footless_fo4_stage01/A }
+        {^tt  footless_fo4  fall slew least slack    400.0 ps at footless_fo4_stage02/A }
+        {^tt  footless_fo4  load      least slack     5.00 fF at footless_fo4_stage01/Y }
+        {^tt  footless_fo8  rise slew least slack    250.0 ps at footless_fo8_stage04/B }
+        {^tt  footless_fo8  fall slew least slack    350.0 ps at footless_fo8_stage03/B }
+        {^tt  footless_fo8  load      least slack     2.00 fF at footless_fo8_sep_side02/X }
+    } [judge_dump [case core_limits_order_$order.dump]]
+}
+
+# ----------------------------------------------------------------------------
+# OpenSTA's own rows
+# ----------------------------------------------------------------------------
+
+expect_run limits_other_violation 1 {
+    {^error: corner tt: OpenSTA max_capacitance violation at footless_p_root/X, 310.00 fF against 300.00 fF$}
+} [judge_dump [case core_limits_other.dump]]
+
+expect_run limits_opensta_disagrees 2 {
+    {^error: OpenSTA finds max_slew 610.0 against 600.0 at footless_fo4_stage02/A, the judge 200.0 against 600.0$}
+} [judge_dump [case core_limits_disagree.dump]]
+
+expect_run limits_opensta_unlisted 2 {
+    {^error: OpenSTA does not list footless_fo4_stage01/A_N}
+} [judge_dump [case core_limits_unlisted.dump]]
+
+expect_run limits_opensta_count 2 {
+    {^error: OpenSTA counts 2 max_slew violations but lists 1$}
+} [judge_dump [case core_limits_count.dump]]
+
+# ----------------------------------------------------------------------------
+# Missing and garbled input
+# ----------------------------------------------------------------------------
+
+expect_run limits_missing_dump 2 {
+    {^error: no dump .*absent.dump$}
+} [judge_dump [file join $scratch absent.dump]]
+
+expect_run limits_missing_liberty 2 {
+    {^error: no Liberty file .*absent.lib$}
+} [judge_dump [case core_limits_inside.dump] [file join $scratch absent.lib]]
+
+expect_run limits_missing_odb 2 {
+    {^error: no ODB file .*absent.odb$}
+} [run_command [list [info nameofexecutable] $limits -odb [file join $scratch absent.odb] \
+    -spef [case core_wires_good.spef] -sdc [case core_wires_good.spef] -out $scratch \
+    -corner tt -lib $liberty]]
+
+expect_run limits_garbled_line 2 {
+    {^error: .*core_limits_garbled.dump line 6: garbled line: slew footless_fo4_stage01/B }
+} [judge_dump [case core_limits_garbled.dump]]
+
+expect_run limits_garbled_report 2 {
+    {^error: report line 5: garbled: footless_fo4_stage01/A_N }
+} [judge_dump [case core_limits_report_garbled.dump]]
+
+expect_run limits_truncated_dump 2 {
+    {^error: .*core_limits_truncated.dump ends without its end line$}
+} [judge_dump [case core_limits_truncated.dump]]
+
+expect_run limits_empty_result 2 {
+    {^error: .*core_limits_empty.dump lists no footless input$}
+} [judge_dump [case core_limits_empty.dump]]
+
+expect_run limits_zero_slew 2 {
+    {^error: footless_fo4_stage02/A has a zero slew; OpenSTA did not time it$}
+} [judge_dump [case core_limits_zero_slew.dump]]
+
+expect_run limits_pin_without_transition 2 {
+    {^error: pin osc_footless_nand2_1/B_N has no max_transition in the Liberty$}
+} [judge_dump [case core_limits_inside.dump] [case core_limits_no_transition.lib]]
+
+expect_run limits_pin_without_capacitance 2 {
+    {^error: pin osc_footless_nand2_1/Y has no max_capacitance in the Liberty$}
+} [judge_dump [case core_limits_inside.dump] [case core_limits_no_capacitance.lib]]
+
+expect_run limits_two_drivers 2 {
+    {^error: net footless_fo4_y01 has 2 drivers, one expected$}
+} [judge_dump [case core_limits_two_drivers.dump]]
+
+expect_run limits_no_wire 2 {
+    {^error: net footless_fo4_y01 has no wire capacitance}
+} [judge_dump [case core_limits_no_wire.dump]]
+
+expect_run limits_wrong_corner 2 {
+    {^error: .*core_limits_inside.dump is of corner tt, not ss$}
+} [run_command [list [info nameofexecutable] $limits -out $scratch \
+    -corner ss -lib $liberty -dump [case core_limits_inside.dump]]]
+
+# ----------------------------------------------------------------------------
+# Wire load: readers
+# ----------------------------------------------------------------------------
+
+set units [osc::wires::read_lef $tech]
+record wires_lef_unit_capacitance [expr {[lsort [dict keys $units]] eq {Metal2 Metal3}
+    && [near [dict get $units Metal2 per_um] 0.1] && [near [dict get $units Metal3 per_um] 0.1]}] \
+    "read $units"
+
+expect_error wires_lef_without_edge {routing layer Metal3 has no EDGECAPACITANCE} {
+    osc::wires::read_lef [case core_wires_no_edge.lef]
+}
+
+expect_error wires_lef_missing {^no tech LEF } {
+    osc::wires::read_lef [file join $scratch absent.lef]
+}
+
+set totals [osc::wires::read_spef [case core_wires_good.spef]]
+record wires_spef_totals [expr {[dict size $totals] == 4
+    && [near [dict get $totals footless_fo4_y01_n total] 5.0]
+    && [near [dict get $totals footless_fo4_y01_n coupling] 0.5]
+    && [near [dict get $totals static_fo4_y01 total] 1.0]
+    && [near [dict get $totals static_fo4_y01 coupling] 0.0]}] "read $totals"
+
+expect_error wires_spef_garbled {core_wires_garbled.spef line 49: garbled line: 2 \*2:3$} {
+    osc::wires::read_spef [case core_wires_garbled.spef]
+}
+
+expect_error wires_spef_pin_capacitance {does not state PIN_CAP NONE} {
+    osc::wires::read_spef [case core_wires_pin_cap.spef]
+}
+
+expect_error wires_spef_sum {net footless_fo4_y02 totals 0.0045, its capacitors add up to 0.004} {
+    osc::wires::read_spef [case core_wires_sum.spef]
+}
+
+expect_error wires_spef_missing {^no SPEF } {
+    osc::wires::read_spef [file join $scratch absent.spef]
+}
+
+set lengths [osc::wires::read_dump [case core_wires_good.dump]]
+record wires_dump_lengths [expr {[dict size $lengths] == 5
+    && [dict get $lengths footless_fo4_y01 lengths] eq {Metal2 20.000 Metal3 10.000}
+    && [dict get $lengths footless_fo4_load01_1_y lengths] eq {}}] "read $lengths"
+
+expect_error wires_dump_garbled {core_wires_garbled.dump line 3: garbled line: net footless_fo4_y01_n } {
+    osc::wires::read_dump [case core_wires_garbled.dump]
+}
+
+expect_error wires_dump_truncated {ends without its end line} {
+    osc::wires::read_dump [case core_wires_truncated.dump]
+}
+
+set chain_nets [osc::wires::chain_nets]
+record wires_chain_nets [expr {[llength $chain_nets] == 190
+    && [lindex $chain_nets 0] eq {footless 4 footless_fo4_y01}
+    && [lindex $chain_nets 1] eq {footless 4 footless_fo4_y01_n}
+    && [lindex $chain_nets end] eq {static 8 static_fo8_y19}}] \
+    "[llength $chain_nets] nets from [lindex $chain_nets 0] to [lindex $chain_nets end]"
+
+# ----------------------------------------------------------------------------
+# Wire load: second calculation
+# ----------------------------------------------------------------------------
+
+set some_nets {
+    {footless 4 footless_fo4_y01}
+    {footless 4 footless_fo4_y01_n}
+    {footless 4 footless_fo4_y02}
+    {static   4 static_fo4_y01}
+}
+
+proc ratios {dump} {
+    set entries [osc::wires::judge $::some_nets $::totals [osc::wires::read_dump [case $dump]] $::units]
+    return [lmap entry $entries {list [dict get $entry net] [dict get $entry ratio] [dict get $entry inside]}]
+}
+
+proc ratio_of {rows net} {
+    return [lindex [lsearch -inline -index 0 $rows $net] 1]
+}
+
+proc inside_of {rows net} {
+    return [lindex [lsearch -inline -index 0 $rows $net] 2]
+}
+
+set rows [ratios core_wires_good.dump]
+record wires_ratios [expr {[near [ratio_of $rows footless_fo4_y01] 1.0]
+    && [near [ratio_of $rows footless_fo4_y01_n] 1.25]
+    && [near [ratio_of $rows footless_fo4_y02] 1.6]
+    && [near [ratio_of $rows static_fo4_y01] 1.25]
+    && [lsearch -index 2 -all $rows 0] eq {}}] "ratios $rows"
+
+set rows [ratios core_wires_off_by_two.dump]
+record wires_off_by_two [expr {[near [ratio_of $rows footless_fo4_y02] 2.0]
+    && ![inside_of $rows footless_fo4_y02]}] "ratios $rows"
+
+set rows [ratios core_wires_off_by_half.dump]
+record wires_off_by_half [expr {[near [ratio_of $rows footless_fo4_y02] 0.5]
+    && ![inside_of $rows footless_fo4_y02]}] "ratios $rows"
+
+set rows [ratios core_wires_near_bounds.dump]
+record wires_just_inside_bounds [expr {[inside_of $rows footless_fo4_y02]
+    && [inside_of $rows footless_fo4_y01]
+    && abs([ratio_of $rows footless_fo4_y02] - 1.980) < 1e-3
+    && abs([ratio_of $rows footless_fo4_y01] - 0.508) < 1e-3}] "ratios $rows"
+
+expect_error wires_missing_net {^net footless_fo4_y02 is not in the SPEF$} {
+    osc::wires::judge $some_nets [osc::wires::read_spef [case core_wires_missing_net.spef]] \
+        $lengths $units
+}
+
+expect_error wires_unknown_layer {runs on TopMetal2, which has no capacitance in the tech LEF} {
+    osc::wires::judge $some_nets $totals [osc::wires::read_dump [case core_wires_unknown_layer.dump]] $units
+}
+
+expect_error wires_net_without_length {^net footless_fo4_load01_1_y has no routed length$} {
+    osc::wires::judge {{footless 4 footless_fo4_load01_1_y}} \
+        [dict create footless_fo4_load01_1_y {total 1.0 coupling 0.0}] $lengths $units
+}
+
+# least and greatest of 3.0, 5.0 and 4.0 fF in both orders
+set entries [osc::wires::judge $some_nets $totals $lengths $units]
+foreach {order list} [list forward $entries backward [lreverse $entries]] {
+    set table [osc::wires::statistics $list spef]
+    set row [lsearch -inline -index 0 $table footless]
+    record wires_statistics_$order [expr {[lindex $row 2] == 3 && [near [lindex $row 3] 4.0]
+        && [near [lindex $row 4] 3.0] && [near [lindex $row 5] 5.0]}] "row $row"
+}
+
+# ----------------------------------------------------------------------------
+# Wire load: command line
+# ----------------------------------------------------------------------------
+
+expect_run wires_command_missing_spef 2 {
+    {^error: no SPEF file .*absent.spef$}
+} [run_command [list [info nameofexecutable] $wires -spef [file join $scratch absent.spef] \
+    -lef $tech -dump [case core_wires_good.dump] -out $scratch]]
+
+expect_run wires_command_two_sources 2 {
+    {^error: give one of -odb and -dump}
+} [run_command [list [info nameofexecutable] $wires -spef [case core_wires_good.spef] \
+    -lef $tech -dump [case core_wires_good.dump] -odb [case core_wires_good.dump] -out $scratch]]
+
+expect_run wires_command_net_missing 2 {
+    {^error: net footless_fo4_y02 is not in the SPEF$}
+} [run_command [list [info nameofexecutable] $wires -spef [case core_wires_missing_net.spef] \
+    -lef $tech -dump [case core_wires_good.dump] -out $scratch]]
+
+finish
