@@ -14,12 +14,12 @@ namespace eval osc::wires {
     variable styles       {footless footed static}
     variable dual_rail    {footless footed}
 
-    # a second calculation at half or double the SPEF figure fails
+    # SPEF over LEF figure at half or double fails
     variable ratio_low    0.5
     variable ratio_high   2.0
 
     # A ratio that rounding puts a hair inside a bound counts as on it, so
-    # that an estimate of exactly half the SPEF figure cannot pass.
+    # that a SPEF figure of exactly double the estimate cannot pass.
     variable rounding     1e-9
 
     # SPEF totals carry six digits
@@ -401,11 +401,19 @@ proc osc::wires::read_dump {path} {
 # Judging
 # ----------------------------------------------------------------------------
 
-# One entry per chain net: SPEF figure, routed length, second calculation
-proc osc::wires::judge {chain_nets totals lengths units} {
+# Strictly inside the window
+proc osc::wires::inside_window {ratio} {
     variable ratio_low
     variable ratio_high
     variable rounding
+    return [expr {$ratio > $ratio_low * (1.0 + $rounding)
+                  && $ratio < $ratio_high * (1.0 - $rounding)}]
+}
+
+# One entry per chain net. The LEF figure is a lone wire over the substrate,
+# so the SPEF ground part is judged against it; the total, which adds the
+# coupling to neighbours, is judged per group instead.
+proc osc::wires::judge {chain_nets totals lengths units} {
     set entries {}
     foreach item $chain_nets {
         lassign $item style fanout net
@@ -427,17 +435,48 @@ proc osc::wires::judge {chain_nets totals lengths units} {
         if {$length <= 0} {
             error "net $net has no routed length"
         }
-        set spef [dict get $totals $net total]
+        if {$estimate <= 0} {
+            error "net $net has a second calculation of zero"
+        }
+        set total    [dict get $totals $net total]
         set coupling [dict get $totals $net coupling]
-        set ratio [expr {$spef / $estimate}]
-        lappend entries [dict create style $style fanout $fanout net $net spef $spef \
-            coupling $coupling ground_ratio [expr {($spef - $coupling) / $estimate}] \
+        set ground   [expr {$total - $coupling}]
+        set ratio    [expr {$ground / $estimate}]
+        lappend entries [dict create style $style fanout $fanout net $net \
+            total $total coupling $coupling ground $ground \
             length $length layers [dict get $lengths $net lengths] \
-            vias [dict get $lengths $net vias] estimate $estimate ratio $ratio \
-            inside [expr {$ratio > $ratio_low * (1.0 + $rounding)
-                          && $ratio < $ratio_high * (1.0 - $rounding)}]]
+            vias [dict get $lengths $net vias] estimate $estimate \
+            ground_ratio $ratio total_ratio [expr {$total / $estimate}] \
+            inside [inside_window $ratio]]
     }
     return $entries
+}
+
+# Mean total over mean second calculation per style and fan-out, so that
+# the group figure the core reports cannot be off by two unseen
+proc osc::wires::groups {entries} {
+    set members [dict create]
+    foreach entry $entries {
+        dict lappend members "[dict get $entry style] [dict get $entry fanout]" $entry
+    }
+    set table {}
+    dict for {group list} $members {
+        set total    0.0
+        set estimate 0.0
+        set coupling 0.0
+        foreach entry $list {
+            set total    [expr {$total + [dict get $entry total]}]
+            set estimate [expr {$estimate + [dict get $entry estimate]}]
+            set coupling [expr {$coupling + [dict get $entry coupling]}]
+        }
+        set count [llength $list]
+        set ratio [expr {$total / $estimate}]
+        lappend table [dict create style [lindex $group 0] fanout [lindex $group 1] \
+            count $count total [expr {$total / $count}] estimate [expr {$estimate / $count}] \
+            share [expr {$total > 0 ? $coupling / $total : 0.0}] \
+            ratio $ratio inside [inside_window $ratio]]
+    }
+    return $table
 }
 
 # Count, mean, least and greatest of one key per style and fan-out
@@ -458,18 +497,43 @@ proc osc::wires::statistics {entries key} {
     return $table
 }
 
+# Error lines of every net and group outside the window
+proc osc::wires::violations {entries groups} {
+    variable ratio_low
+    variable ratio_high
+    set lines {}
+    foreach entry $entries {
+        if {[dict get $entry inside]} {
+            continue
+        }
+        lappend lines [format "net %s: ground %.3f fF (total %.3f less coupling %.3f), second calculation %.3f fF, ratio %.3f outside %s to %s" \
+            [dict get $entry net] [dict get $entry ground] [dict get $entry total] \
+            [dict get $entry coupling] [dict get $entry estimate] \
+            [dict get $entry ground_ratio] $ratio_low $ratio_high]
+    }
+    foreach group $groups {
+        if {[dict get $group inside]} {
+            continue
+        }
+        lappend lines [format "group %s fo%s: mean total %.3f fF, mean second calculation %.3f fF, ratio %.3f outside %s to %s" \
+            [dict get $group style] [dict get $group fanout] [dict get $group total] \
+            [dict get $group estimate] [dict get $group ratio] $ratio_low $ratio_high]
+    }
+    return $lines
+}
+
 # ----------------------------------------------------------------------------
 # Text
 # ----------------------------------------------------------------------------
 
-proc osc::wires::report_lines {entries units spef_path lef_path} {
+proc osc::wires::report_lines {entries groups units spef_path lef_path} {
     variable ratio_low
     variable ratio_high
     set lines [list "# Written by die/wires_judge.tcl; chain net wire load of the routed core" ""]
 
     lappend lines "Wire capacitance of the stage-to-stage nets from $spef_path (fF, pin capacitance excluded)" \
         [format "%-9s %6s %6s %8s %8s %8s %10s" style fanout nets mean least greatest "mean um"]
-    set caps [statistics $entries spef]
+    set caps [statistics $entries total]
     set runs [statistics $entries length]
     foreach row $caps run $runs {
         lassign $row style fanout count mean least greatest
@@ -484,36 +548,35 @@ proc osc::wires::report_lines {entries units spef_path lef_path} {
             [dict get $unit area] [dict get $unit edge] [dict get $unit per_um]]
     }
 
-    lappend lines "" "Second calculation over SPEF figure, window $ratio_low to $ratio_high exclusive" \
-        [format "%-9s %6s %8s %8s" style fanout least greatest]
-    foreach row [statistics $entries ratio] {
+    lappend lines "" "The LEF figure is a wire to ground with no neighbour. Each net's SPEF ground part (total less coupling) is judged against it, and each group's mean total against its mean LEF figure, both inside $ratio_low to $ratio_high exclusive." \
+        [string trimright [format "%-9s %6s %8s %8s %8s %8s %9s %8s" "" "" ground ground ground nets coupling group]] \
+        [format "%-9s %6s %8s %8s %8s %8s %9s %8s %7s" style fanout mean least greatest outside share total verdict]
+    set outside [dict create]
+    foreach entry $entries {
+        dict incr outside "[dict get $entry style] [dict get $entry fanout]" [expr {![dict get $entry inside]}]
+    }
+    foreach row [statistics $entries ground_ratio] group $groups {
         lassign $row style fanout count mean least greatest
-        lappend lines [format "%-9s %6s %8.3f %8.3f" $style $fanout $least $greatest]
+        set nets [dict get $outside "$style $fanout"]
+        set verdict [expr {$nets == 0 && [dict get $group inside] ? "ok" : "FAIL"}]
+        lappend lines [format "%-9s %6s %8.3f %8.3f %8.3f %8d %8.0f%% %8.3f %7s" $style $fanout \
+            $mean $least $greatest $nets [expr {100.0 * [dict get $group share]}] \
+            [dict get $group ratio] $verdict]
     }
 
-    lappend lines "" "The LEF figure leaves out coupling to neighbouring wires, which the SPEF total holds." \
-        "The SPEF ground part over the LEF figure is given for comparison and is not judged." \
-        [format "%-9s %6s %8s %8s %15s" style fanout least greatest "coupling share"]
-    set fractions [lmap entry $entries {
-        dict set entry fraction [expr {[dict get $entry coupling] / [dict get $entry spef]}]
-    }]
-    foreach row [statistics $entries ground_ratio] fraction [statistics $fractions fraction] {
-        lassign $row style fanout count mean least greatest
-        lappend lines [format "%-9s %6s %8.3f %8.3f %14.0f%%" $style $fanout $least $greatest \
-            [expr {100.0 * [lindex $fraction 3]}]]
-    }
-
-    lappend lines "" "Every chain net (lengths in um, capacitance in fF)" \
-        [format "%-20s %8s %5s %8s %8s %8s %7s  %s" net length vias SPEF coupling estimate ratio layers]
+    lappend lines "" "Every chain net (lengths in um, capacitance in fF, ratios over the LEF figure)" \
+        [format "%-20s %8s %5s %8s %8s %8s %8s %7s %7s  %s" net length vias total coupling ground \
+            LEF ground total layers]
     foreach entry $entries {
         set layers {}
         dict for {layer um} [dict get $entry layers] {
             lappend layers "$layer $um"
         }
-        lappend lines [format "%-20s %8.2f %5d %8.3f %8.3f %8.3f %7.3f  %s" [dict get $entry net] \
-            [dict get $entry length] [dict get $entry vias] [dict get $entry spef] \
-            [dict get $entry coupling] [dict get $entry estimate] [dict get $entry ratio] \
-            [join $layers ", "]]
+        lappend lines [format "%-20s %8.2f %5d %8.3f %8.3f %8.3f %8.3f %7.3f %7.3f  %s" \
+            [dict get $entry net] [dict get $entry length] [dict get $entry vias] \
+            [dict get $entry total] [dict get $entry coupling] [dict get $entry ground] \
+            [dict get $entry estimate] [dict get $entry ground_ratio] \
+            [dict get $entry total_ratio] [join $layers ", "]]
     }
     return $lines
 }
@@ -554,8 +617,6 @@ proc osc::wires::usage {} {
 }
 
 proc osc::wires::main {arguments} {
-    variable ratio_low
-    variable ratio_high
     set options [dict create spef "" lef "" odb "" dump "" out ""]
     if {[llength $arguments] % 2 != 0} {
         error "an option without a value; [usage]"
@@ -592,35 +653,35 @@ proc osc::wires::main {arguments} {
     set totals  [read_spef [dict get $options spef]]
     set lengths [read_dump $dump]
     set entries [judge [chain_nets] $totals $lengths $units]
+    set groups  [groups $entries]
 
-    set lines [report_lines $entries $units [dict get $options spef] [dict get $options lef]]
+    set lines [report_lines $entries $groups $units [dict get $options spef] [dict get $options lef]]
     set path [file join $folder wires.rpt]
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
 
-    set ratios [lmap entry $entries {dict get $entry ratio}]
-    set outside [lmap entry $entries {
-        if {[dict get $entry inside]} continue
-        format "net %s: SPEF %.3f fF, second calculation %.3f fF, ratio %.3f outside %s to %s" \
-            [dict get $entry net] [dict get $entry spef] [dict get $entry estimate] \
-            [dict get $entry ratio] $ratio_low $ratio_high
-    }]
-    foreach row [statistics $entries spef] {
+    foreach row [statistics $entries total] ratios [statistics $entries ground_ratio] group $groups {
         lassign $row style fanout count mean least greatest
-        puts [format "wires %-9s fo%s %3d nets, mean %.2f fF, least %.2f fF, greatest %.2f fF" \
-            $style $fanout $count $mean $least $greatest]
+        puts [format "wires %-9s fo%s %3d nets, mean %.2f fF, least %.2f fF, greatest %.2f fF, ground ratio %.3f to %.3f, group total ratio %.3f" \
+            $style $fanout $count $mean $least $greatest [lindex $ratios 4] [lindex $ratios 5] \
+            [dict get $group ratio]]
     }
+    set outside [violations $entries $groups]
     foreach line $outside {
         puts "error: $line"
     }
     set verdict [expr {[llength $outside] == 0 ? "ok" : "FAIL"}]
-    puts [format "wires: %s, %d chain nets, second calculation ratio %.3f to %.3f; report %s" \
-        $verdict [llength $entries] [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios] $path]
+    set ground_ratios [lmap entry $entries {dict get $entry ground_ratio}]
+    set group_ratios  [lmap group $groups {dict get $group ratio}]
+    puts [format "wires: %s, %d chain nets in %d groups, ground ratio %.3f to %.3f, group total ratio %.3f to %.3f; report %s" \
+        $verdict [llength $entries] [llength $groups] \
+        [tcl::mathfunc::min {*}$ground_ratios] [tcl::mathfunc::max {*}$ground_ratios] \
+        [tcl::mathfunc::min {*}$group_ratios] [tcl::mathfunc::max {*}$group_ratios] $path]
     return [expr {$verdict eq "ok" ? 0 : 1}]
 }
 
-# exit 0 every net inside the window, 1 a net outside it, 2 nothing judged
+# exit 0 every net and group inside the window, 1 one outside it, 2 nothing judged
 if {[info exists argv0] && [file tail $argv0] eq "wires_judge.tcl"} {
     if {[catch {osc::wires::main $argv} status]} {
         puts "error: $status"

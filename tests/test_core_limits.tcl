@@ -260,7 +260,7 @@ record wires_chain_nets [expr {[llength $chain_nets] == 190
     "[llength $chain_nets] nets from [lindex $chain_nets 0] to [lindex $chain_nets end]"
 
 # ----------------------------------------------------------------------------
-# Wire load: second calculation
+# Wire load: ground part of each net
 # ----------------------------------------------------------------------------
 
 set some_nets {
@@ -270,39 +270,99 @@ set some_nets {
     {static   4 static_fo4_y01}
 }
 
-proc ratios {dump} {
-    set entries [osc::wires::judge $::some_nets $::totals [osc::wires::read_dump [case $dump]] $::units]
-    return [lmap entry $entries {list [dict get $entry net] [dict get $entry ratio] [dict get $entry inside]}]
+proc entries_of {dump {spef ""} {nets ""}} {
+    set spef_totals [expr {$spef eq "" ? $::totals : [osc::wires::read_spef [case $spef]]}]
+    if {$nets eq ""} {
+        set nets $::some_nets
+    }
+    return [osc::wires::judge $nets $spef_totals [osc::wires::read_dump [case $dump]] $::units]
 }
 
-proc ratio_of {rows net} {
-    return [lindex [lsearch -inline -index 0 $rows $net] 1]
+proc entry_of {entries net} {
+    foreach entry $entries {
+        if {[dict get $entry net] eq $net} {
+            return $entry
+        }
+    }
+    error "no entry of $net"
 }
 
-proc inside_of {rows net} {
-    return [lindex [lsearch -inline -index 0 $rows $net] 2]
+proc group_of {groups style fanout} {
+    foreach group $groups {
+        if {[dict get $group style] eq $style && [dict get $group fanout] == $fanout} {
+            return $group
+        }
+    }
+    error "no group $style $fanout"
 }
 
-set rows [ratios core_wires_good.dump]
-record wires_ratios [expr {[near [ratio_of $rows footless_fo4_y01] 1.0]
-    && [near [ratio_of $rows footless_fo4_y01_n] 1.25]
-    && [near [ratio_of $rows footless_fo4_y02] 1.6]
-    && [near [ratio_of $rows static_fo4_y01] 1.25]
-    && [lsearch -index 2 -all $rows 0] eq {}}] "ratios $rows"
+proc brief {entries} {
+    return [lmap entry $entries {
+        list [dict get $entry net] [format %.4f [dict get $entry ground_ratio]] \
+            [format %.4f [dict get $entry total_ratio]] [dict get $entry inside]
+    }]
+}
 
-set rows [ratios core_wires_off_by_two.dump]
-record wires_off_by_two [expr {[near [ratio_of $rows footless_fo4_y02] 2.0]
-    && ![inside_of $rows footless_fo4_y02]}] "ratios $rows"
+proc ratio_near {entry key wanted} {
+    return [expr {abs([dict get $entry $key] - $wanted) < 1e-4}]
+}
 
-set rows [ratios core_wires_off_by_half.dump]
-record wires_off_by_half [expr {[near [ratio_of $rows footless_fo4_y02] 0.5]
-    && ![inside_of $rows footless_fo4_y02]}] "ratios $rows"
+# every net inside the window
+proc all_inside {entries} {
+    return [expr {[lsearch -exact [lmap entry $entries {dict get $entry inside}] 0] < 0}]
+}
 
-set rows [ratios core_wires_near_bounds.dump]
-record wires_just_inside_bounds [expr {[inside_of $rows footless_fo4_y02]
-    && [inside_of $rows footless_fo4_y01]
-    && abs([ratio_of $rows footless_fo4_y02] - 1.980) < 1e-3
-    && abs([ratio_of $rows footless_fo4_y01] - 0.508) < 1e-3}] "ratios $rows"
+set entries [entries_of core_wires_good.dump]
+record wires_ratios [expr {[near [dict get [entry_of $entries footless_fo4_y01] ground_ratio] [expr {2.5 / 3.0}]]
+    && [near [dict get [entry_of $entries footless_fo4_y01] total_ratio] 1.0]
+    && [near [dict get [entry_of $entries footless_fo4_y01_n] ground_ratio] 1.125]
+    && [near [dict get [entry_of $entries footless_fo4_y01_n] total_ratio] 1.25]
+    && [near [dict get [entry_of $entries footless_fo4_y02] ground_ratio] 1.6]
+    && [near [dict get [entry_of $entries static_fo4_y01] ground_ratio] 1.25]
+    && [all_inside $entries]}] "ratios [brief $entries]"
+
+set entry [entry_of [entries_of core_wires_off_by_two.dump] footless_fo4_y02]
+record wires_off_by_two [expr {[near [dict get $entry ground_ratio] 2.0] && ![dict get $entry inside]}] \
+    "entry $entry"
+
+set entry [entry_of [entries_of core_wires_off_by_half.dump] footless_fo4_y02]
+record wires_off_by_half [expr {[near [dict get $entry ground_ratio] 0.5] && ![dict get $entry inside]}] \
+    "entry $entry"
+
+set entry [entry_of [entries_of core_wires_ground_past_high.dump] footless_fo4_y01]
+record wires_ground_just_past_high [expr {[ratio_near $entry ground_ratio 2.0200]
+    && ![dict get $entry inside]}] "entry $entry"
+
+# the total alone, at 0.594, would pass
+set entry [entry_of [entries_of core_wires_ground_past_low.dump] footless_fo4_y01]
+record wires_ground_just_past_low [expr {[ratio_near $entry ground_ratio 0.4950]
+    && [ratio_near $entry total_ratio 0.5940] && ![dict get $entry inside]}] "entry $entry"
+
+set entries [entries_of core_wires_near_bounds.dump]
+record wires_ground_just_inside_bounds [expr {[all_inside $entries]
+    && [ratio_near [entry_of $entries footless_fo4_y01] ground_ratio 1.9800]
+    && [ratio_near [entry_of $entries footless_fo4_y01_n] ground_ratio 0.5050]}] \
+    "ratios [brief $entries]"
+
+# the total alone, at 2.2, would fail
+set coupled_nets {
+    {footed 4 footed_fo4_y01}
+    {footed 4 footed_fo4_y01_n}
+    {footed 4 footed_fo4_y02}
+}
+set entries [entries_of core_wires_coupled.dump core_wires_coupled.spef $coupled_nets]
+set entry   [entry_of $entries footed_fo4_y01]
+set group   [group_of [osc::wires::groups $entries] footed 4]
+record wires_heavy_coupling_passes [expr {[ratio_near $entry total_ratio 2.2]
+    && [ratio_near $entry ground_ratio 1.1] && [near [dict get $entry coupling] 2.2]
+    && [all_inside $entries] && [ratio_near $group ratio 1.55] && [dict get $group inside]
+    && [osc::wires::violations $entries [osc::wires::groups $entries]] eq {}}] \
+    "ratios [brief $entries], group $group"
+
+set entries [entries_of core_wires_ground_past_high.dump]
+set lines   [osc::wires::violations $entries [osc::wires::groups $entries]]
+record wires_net_violation_line [expr {$lines eq [list "net footless_fo4_y01: ground 2.500 fF (total 3.000 less coupling 0.500), second calculation 1.238 fF, ratio 2.020 outside 0.5 to 2.0"]}] \
+    "lines $lines"
 
 expect_error wires_missing_net {^net footless_fo4_y02 is not in the SPEF$} {
     osc::wires::judge $some_nets [osc::wires::read_spef [case core_wires_missing_net.spef]] \
@@ -318,18 +378,52 @@ expect_error wires_net_without_length {^net footless_fo4_load01_1_y has no route
         [dict create footless_fo4_load01_1_y {total 1.0 coupling 0.0}] $lengths $units
 }
 
+expect_error wires_zero_second_calculation {^net footless_fo4_y01 has a second calculation of zero$} {
+    osc::wires::judge {{footless 4 footless_fo4_y01}} $totals $lengths \
+        [dict create Metal2 {per_um 0.0} Metal3 {per_um 0.0}]
+}
+
 # least and greatest of 3.0, 5.0 and 4.0 fF in both orders
 set entries [osc::wires::judge $some_nets $totals $lengths $units]
 foreach {order list} [list forward $entries backward [lreverse $entries]] {
-    set table [osc::wires::statistics $list spef]
+    set table [osc::wires::statistics $list total]
     set row [lsearch -inline -index 0 $table footless]
     record wires_statistics_$order [expr {[lindex $row 2] == 3 && [near [lindex $row 3] 4.0]
         && [near [lindex $row 4] 3.0] && [near [lindex $row 5] 5.0]}] "row $row"
 }
 
 # ----------------------------------------------------------------------------
+# Wire load: mean total of each group
+# ----------------------------------------------------------------------------
+
+# footless fo4 totals 12 fF over three nets
+foreach {name dump wanted inside} {
+    wires_group_off_by_two        core_wires_group_off_by_two.dump  2.0000 0
+    wires_group_just_past_high    core_wires_group_past_high.dump   2.0202 0
+    wires_group_just_inside_high  core_wires_group_inside_high.dump 1.9802 1
+    wires_group_just_past_low     core_wires_group_past_low.dump    0.4950 0
+    wires_group_just_inside_low   core_wires_group_inside_low.dump  0.5050 1
+} {
+    set entries [entries_of $dump]
+    set group   [group_of [osc::wires::groups $entries] footless 4]
+    record $name [expr {[ratio_near $group ratio $wanted] && [dict get $group inside] == $inside
+        && [near [dict get $group total] 4.0] && [dict get $group count] == 3}] "group $group"
+}
+
+# every net passes, and the group alone fails
+set entries [entries_of core_wires_group_past_high.dump]
+set lines   [osc::wires::violations $entries [osc::wires::groups $entries]]
+record wires_group_violation_line [expr {[all_inside $entries] && $lines eq [list "group footless fo4: mean total 4.000 fF, mean second calculation 1.980 fF, ratio 2.020 outside 0.5 to 2.0"]}] \
+    "lines $lines, ratios [brief $entries]"
+
+# ----------------------------------------------------------------------------
 # Wire load: command line
 # ----------------------------------------------------------------------------
+
+proc judge_wires {spef dump folder} {
+    return [run_command [list [info nameofexecutable] $::wires -spef [case $spef] -lef $::tech \
+        -dump [case $dump] -out [file join $::scratch $folder]]]
+}
 
 expect_run wires_command_missing_spef 2 {
     {^error: no SPEF file .*absent.spef$}
@@ -343,7 +437,59 @@ expect_run wires_command_two_sources 2 {
 
 expect_run wires_command_net_missing 2 {
     {^error: net footless_fo4_y02 is not in the SPEF$}
-} [run_command [list [info nameofexecutable] $wires -spef [case core_wires_missing_net.spef] \
-    -lef $tech -dump [case core_wires_good.dump] -out $scratch]]
+} [judge_wires core_wires_missing_net.spef core_wires_good.dump missing]
+
+expect_run wires_command_sum 2 {
+    {^error: .*core_wires_sum.spef: net footless_fo4_y02 totals 0.0045, its capacitors add up to 0.004$}
+} [judge_wires core_wires_sum.spef core_wires_full.dump sum]
+
+expect_run wires_command_sum_coupling 2 {
+    {^error: .*core_wires_sum_coupling.spef: net footless_fo4_y01 totals 0.0025, its capacitors add up to 0.003$}
+} [judge_wires core_wires_sum_coupling.spef core_wires_full.dump sum_coupling]
+
+set result [judge_wires core_wires_full.spef core_wires_full.dump full]
+expect_run wires_command_full 0 {
+    {^wires footless  fo4  38 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.500$}
+    {^wires static    fo8  19 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
+    {^wires: ok, 190 chain nets in 6 groups, ground ratio 1.000 to 1.000, group total ratio 1.000 to 1.500; report }
+} $result
+record wires_command_full_quiet [expr {![string match *error:* [lindex $result 1]]}] [lindex $result 1]
+
+set report [file join $scratch full wires.rpt]
+if {[catch {open $report r} handle]} {
+    record wires_report_written 0 "no $report"
+} else {
+    set text [read $handle]
+    close $handle
+    record wires_report_written [expr {[regexp -line {^footed +8 +1\.000 +1\.000 +1\.000 +0 +33% +1\.500 +ok$} $text]
+        && [regexp -line {^footed_fo8_y01_n +20\.00 +2 +3\.000 +1\.000 +2\.000 +2\.000 +1\.000 +1\.500  Metal2 20\.000$} $text]}] \
+        "the report lacks the footed fo8 rows"
+}
+
+set result [judge_wires core_wires_full.spef core_wires_full_group_off.dump group_off]
+expect_run wires_command_group_off 1 {
+    {^error: group footed fo8: mean total 3.000 fF, mean second calculation 1.480 fF, ratio 2.027 outside 0.5 to 2.0$}
+    {^wires footed    fo8  38 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.351 to 1.351, group total ratio 2.027$}
+    {^wires: FAIL, 190 chain nets in 6 groups, }
+} $result
+record wires_command_group_off_alone [expr {[regexp -all -line {^error:} [lindex $result 1]] == 1}] \
+    [lindex $result 1]
+
+# committed full-size cases match their generator
+set generated [file join $scratch generated]
+set result [run_command [list [info nameofexecutable] [case core_wires_full.tcl] $generated]]
+set same [expr {[lindex $result 0] == 0}]
+foreach name {core_wires_full.spef core_wires_full.dump core_wires_full_group_off.dump} {
+    if {$same && [catch {
+        set committed [open [case $name] r]
+        set fresh     [open [file join $generated $name] r]
+        set same [expr {[read $committed] eq [read $fresh]}]
+        close $committed
+        close $fresh
+    }]} {
+        set same 0
+    }
+}
+record wires_full_cases_current $same "[lindex $result 1]"
 
 finish
