@@ -8,7 +8,8 @@ KIT         = $(PDK_ROOT)/ihp-sg13g2
 MAGICRC     = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF    := signoff/oscchain.toml
 JOBS       ?= 2
-TOOLS      := tclsh xschem magic klayout ngspice netgen signoff
+TOOLS      := tclsh xschem magic klayout ngspice netgen signoff openroad yosys
+CORES      ?= $(shell nproc)
 
 export OSC_ROOT  := $(CURDIR)
 export OSC_BUILD := $(CURDIR)/$(BUILD)
@@ -28,11 +29,11 @@ LIB        := $(CORNERS:%=$(BUILD)/views/lib/oscchain_%.lib)
 CHAR       := $(wildcard char/*.tcl)
 
 .PHONY: all views check-env netlists layouts extracted update-views lvs-klayout \
-        unit-tests signoff test clean
+        unit-tests core core-verilog core-checks signoff test clean
 .SECONDEXPANSION:
 .SECONDARY:
 
-all: views
+all: views core
 
 views: check-env netlists layouts $(LEF) $(LIB) $(VERILOG)
 
@@ -45,6 +46,7 @@ check-env:
 	@test -d "$(KIT)" || { echo "error: $(KIT) is not a folder" >&2; exit 1; }
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE is not set (a Python with the klayout module)" >&2; exit 1; }
 	@"$(PYTHON_EXE)" -c "import klayout.db" 2>/dev/null || { echo "error: $(PYTHON_EXE) has no klayout module" >&2; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "error: FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
 	@for tool in $(TOOLS); do \
 	    command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool not found on PATH" >&2; exit 1; }; \
 	done
@@ -76,8 +78,14 @@ $(BUILD)/lef/clean/%.lef: $(BUILD)/lef/%.lef tech/lef_poly.tcl
 	@mkdir -p $(@D)
 	tclsh tech/lef_poly.tcl $< $@
 
-$(BUILD)/views/lef/%.lef: $(BUILD)/lef/clean/%.lef tech/stamp.tcl
-	tclsh tech/stamp.tcl "#" "Magic lef write and tech/lef_poly.tcl" cells/$*/$*.tcl $< $@
+# Magic leaves the Via1 cuts out, and a router that cannot see them drops its
+# own cuts over them
+$(BUILD)/lef/vias/%.lef: $(BUILD)/lef/clean/%.lef $(BUILD)/gds/%.gds tech/lef_vias.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) tech/lef_vias.py $< $(BUILD)/gds/$*.gds $@
+
+$(BUILD)/views/lef/%.lef: $(BUILD)/lef/vias/%.lef tech/stamp.tcl
+	tclsh tech/stamp.tcl "#" "Magic lef write, tech/lef_poly.tcl and tech/lef_vias.py" cells/$*/$*.tcl $< $@
 
 # signoff extract writes the netlists that every simulation of the cells uses
 extracted: $(BUILD)/extracted/.done
@@ -106,8 +114,50 @@ update-views: views
 	cp $(LIB) views/lib/
 
 # ----------------------------------------------------------------------------
+# Die core
+# ----------------------------------------------------------------------------
+
+CORE_WORK    := $(BUILD)/core
+CORE_RESULTS := $(CORE_WORK)/results/ihp-sg13g2/oscchain_core/base
+CORE_ODB     := $(CORE_RESULTS)/6_final.odb
+CORE_FLOW    := die/core.v die/config.mk die/core.sdc die/dont_touch.tcl die/flow.tcl
+
+# the generator's netlist, which sign-off compares with the committed one
+core-verilog: $(BUILD)/die/core.v
+
+$(BUILD)/die/core.v: die/core.tcl
+	@mkdir -p $(@D)
+	tclsh die/core.tcl verilog $@
+
+# ORFS places and routes the committed netlist in one run folder
+core: $(CORE_ODB)
+
+$(CORE_ODB): $(CORE_FLOW) $(GDS) $(LEF) $(LIB) $(wildcard views/lef/*.lef views/lib/*.lib)
+	tclsh die/flow.tcl die/config.mk $(CORE_WORK) $(CORES)
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
+
+CORE_CHECKS := $(BUILD)/core_checks
+KIT_LIB     := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
+KIT_LEF     := $(FLOW_HOME)/platforms/ihp-sg13g2/lef
+
+# the routed core against its generator, the library and the footless limits
+core-checks: core
+	@mkdir -p $(CORE_CHECKS)/count
+	INVENTORY_ODB=$(CORE_ODB) INVENTORY_SITE=CoreSite INVENTORY_OUT=$(CORE_CHECKS)/count/routed.txt \
+	    openroad -exit -no_init -no_splash die/inventory.tcl > $(CORE_CHECKS)/count/inventory.log 2>&1 \
+	    || { tail -20 $(CORE_CHECKS)/count/inventory.log >&2; exit 1; }
+	tclsh die/count.tcl -generator die/core.tcl -netlist $(CORE_RESULTS)/1_2_yosys.v \
+	    -inventory $(CORE_CHECKS)/count/routed.txt -report $(CORE_CHECKS)/count \
+	    $(wildcard views/lef/osc_*.lef)
+	tclsh die/limits_judge.tcl -odb $(CORE_ODB) -spef $(CORE_RESULTS)/6_final.spef \
+	    -sdc die/core.sdc -out $(CORE_CHECKS)/limits \
+	    -corner tt -lib $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib -lib views/lib/oscchain_tt.lib \
+	    -corner ss -lib $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib -lib views/lib/oscchain_ss.lib
+	tclsh die/wires_judge.tcl -spef $(CORE_RESULTS)/6_final.spef -lef $(KIT_LEF)/sg13g2_tech.lef \
+	    -odb $(CORE_ODB) -out $(CORE_CHECKS)/wires
 
 lvs-klayout: $(GDS) $(CDL)
 	@for cell in $(CELLS); do \
@@ -118,11 +168,11 @@ lvs-klayout: $(GDS) $(CDL)
 unit-tests: views
 	tclsh tests/run.tcl
 
-signoff: views
+signoff: views core core-verilog
 	signoff lock
 	signoff run $(SIGNOFF)
 
-test: views unit-tests lvs-klayout signoff
+test: views core unit-tests lvs-klayout core-checks signoff
 
 clean:
 	rm -rf $(BUILD)

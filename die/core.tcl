@@ -11,7 +11,7 @@ package require Tcl 8.6
 namespace eval osc::core {
     variable stages        20
     variable fanouts       {4 8}
-    variable side_group    4
+    variable side_group    2
     variable tie_group     8
     variable leaf_group    8
     variable branch_group  8
@@ -173,13 +173,16 @@ proc osc::core::gate_names {chain fanout} {
     return $names
 }
 
-# Rails into stage k: the data pair for the first stage, else stage k-1's
-proc osc::core::input_rails {chain k first_true first_false} {
+# Rails into a gate: a stage takes the data pair or stage k-1's outputs, and
+# the load gates of stage k sit on stage k's own outputs.
+proc osc::core::input_rails {chain k j first_true first_false} {
+    if {$j > 0} {
+        return [output_rails $chain $k]
+    }
     if {$k == 1} {
         return [list $first_true $first_false]
     }
-    set previous ${chain}_y[two [expr {$k - 1}]]
-    return [list $previous ${previous}_n]
+    return [output_rails $chain [expr {$k - 1}]]
 }
 
 proc osc::core::output_rails {chain k} {
@@ -224,7 +227,7 @@ proc osc::core::footless_chain {fanout} {
                     [list A d_footless A_N d_footless_n P $leaf X $data X_N ${data}_n]
             }
         }
-        lassign [input_rails $chain $k $data ${data}_n] a a_n
+        lassign [input_rails $chain $k $j $data ${data}_n] a a_n
         if {$j == 0} {
             lassign [output_rails $chain $k] y y_n
             wire $y $y_n
@@ -262,7 +265,7 @@ proc osc::core::footed_chain {fanout} {
             instance $tielo ${chain}_tielo[two [expr {$index / $tie_group + 1}]] \
                 [list L_LO ${tie}_lo]
         }
-        lassign [input_rails $chain $k d_footed d_footed_n] a a_n
+        lassign [input_rails $chain $k $j d_footed d_footed_n] a a_n
         if {$j == 0} {
             lassign [output_rails $chain $k] y y_n
         } else {
@@ -291,7 +294,7 @@ proc osc::core::static_chain {fanout} {
             instance $tiehi ${chain}_tiehi[two [expr {$index / $tie_group + 1}]] \
                 [list L_HI ${tie}_hi]
         }
-        set a [expr {$k == 1 ? "d_static" : "${chain}_y[two [expr {$k - 1}]]"}]
+        set a [lindex [input_rails $chain $k $j d_static {}] 0]
         if {$j != 0} {
             set y ${name}_y
         } elseif {$k == $stages} {

@@ -309,9 +309,17 @@ proc full_dump {path} {
     return $index
 }
 
+# the structure's own total, from the generator's counts
+lassign [run_command [list [info nameofexecutable] $generator counts]] status output
+set structure_total 0
+foreach line [split [string trim $output] \n] {
+    incr structure_total [lindex $line 1]
+}
+
 set full [file join $scratch full_routed.txt]
 set full_count [full_dump $full]
-record full_dump_written [expr {$full_count == 1096}] "dump of $full_count instances, expected 1096"
+record full_dump_written [expr {$structure_total > 0 && $full_count == $structure_total}] \
+    "dump of $full_count instances, expected $structure_total"
 
 set core_v [file join $root die core.v]
 run_case committed_generator 0 [list \
@@ -332,7 +340,8 @@ lassign [run_command [list [info nameofexecutable] $generator instances]] status
 set committed_names [lmap line [split [string trim $output] \n] {lindex $line 0}]
 set dropped [lmap name $committed_names {expr {$name in $patched_names ? [continue] : $name}}]
 record fault_drops_one_load_gate \
-    [expr {[llength $patched_names] == 1095 && $dropped eq "footed_fo8_load20_7"}] \
+    [expr {[llength $patched_names] == [llength $committed_names] - 1
+           && $dropped eq "footed_fo8_load20_7"}] \
     "patched copy lists [llength $patched_names] instances, dropped: $dropped"
 
 set patched_v [file join $copy core.v]
