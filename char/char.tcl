@@ -31,7 +31,7 @@ set options [dict create \
     -cells    [osc::cells::names] \
     -limit    "" \
     -slews    {20e-12 60e-12 150e-12 300e-12 600e-12} \
-    -loads    {1e-15 4e-15 10e-15 20e-15 40e-15} \
+    -loads    {1e-15 4e-15 10e-15 30e-15 80e-15} \
     -target   6e-12]
 if {[llength $argv] % 2 != 0} {
     fail "option without a value: [lindex $argv end]"
@@ -66,7 +66,7 @@ foreach cell [dict get $options -cells] {
 }
 # the table range of the specification
 set range(-slews) {20e-12 600e-12}
-set range(-loads) {1e-15 40e-15}
+set range(-loads) {1e-15 80e-15}
 foreach option {-slews -loads} {
     lassign $range($option) least most
     foreach value [dict get $options $option] {

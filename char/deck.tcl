@@ -2,11 +2,14 @@
 # deck.tcl    ngspice decks of the characteriser and their results
 # ============================================================================
 
+# The separator charges its output through a narrow pass PMOS, and at 80 fF
+# and ss it needs about 6 ns to come within 3 % of VDD, so a history step and
+# the window after an arc are this long.
 namespace eval osc::deck {
-    variable step_s     3e-9
+    variable step_s     6e-9
     variable edge_s     30e-12
     variable lead_s     1e-9
-    variable settle_s   4e-9
+    variable settle_s   8e-9
     variable window_s   0.6e-9
     variable max_step_s 100e-12
 }

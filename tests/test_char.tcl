@@ -86,7 +86,7 @@ proc arc_log {{skip ""} {replace {}}} {
 }
 
 set slews {20e-12 300e-12}
-set loads {1e-15 40e-15}
+set loads {1e-15 80e-15}
 
 # ----------------------------------------------------------------------------
 # Sign-off vectors
@@ -243,9 +243,9 @@ set library [dict create name oscchain_test corner $corner generator "tests/test
         leakage [list {when {P & !A} value 66e-12} {when {!P & A} value 27e-12} {when {!P & !A} value 0}] \
         outputs [dict create X [dict create function {A & !P} max_capacitance 20e-15 \
             timing [list [dict create related A sense positive_unate when !P \
-                index1 {20e-12 300e-12} index2 {1e-15 40e-15} \
+                index1 {20e-12 300e-12} index2 {1e-15 80e-15} \
                 rise [dict create delay $delay_rows slew $slew_rows]]] \
-            power [list [dict create related A index1 {20e-12 300e-12} index2 {1e-15 40e-15} rise $energy]]]]]]]
+            power [list [dict create related A index1 {20e-12 300e-12} index2 {1e-15 80e-15} rise $energy]]]]]]]
 set text [osc::liberty::write $library]
 write_file [file join $scratch test.lib] $text
 set parsed [osc::libread::load [file join $scratch test.lib]]
@@ -276,9 +276,9 @@ lassign [run_command [list $tclsh [file join $root tech verilog_view.tcl] osc_se
 if {$status != 0} {
     record verilog_specify_from_liberty 0 $output
 } else {
-    # 50 ps lies a tenth of the way from 20 to 300 ps, 10 fF 9/39 of the way
+    # 50 ps lies a tenth of the way from 20 to 300 ps, 10 fF 9/79 of the way
     set u [expr {30.0 / 280.0}]
-    set v [expr {9.0 / 39.0}]
+    set v [expr {9.0 / 79.0}]
     set expected [expr {(1 - $u) * (1 - $v) * 0.05 + (1 - $u) * $v * 0.20 + $u * (1 - $v) * 0.08 + $u * $v * 0.25}]
     set line [format "(A => X) = (%.3f, %.3f);" $expected $expected]
     record verilog_specify_from_liberty [string match "*$line*" [read_file $view]] "no line $line"
@@ -302,9 +302,9 @@ expect_char_failure slew_past_table_range [list -slews {20e-12 601e-12} -work [f
     "outside the table range"
 expect_char_failure slew_before_table_range [list -slews {19e-12 600e-12} -work [file join $scratch work]] \
     "outside the table range"
-expect_char_failure load_past_table_range [list -loads {1e-15 41e-15} -work [file join $scratch work]] \
+expect_char_failure load_past_table_range [list -loads {1e-15 81e-15} -work [file join $scratch work]] \
     "outside the table range"
-expect_char_failure load_before_table_range [list -loads {0.9e-15 40e-15} -work [file join $scratch work]] \
+expect_char_failure load_before_table_range [list -loads {0.9e-15 80e-15} -work [file join $scratch work]] \
     "outside the table range"
 expect_char_failure unknown_corner [list -corners {tt nokit} -work [file join $scratch work]] \
     "unknown corner nokit"
