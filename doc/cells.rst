@@ -772,26 +772,26 @@ delay from the last rail of the tree.
      - 96.9
      - 55.3
      - 143.0
-     - 86.0
+     - 85.9
    * - osc_footless_nand2_1
      - A_N to Y fall
      - ``P & !B_N``
-     - 218.7
+     - 218.8
      - 67.2
-     - 343.0
-     - 107.7
+     - 343.1
+     - 107.6
    * - osc_footless_nand2_1
      - B_N to Y rise
      - ``!P & !A_N``
      - 97.3
      - 55.3
      - 143.7
-     - 85.9
+     - 86.0
    * - osc_footless_nand2_1
      - B_N to Y fall
      - ``P & !A_N``
-     - 229.1
-     - 67.1
+     - 229.2
+     - 67.2
      - 360.2
      - 107.7
    * - osc_footless_nand2_1
@@ -804,30 +804,30 @@ delay from the last rail of the tree.
    * - osc_footless_nand2_1
      - A to Y_N fall
      - ``P & !B``
-     - 227.1
-     - 64.1
-     - 352.7
-     - 103.0
+     - 227.2
+     - 64.2
+     - 352.6
+     - 102.9
    * - osc_footless_nand2_1
      - B to Y_N rise
      - ``!P & A``
-     - 103.7
+     - 103.8
      - 57.1
-     - 156.3
+     - 156.5
      - 88.7
    * - osc_footless_nand2_1
      - B to Y_N fall
      - ``P & !A``
-     - 209.5
-     - 63.9
-     - 325.8
+     - 208.3
+     - 64.0
+     - 323.1
      - 102.5
    * - osc_separator_1
      - A to X rise
      - ``!P``
      - 189.3
      - 218.9
-     - 326.7
+     - 326.6
      - 394.7
    * - osc_separator_1
      - P to X rise
@@ -848,7 +848,7 @@ delay from the last rail of the tree.
      - ``!P``
      - 189.3
      - 218.9
-     - 326.7
+     - 326.6
      - 394.7
    * - osc_separator_1
      - P to X_N rise
@@ -867,22 +867,22 @@ delay from the last rail of the tree.
    * - osc_footed_nand2_1
      - CLK to Y rise
      - ``A_N | B_N``
-     - 106.2
+     - 106.4
      - 56.6
-     - 161.2
+     - 161.6
      - 88.0
    * - osc_footed_nand2_1
      - CLK to Y fall
      - ``A_N | B_N``
-     - 148.4
-     - 55.6
-     - 224.4
+     - 148.5
+     - 55.7
+     - 224.3
      - 89.7
    * - osc_footed_nand2_1
      - A_N to Y rise
      - ``CLK & !B_N``
      - 101.1
-     - 56.6
+     - 56.7
      - 149.6
      - 88.0
    * - osc_footed_nand2_1
@@ -895,31 +895,31 @@ delay from the last rail of the tree.
    * - osc_footed_nand2_1
      - CLK to Y_N rise
      - ``A & B``
-     - 118.2
-     - 58.6
-     - 181.7
+     - 118.6
+     - 58.7
+     - 182.3
      - 91.3
    * - osc_footed_nand2_1
      - CLK to Y_N fall
      - ``A & B``
      - 146.8
      - 55.4
-     - 221.6
+     - 221.7
      - 89.2
    * - osc_footed_nand2_1
      - A to Y_N rise
      - ``CLK & B``
      - 110.2
-     - 58.7
+     - 58.6
      - 165.8
      - 91.3
    * - osc_footed_nand2_1
      - B to Y_N rise
      - ``CLK & A``
-     - 112.8
+     - 113.0
      - 58.7
-     - 171.1
-     - 91.3
+     - 171.4
+     - 91.2
    * - sg13g2_nand2_1
      - A to Y rise
      - ``any``
@@ -950,7 +950,7 @@ delay from the last rail of the tree.
      - 112.7
 
 At tt the footless gate evaluates in 97 to 104 ps at this point, against 60
-to 84 ps for sg13g2_nand2_1, and the footed gate in 101 to 118 ps. The
+to 84 ps for sg13g2_nand2_1, and the footed gate in 101 to 119 ps. The
 separator passes a rising rail in 189 ps through its 0.15 um PMOS, which
 constraint 1 keeps narrow, and a rail driven by it rises with a 219 ps slew
 at 10 fF.

@@ -52,10 +52,12 @@ processes running (``make JOBS=N``, default 2), each in its own folder under
 
 The decks use Gear integration with ``reltol = 1e-4`` and ``trtol = 0.2`` and a
 100 ps largest step. In a one-off comparison on the cells of this release
-(a scratch script around ``osc::deck::arc``, not kept), on the arc from A_N
-to Y (rising) of osc_footless_nand2_1 at tt, at slews of 20 and 300 ps and
-loads of 1 and 40 fF, these settings put delays and slews within 0.8 ps and
-2.6 % of a run with a 1 ps largest step, in 3.4 s against 46.7 s.
+(a scratch script around ``osc::deck::arc``, not kept), at slews of 20 and
+300 ps and loads of 1 and 80 fF, these settings put delays within 0.9 ps and
+1.3 % and slews within 1.2 ps and 2.8 % of a run with a 1 ps largest step.
+The arcs compared were A_N to Y of osc_footless_nand2_1, rising at tt and
+falling at ss, and P to X of osc_separator_1, falling at ss. The rising
+footless arc ran in 2.4 s against 99.7 s.
 
 
 2 Corners and tables
@@ -81,12 +83,16 @@ The corners are those of the specification, listed below.
      - mos_ss, res_wcs, cap_wcs, hbt_typ, dio_ss
 
 Every table is 5 by 5. The input slews are 20, 60, 150, 300 and 600 ps and
-the loads 1, 4, 10, 20 and 40 fF. A delay runs from the input's 50 % point
-to the output's 50 % point, and a slew is the 20 to 80 % time. The driver is
-a straight ramp lasting the slew divided by 0.6. Both outputs of a cell
-carry the point's load. The tables of a footless cell end at its input
-limit (Section 6), which at present is the end of the table range, so they
-use the same index. A point outside the range stops the characteriser.
+the loads 1, 4, 10, 30 and 80 fF. The loads reach 80 fF so that an output
+driving eight footless rails (8 x 6.0 fF of pins) and its routing lies
+inside the table. The 10 fF point is kept, since the Verilog delays
+(Section 5) and the delays of *oscchain cell datasheet* are read there. A
+delay runs from the input's 50 % point to the output's 50 % point, and a
+slew is the 20 to 80 % time. The driver is a straight ramp lasting the slew
+divided by 0.6. Both outputs of a cell carry the point's load. The tables of
+a footless cell end at its input limit (Section 6), which at present is the
+end of the table range, so they use the same index. A point outside the
+range stops the characteriser.
 
 
 3 Dynamic cells in Liberty
@@ -159,7 +165,11 @@ rise while it is high.
 
 A side state is reached by a history: a list of input steps from the cell's
 reset state, the last of which moves the related pin at the table's slew
-while the others use 30 ps edges three nanoseconds apart. Each arc lists
+while the others use 30 ps edges six nanoseconds apart. The separator
+charges its output through a narrow pass PMOS, and at 80 fF and ss its
+output takes about 6 ns to come within 3 % of VDD, so the steps are this
+far apart. With three nanoseconds it reached only 70 % of VDD before the
+next step, and the falling arc from P failed its measure. Each arc lists
 every history that its condition allows under the protocol, and each table
 point takes the slowest of them, with that history's slew and energy. For
 the footless cell these histories are the prefixes of eight vector blocks:
@@ -182,9 +192,9 @@ still 1, which the cell never has. These arcs are simulated by
 -------
 
 The internal energy of an arc is the energy that the cell's supply delivers
-from the related pin's edge until the outputs have settled, less the
-leakage over that time and, for a rising output charged from the supply,
-less the load's C x VDD\ :sup:`2`. The separator's outputs charge from its
+from the related pin's edge until the outputs have settled (8 ns after the
+end of the related pin's ramp), less the leakage over that time and, for a
+rising output charged from the supply, less the load's C x VDD\ :sup:`2`. The separator's outputs charge from its
 input rails, so no load energy is subtracted there. Each related pin of an
 output has one ``internal_power`` group with the rising and falling tables of
 its arcs.
@@ -285,7 +295,37 @@ The ``max_capacitance`` of Y, Y_N, X and X_N is the load at which the
 output's falling slew, with its input at the footless limit, reaches that
 limit, taken as the least over the output's falling arcs, and the end of
 the table where the slew stays below the limit. With a 600 ps limit every
-one of these outputs stays below it at 40 fF, so each carries 40 fF.
+one of these outputs stays below it at 80 fF, so each carries 80 fF at tt
+and at ss. That figure is therefore the end of the table and not a load at
+which the slew was seen to reach the limit. The largest falling slews at
+80 fF with the input at 600 ps, from the Liberty files of the run on the
+sources of commit ff4463c (Section 9), are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Output
+     - Falling slew at tt
+     - Falling slew at ss
+   * - Y
+     - 266.6 ps
+     - 436.0 ps
+   * - Y_N
+     - 264.7 ps
+     - 434.9 ps
+   * - X, X_N
+     - 263.4 ps
+     - 347.7 ps
+
+The limit bounds the falling edge only, since constraint 2 concerns a
+falling rail. The separator's rising slew is much larger, because its
+output charges through the narrow pass PMOS. It reaches 600 ps at about
+30 fF at tt and 16 fF at ss, and at 80 fF with the input at 600 ps it is
+1533 ps at tt and 2750 ps at ss. A timing check that holds every slew at a
+footless rail to its ``max_transition`` therefore fails on a separator
+output that carries more than those loads, although its
+``max_capacitance`` is 80 fF.
 
 
 7 Sign-off and tests
@@ -351,10 +391,18 @@ numbers come from another deck and other settings than the characteriser's.
 
 The characteriser runs 64 processes: two c2 sweeps and, at each corner, 22
 arcs, three capacitance runs, three settling runs and three leakage runs.
-Run with ``taskset -c 0,1 make views`` on the sources of this release, after
-the layouts were built, it reported 64 runs in 318.2 s with two jobs, 10.4
-minutes of processor time. The two c2 sweeps ran side by side first and
-took 53 s. In the CI run of commit 2d5717f on two cores
-(``taskset -c 0,1``), the characteriser reported 64 runs in 332.1 s,
+With the loads of Section 2 and six-nanosecond history steps, the run on
+the sources of commit ff4463c (``make JOBS=3`` on a machine of eight cores,
+after the layouts were built) reported 64 runs in 290.5 s with three jobs.
+A second run of the same sources with ``taskset -c 0,1`` and two jobs,
+while other work ran on the remaining cores, reported 64 runs in 411.9 s
+and wrote the same Liberty files, byte for byte. The committed Liberty
+files are those of these runs.
+
+The earlier load index (1 to 40 fF) with three-nanosecond steps took less.
+Run with ``taskset -c 0,1 make views`` on the sources of that release, it
+reported 64 runs in 318.2 s with two jobs, and in the CI run of commit
+2d5717f on two cores (``taskset -c 0,1``) it reported 64 runs in 332.1 s,
 sign-off's arcs check took 127 s and its spec check, with the c2 row at tt
-and ss, 21 s. The whole CI run took 598 s.
+and ss, 21 s. The whole CI run took 598 s. No CI run has been made of
+commit ff4463c.
