@@ -73,8 +73,10 @@ proc crowds {box boxes spacing} {
     return 0
 }
 
-# Each stack is the vias of one supply net over one point; it goes whole,
+# Each stack is the vias of one supply net over one point, with the landing
+# patches the grid adds between its rail and stripe layers; it goes whole,
 # since a stack cut at Via1 leaves its upper landings floating.
+set grid_layers {Metal1 TopMetal1 TopMetal2}
 set removed 0
 set stacks 0
 foreach net [$block getNets] {
@@ -82,10 +84,13 @@ foreach net [$block getNets] {
         continue
     }
     set vias {}
+    set patches {}
     foreach swire [$net getSWires] {
         foreach sbox [$swire getWires] {
             if {[$sbox isVia]} {
                 lappend vias $sbox
+            } elseif {[[$sbox getTechLayer] getName] ni $grid_layers} {
+                lappend patches $sbox
             }
         }
     }
@@ -121,7 +126,7 @@ foreach net [$block getNets] {
     set victims [dict create]
     foreach point [lsort -unique $doomed] {
         lassign $point x y
-        foreach sbox $vias {
+        foreach sbox [concat $vias $patches] {
             if {[$sbox xMin] <= $x && [$sbox xMax] >= $x && [$sbox yMin] <= $y && [$sbox yMax] >= $y} {
                 dict set victims [$sbox getId] $sbox
             }
