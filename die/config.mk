@@ -30,4 +30,4 @@ export GPL_TIMING_DRIVEN = 0
 export PRE_FLOORPLAN_TCL = $(OSC_ROOT)/die/dont_touch.tcl
 
 # supply via stacks placed before the cells must clear the cells' Metal2
-export POST_DETAIL_PLACE_TCL = $(OSC_ROOT)/die/pdn_clear.tcl
+export PRE_DETAIL_ROUTE_TCL = $(OSC_ROOT)/die/pdn_clear.tcl

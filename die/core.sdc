@@ -2,8 +2,10 @@
 # core.sdc    constraints of the die core
 # ============================================================================
 
-# The core has no register: a virtual clock times the port paths.
-create_clock -name core_clock -period 10.0
+# The core has no register. A virtual clock of one 20 ns phase of P and CLK
+# times each chain from its input port to its output port, as the chain
+# benches and the scan capture use it.
+create_clock -name core_clock -period 20.0
 
 # inputs
 set inputs [all_inputs]

@@ -5,11 +5,14 @@
 # The grid's rail-to-stripe via stacks are placed before any cell, and the
 # oscchain cells carry Metal2 straps across their middle rail; a stack landing
 # on such a strap shorts it to the supply, and one beside it breaks M2.b.
-# After detailed placement every stack whose Metal2 comes within the layer's
+# Before detailed routing every stack whose Metal2 comes within the layer's
 # spacing of a cell's Metal2 is taken out whole. The rail keeps its other
 # stacks and the core ring.
 
 set block   [ord::get_db_block]
+if {$block eq "NULL"} {
+    error "pdn_clear: no block is loaded"
+}
 set tech    [ord::get_db_tech]
 set metal2  [$tech findLayer Metal2]
 set spacing [$metal2 getSpacing]
@@ -123,11 +126,29 @@ foreach net [$block getNets] {
             }
         }
     }
+    # the stack's own vias at its point, and the patches centred on it; a
+    # stripe-to-stripe via or a neighbouring stack whose box merely covers
+    # the point stays
     set victims [dict create]
     foreach point [lsort -unique $doomed] {
         lassign $point x y
-        foreach sbox [concat $vias $patches] {
-            if {[$sbox xMin] <= $x && [$sbox xMax] >= $x && [$sbox yMin] <= $y && [$sbox yMax] >= $y} {
+        foreach sbox $vias {
+            if {[$sbox getViaXY] ne [list $x $y]} {
+                continue
+            }
+            set via [$sbox getBlockVia]
+            if {$via eq "NULL"} {
+                set via [$sbox getTechVia]
+            }
+            foreach shape [$via getBoxes] {
+                set layer [$shape getTechLayer]
+                if {[$layer getType] eq "ROUTING" && [$layer getName] ni $grid_layers} {
+                    dict set victims [$sbox getId] $sbox
+                }
+            }
+        }
+        foreach sbox $patches {
+            if {[$sbox xMin] + [$sbox xMax] == 2 * $x && [$sbox yMin] + [$sbox yMax] == 2 * $y} {
                 dict set victims [$sbox getId] $sbox
             }
         }
