@@ -5,7 +5,8 @@ The oscchain plan was reviewed before design work began. The first review
 worked concrete cases with the kit's models and kept ten faults (DR-1 to DR-10,
 described in *Design review of the first plan*). A second review added five
 cases (R2-1 to R2-5) that were reasoned from the plan, and a review of their
-fixes kept four more (A-1 to A-4). Each finding is kept
+fixes kept four more (A-1 to A-4). The routed core added B-1 to B-5 and the
+review of its step RC-1 to RC-7. Each finding is kept
 here with its failing case, its severity, the fix or the reason why none is
 made, and the test or run that covers it. Where that cover is not built yet,
 the entry names the step of the order of work (*oscchain architecture*,
@@ -62,8 +63,11 @@ The findings of both reviews are listed in the table below.
      - major
      - Chain, ring and load instances are marked keep and dont_touch, or
        the netlist is handed in past synthesis (Section 7).
-     - Not built yet. A die test that counts the chain instances after
-       synthesis and after routing (step 4, ``plan:die:core``).
+     - ``die/count.tcl`` in ``make core-checks``, which compares every
+       instance after synthesis and in the routed core with the generator
+       (*oscchain die core*, Section 2), and the deliberate test bug
+       ``tests/faults/core_drop_load.patch`` in
+       ``tests/test_core_count.tcl``.
    * - DR-4
      - Margins read from the wrong rails gave c1 = +2 ps from side input B
        against a true margin of at least 80 ps, and c2 = +14 ps from rail A
@@ -176,8 +180,9 @@ The findings of both reviews are listed in the table below.
        written as max_transition on footless inputs with a matching
        max_capacitance, and routed blocks are checked against both.
      - The characteriser's one-gate c2 bench and the sign-off row
-       ``footless_c2_at_max_transition`` (step 3), and the routed check
-       against both limits (step 4, ``plan:die:core``). With device events
+       ``footless_c2_at_max_transition`` (step 3), and the routed core's
+       check against both limits (``die/limits_judge.tcl``, *oscchain die
+       core*, Section 5). With device events
        the case does not hold at tt or ss inside the table range, but it
        does at ff (case C-1, Section 7 below). Before the bench was
        written, a one-gate run at tt on the extracted osc_footless_nand2_1
@@ -212,8 +217,9 @@ The findings of both reviews are listed in the table below.
      - Each separator shares one P leaf buffer with the gates it feeds. The
        constraint benches run once with the P network extracted from the
        routed core.
-     - Not built yet. The P network of the die and the extracted constraint
-       run (step 10, ``plan:die:p_network_skew``).
+     - The shared leaves are built in the routed core (*oscchain die core*,
+       Section 1). The constraint run on the extracted P network is not
+       built yet (steps 7 and 10, ``plan:die:p_network_skew``).
    * - A-1
      - A discharged node's pull-down carries 38 pA while fully on and each
        tree 25 to 33 pA before P falls, so a current threshold of
@@ -344,13 +350,14 @@ The cases of the second review and their state are listed below.
 - R2-3 is built for the first release's corners: the characteriser sets
   max_transition and max_capacitance on footless inputs, and sign-off's
   row ``footless_c2_at_max_transition`` holds it. The limit at ff is case
-  C-1, kept open by ``plan:char:ff_limit``, and the routed check against
-  both limits comes with the routed block (``plan:die:core``).
+  C-1, kept open by ``plan:char:ff_limit``. The routed core is checked
+  against both limits.
 - R2-4 is not built yet (energy window of the domino chain benches) and is
   kept open by ``plan:bench:chain_energy_window``. The one-gate run confirms
   the case.
-- R2-5 is not built yet (P network of the die) and is kept open by
-  ``plan:die:p_network_skew``.
+- R2-5 is built in part: each separator shares its P leaf buffer with its
+  gates in the routed core. The constraint run on its extracted P network is
+  kept open by ``plan:die:p_network_skew``.
 
 
 4 Basis of the second review
@@ -505,3 +512,168 @@ found the case below.
        and ``--corner ff`` on the cells of this step, the ss figures from
        the characteriser's own sweep and, past 600 ps, from a run of the
        same script with slews up to 3200 ps.
+
+
+8 Findings of the routed core
+-----------------------------
+
+Building the first die core (*oscchain die core*) found the cases B-1 to B-5
+below. Each was mended before the core was signed off by sign-off's routed
+check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B-1
+     - The load index of the Liberty ended at 40 fF, so max_capacitance on
+       Y, Y_N, X and X_N was only the table end. An FO8 footless stage
+       carries 8 x 6.0 fF of A pins and 7 to 12 fF of wire, and the first
+       slew check of the core failed every FO8 stage net (44 to 59 fF). At
+       80 fF and ss, 3 ns history steps left the separator's X at 70 % of
+       VDD, so its falling arc from P could not be measured.
+     - major, because the core failed on a limit that was a table
+       artefact
+     - Loads of 1, 4, 10, 30 and 80 fF, 6 ns history steps and an 8 ns
+       window after each arc (Section 5 amended).
+     - The characteriser's tests just past 80 fF and below 1 fF, and the
+       core's slew check (*oscchain die core*, Section 5).
+   * - B-2
+     - With one side separator for every four footless gates, the
+       separator's rising output, through its narrow pass PMOS, reached
+       1.02 ns at the footless inputs at ss against the 600 ps limit, and
+       the data separator driving stage 1 and its load gates reached
+       1.83 ns.
+     - major, because STA applies max_transition to both edges
+     - One side separator for every two gates, and the load gates of
+       stage k on stage k's own outputs, so the data separator drives
+       stage 1 only.
+     - The core's slew check at tt and ss.
+   * - B-3
+     - Magic's LEF writer leaves out Via1 cuts. The router placed its own
+       cuts over the cells' cuts at the P, Y, Y_N and CLK straps, and the
+       core's KLayout DRC found 86 V1.a, 86 M2.c1 and 24 V1.b errors.
+     - major, because the routed core failed DRC
+     - ``tech/lef_vias.py`` adds every Via1 cut of the layout to the LEF
+       view, in the port of the pin whose Metal1 and Metal2 hold it, or
+       in the obstruction.
+     - ``tests/test_lef_vias.tcl``, sign-off's lef check of each cell,
+       and the routed check's DRC.
+   * - B-4
+     - ORFS connects the supply pins after floorplan, and global
+       connection passes dont_touch instances by, so every supply pin of
+       the core was left open and LVS found every cell on nets of its own.
+     - critical, because the core could not pass LVS
+     - The supply pins are connected before every instance and signal net
+       is marked dont_touch.
+     - The routed check's LVS.
+   * - B-5
+     - The power grid puts its rail-to-stripe via stacks in place before
+       any cell, and the footless, separator and footed cells carry a
+       Metal2 strap of P or CLK across their middle VDD rail. Stacks landed
+       on straps, and LVS found footed CLK leaves shorted to VDD, while
+       the router reported no violation, since it does not judge two
+       fixed shapes.
+     - critical, because P or CLK leaves were shorted to VDD
+     - ``die/pdn_clear.tcl`` takes out every stack whose Metal2 comes
+       within the Metal2 spacing of a cell's Metal2, whole, just before
+       detailed routing (RC-1 below).
+     - ``tests/test_core_pdn.tcl`` and the routed check's DRC and LVS.
+
+
+9 Review of the routed core
+---------------------------
+
+The changes of the routed-core step were reviewed by one helper who had no
+part in them and saw only the requirements of the step and the plan with its
+amendments (the load index of B-1, the core structure of B-2, the flow
+changes of B-3 to B-5 and the checks of the routed core). The reviewer read
+the routed run of that time and ran one ngspice deck on the extracted
+separator. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC-1
+     - The stack clearing then ran after detailed placement. ORFS's
+       mirroring pass had left 290 of the 602 oscchain instances in MY or
+       R180, and the legaliser of the clock step turned them back to R0 or
+       MX without moving them, so the clearing had judged geometry that no
+       longer existed. Six P, CLK and internal Metal2 shapes merged with VDD
+       stacks in the final GDS, and none of the core's own checks saw it.
+     - critical, because P, CLK and a footed internal node were shorted to
+       VDD
+     - The clearing runs just before detailed routing, after the last
+       placement change. It takes only the vias of each stack at its own
+       point and the patches centred on it, so a stripe-to-stripe via or a
+       neighbouring stack is kept.
+     - The routed check's DRC and LVS (18,076 devices match in the run of
+       *oscchain die core*, Section 8) and ``tests/test_core_pdn.tcl``.
+   * - RC-2
+     - The count check compares counts and names with the generator, so a
+       generator that keeps the counts but changes the wiring passes: a
+       separator on another P leaf than its gates (the R2-5 case), load
+       gates on the wrong stage, a side input from a tie cell.
+     - major, because the structure that the study depends on has no
+       check of its own
+     - ``die/connect.tcl`` checks the routed netlist against the plan's
+       numbers rather than the generator.
+     - ``tests/test_core_connect.tcl`` with three deliberate test bugs
+       (moved P leaf, load gate on the previous stage, side input from a
+       tie cell).
+   * - RC-3
+     - B_N of every footless gate is held at 0 by a separator whose A_N is
+       tied low, but OpenSTA timed its rising edge at 562.6 ps against
+       600 ps at ss, 0.7 fF of wire short of failing on an edge that never
+       occurs.
+     - major, because a re-route could fail a correct core
+     - The slew check states the tie constants to OpenSTA, lists the
+       footless inputs it holds constant, and fails on any footless input
+       without a slew that is not on that list.
+     - ``tests/test_core_limits.tcl``.
+   * - RC-4
+     - max_capacitance on X and X_N was set from the falling slew only,
+       80 fF, while the separator's rising slew reaches 600 ps at about
+       16 fF at ss.
+     - minor, because the core's slew check catches it, but a user of the
+       Liberty would not be warned
+     - max_capacitance is the least load at which either edge reaches the
+       limit.
+     - ``tests/test_char.tcl``.
+   * - RC-5
+     - The row check accepts only R0 and MX, while the cells' symmetry
+       allows MY and R180, and it counts row parity from the core's lower
+       edge rather than from each row.
+     - minor
+     - None. The final orientations are R0 and MX after the legaliser, so
+       the stricter set can refuse a correct core but never pass a wrong
+       one, and row 0 of the platform's floorplan is R0 with VSS at its
+       bottom. An odd row would also show as a VSS to VDD short in LVS.
+     - The routed check's LVS.
+   * - RC-6
+     - The wire report covered only the stage-to-stage nets, not the data
+       separator's net, the stage-20 outputs, the side-separator nets or
+       the P and CLK leaves, and nothing required the coupling part to be
+       present.
+     - minor
+     - The report gives each of those groups with the same second
+       calculation, and fails a rail pair whose coupling is missing.
+     - ``tests/test_core_limits.tcl``.
+   * - RC-7
+     - Not a fault. A deck on the extracted separator at ss with 80 fF put X
+       at 97.7 % of VDD 6 ns after P falls against 70.6 % after 3 ns, and
+       the falling arc from that state within 2 % of the Liberty.
+     - none
+     - None needed. It confirms the history step of B-1.
+     - The reviewer's deck, not kept.
