@@ -22,6 +22,7 @@ foreach path [concat $env(OSC_LIMITS_LIBS) [list $env(OSC_LIMITS_ODB) \
 
 set footless_cell   osc_footless_nand2_1
 set footless_inputs {A A_N B B_N}
+set tie_outputs     {sg13g2_tiehi L_HI 1 sg13g2_tielo L_LO 0}
 
 # ----------------------------------------------------------------------------
 # Design
@@ -47,11 +48,45 @@ proc ff {farads} {
 }
 
 # ----------------------------------------------------------------------------
+# Tie constants
+# ----------------------------------------------------------------------------
+
+# OpenSTA already takes the tie outputs as constant from their Liberty
+# functions. They are stated here as well, so the constants hold without that.
+set ties [dict create 0 {} 1 {}]
+foreach instance [get_cells *] {
+    set cell [get_property $instance ref_name]
+    foreach {tie_cell port value} $tie_outputs {
+        if {$cell eq $tie_cell} {
+            dict lappend ties $value [get_pins [get_full_name $instance]/$port]
+        }
+    }
+}
+if {[llength [dict get $ties 1]] > 0} {
+    set_logic_one [dict get $ties 1]
+}
+if {[llength [dict get $ties 0]] > 0} {
+    set_logic_zero [dict get $ties 0]
+}
+dict for {value pins} $ties {
+    foreach pin $pins {
+        if {[sta::pin_sim_logic_value $pin] ne $value} {
+            puts stderr "error: [get_full_name $pin] is stated $value, OpenSTA holds\
+                         [sta::pin_sim_logic_value $pin]"
+            exit 1
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Footless inputs and the nets into them
 # ----------------------------------------------------------------------------
 
-set slews {}
-set nets  [dict create]
+# OpenSTA still computes and checks a slew at a pin it holds constant, so
+# the constant pins are listed for the judge to set apart.
+set slews     {}
+set constants {}
+set nets      [dict create]
 foreach instance [get_cells *] {
     if {[get_property $instance ref_name] ne $footless_cell} {
         continue
@@ -63,6 +98,10 @@ foreach instance [get_cells *] {
         lappend slews [list slew [get_full_name $pin] $footless_cell [ps $rise] [ps $fall]]
         set net [get_nets -of_objects $pin]
         dict set nets [get_full_name $net] $net
+        set value [sta::pin_sim_logic_value $pin]
+        if {$value in {0 1}} {
+            lappend constants [list constant [get_full_name $pin] $value [get_full_name $net]]
+        }
     }
 }
 
@@ -109,7 +148,12 @@ set handle [open $env(OSC_LIMITS_DUMP) w]
 puts $handle "# Written by die/limits.tcl (OpenROAD) from $env(OSC_LIMITS_ODB)"
 puts $handle "corner $env(OSC_LIMITS_CORNER)"
 puts $handle "units ps fF report [sta::unit_scale time] [sta::unit_scale capacitance]"
-foreach line [concat $slews $loads] {
+puts $handle "ties one [llength [dict get $ties 1]] zero [llength [dict get $ties 0]]"
+foreach line [concat $slews $constants] {
+    puts $handle [join $line " "]
+}
+puts $handle "constants [llength $constants]"
+foreach line $loads {
     puts $handle [join $line " "]
 }
 puts $handle "violations max_slew [sta::max_slew_violation_count]"
@@ -121,5 +165,5 @@ foreach line [split [string trimright $check_text \n] \n] {
 puts $handle "report_end"
 puts $handle "end"
 close $handle
-puts "limits: corner $env(OSC_LIMITS_CORNER), [llength $slews] footless inputs and\
-      [llength $loads] nets written to $env(OSC_LIMITS_DUMP)"
+puts "limits: corner $env(OSC_LIMITS_CORNER), [llength $slews] footless inputs\
+      ([llength $constants] constant) and [llength $loads] nets written to $env(OSC_LIMITS_DUMP)"

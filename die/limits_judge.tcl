@@ -15,6 +15,10 @@ namespace eval osc::limits {
     variable footless_inputs {A A_N B B_N}
     variable dump_script     die/limits.tcl
 
+    # the one input the core ties, and its value
+    variable tied_input      B_N
+    variable tied_value      0
+
     # report_check_types prints 4 digits in ns and pF
     variable slew_tolerance  0.1
     variable load_tolerance  0.1
@@ -138,7 +142,8 @@ proc osc::limits::number {text line_number} {
     return $text
 }
 
-# Returns a dict: corner, slews, loads, counts and the report lines
+# Returns a dict: corner, ties, slews, constants, loads, counts and the
+# report lines
 proc osc::limits::read_dump {path} {
     if {![file isfile $path]} {
         error "no dump $path"
@@ -147,7 +152,8 @@ proc osc::limits::read_dump {path} {
     set text [read $handle]
     close $handle
 
-    set dump [dict create corner "" slews {} loads {} counts {} report {} scales {}]
+    set dump [dict create corner "" ties {} slews {} constants {} constant_count "" \
+        loads {} counts {} report {} scales {}]
     set inside_report 0
     set report_seen 0
     set ended 0
@@ -191,11 +197,28 @@ proc osc::limits::read_dump {path} {
                     if {[lindex $scales 0] <= 0 || [lindex $scales 1] <= 0} { error garbled }
                     dict set dump scales $scales
                 }
+                ties {
+                    if {$count != 5 || [lindex $fields 1] ne "one" || [lindex $fields 3] ne "zero"
+                        || ![string is integer -strict [lindex $fields 2]]
+                        || ![string is integer -strict [lindex $fields 4]]
+                        || [dict get $dump ties] ne ""} { error garbled }
+                    dict set dump ties [dict create one [lindex $fields 2] zero [lindex $fields 4]]
+                }
                 slew {
                     if {$count != 5} { error garbled }
                     lassign $fields - pin cell rise fall
                     dict lappend dump slews [dict create pin $pin cell $cell \
                         rise [number $rise $line_number] fall [number $fall $line_number]]
+                }
+                constant {
+                    if {$count != 4 || [lindex $fields 2] ni {0 1}} { error garbled }
+                    lassign $fields - pin value net
+                    dict lappend dump constants [dict create pin $pin value $value net $net]
+                }
+                constants {
+                    if {$count != 2 || ![string is integer -strict [lindex $fields 1]]
+                        || [dict get $dump constant_count] ne ""} { error garbled }
+                    dict set dump constant_count [lindex $fields 1]
                 }
                 load {
                     if {$count != 7} { error garbled }
@@ -236,7 +259,8 @@ proc osc::limits::read_dump {path} {
     if {$inside_report} {
         error "$path: the OpenSTA report never ends"
     }
-    foreach {key what} {corner "corner line" scales "units line"} {
+    foreach {key what} {corner "corner line" scales "units line" ties "ties line"
+                        constant_count "count of constant pins"} {
         if {[dict get $dump $key] eq ""} {
             error "$path has no $what"
         }
@@ -248,6 +272,10 @@ proc osc::limits::read_dump {path} {
         if {![dict exists $dump counts $kind]} {
             error "$path has no $kind violation count"
         }
+    }
+    if {[llength [dict get $dump constants]] != [dict get $dump constant_count]} {
+        error "$path lists [llength [dict get $dump constants]] constant pins but counts\
+               [dict get $dump constant_count]"
     }
     if {[llength [dict get $dump slews]] == 0} {
         error "$path lists no footless input"
@@ -309,19 +337,49 @@ proc osc::limits::chain_of {name} {
 }
 
 # Slack of every footless input and every net into one, the violations, and
-# OpenSTA's rows that no footless pin explains.
+# OpenSTA's rows that no footless pin explains. A pin that OpenSTA holds
+# constant has no edge, so its slew is listed but not judged; OpenSTA's own
+# max_slew check still measures one there.
 proc osc::limits::judge {dump limits} {
     variable footless_cell
     variable footless_inputs
+    variable tied_input
+    variable tied_value
     variable slew_tolerance
     variable load_tolerance
 
     set corner [dict get $dump corner]
     set slews {}
+    set held {}
     set loads {}
     set violations {}
     set inputs [dict create]
     set drivers [dict create]
+
+    # constant pins
+    set listed [dict create]
+    foreach row [dict get $dump slews] {
+        dict set listed [dict get $row pin] 1
+    }
+    set constants [dict create]
+    foreach row [dict get $dump constants] {
+        set pin [dict get $row pin]
+        if {[dict exists $constants $pin]} {
+            error "constant pin $pin is listed twice"
+        }
+        if {![dict exists $listed $pin]} {
+            error "the constant list names $pin, which is no footless input of the ODB"
+        }
+        if {[lindex [split $pin /] end] ne $tied_input || [dict get $row value] != $tied_value} {
+            error "OpenSTA holds $pin at [dict get $row value]; the core ties only\
+                   $tied_input, at $tied_value"
+        }
+        dict set constants $pin $row
+    }
+    set held_nets [dict create]
+    dict for {pin row} $constants {
+        dict incr held_nets [dict get $row net]
+    }
 
     foreach row [dict get $dump slews] {
         set pin [dict get $row pin]
@@ -336,15 +394,25 @@ proc osc::limits::judge {dump limits} {
         set limit [limit_of $limits $cell $port max_transition]
         set rise [dict get $row rise]
         set fall [dict get $row fall]
-        if {$rise <= 0 || $fall <= 0} {
-            error "$pin has a zero slew; OpenSTA did not time it"
-        }
-        set edge [expr {$fall >= $rise ? "fall" : "rise"}]
         set worst [expr {max($rise, $fall)}]
         set entry [dict create corner $corner pin $pin chain [chain_of $pin] rise $rise \
-            fall $fall edge $edge worst $worst limit $limit slack [expr {$limit - $worst}] \
-            rise_slack [expr {$limit - $rise}] fall_slack [expr {$limit - $fall}]]
-        dict set inputs $pin $entry
+            fall $fall worst $worst limit $limit]
+        if {[dict exists $constants $pin]} {
+            dict set entry value [dict get $constants $pin value]
+            dict set entry net [dict get $constants $pin net]
+            dict set inputs $pin [dict merge $entry {held 1}]
+            lappend held $entry
+            continue
+        }
+        if {$rise <= 0 || $fall <= 0} {
+            error "$pin has a zero slew and is not held constant; OpenSTA did not time it"
+        }
+        set edge [expr {$fall >= $rise ? "fall" : "rise"}]
+        dict set entry edge $edge
+        dict set entry slack [expr {$limit - $worst}]
+        dict set entry rise_slack [expr {$limit - $rise}]
+        dict set entry fall_slack [expr {$limit - $fall}]
+        dict set inputs $pin [dict merge $entry {held 0}]
         lappend slews $entry
         if {$worst > $limit} {
             lappend violations [dict merge $entry [dict create kind slew]]
@@ -370,14 +438,19 @@ proc osc::limits::judge {dump limits} {
         if {abs([dict get $row pin_cap] + [dict get $row wire_cap] - $total) > $load_tolerance} {
             error "net $net: pin and wire capacitance do not add up to its total"
         }
+        set constant_pins [expr {[dict exists $held_nets $net] ? [dict get $held_nets $net] : 0}]
+        dict unset held_nets $net
         set entry [dict create corner $corner net $net chain [chain_of $net] driver $driver \
             pin_cap [dict get $row pin_cap] wire_cap [dict get $row wire_cap] \
-            total $total limit $limit slack [expr {$limit - $total}]]
+            total $total limit $limit slack [expr {$limit - $total}] held $constant_pins]
         dict set drivers $driver $entry
         lappend loads $entry
         if {$total > $limit} {
             lappend violations [dict merge $entry [dict create kind load pin $driver]]
         }
+    }
+    if {[dict size $held_nets] > 0} {
+        error "constant pins sit on net [lindex [dict keys $held_nets] 0], which has no load line"
     }
 
     # OpenSTA's rows against the judge's own
@@ -389,6 +462,7 @@ proc osc::limits::judge {dump limits} {
         }
     }
     set others {}
+    set held_rows {}
     set confirmed [dict create]
     foreach row $rows {
         lassign $row kind pin limit value
@@ -409,6 +483,9 @@ proc osc::limits::judge {dump limits} {
             error [format "OpenSTA finds %s %.1f against %.1f at %s, the judge %.1f against %.1f" \
                 $kind $value $limit $pin $own_value [dict get $entry limit]]
         }
+        if {$kind eq "max_slew" && [dict get $entry held]} {
+            lappend held_rows $row
+        }
         dict set confirmed $pin 1
     }
     foreach violation $violations {
@@ -416,8 +493,8 @@ proc osc::limits::judge {dump limits} {
             error "OpenSTA does not list [dict get $violation pin], which the judge finds over its limit"
         }
     }
-    return [dict create corner $corner slews $slews loads $loads \
-        violations $violations others $others]
+    return [dict create corner $corner ties [dict get $dump ties] slews $slews held $held \
+        loads $loads violations $violations others $others held_rows $held_rows]
 }
 
 # The entry of least slack in each chain, as chain -> entry
@@ -468,9 +545,32 @@ proc osc::limits::other_line {corner row} {
         $corner $kind $pin $value $unit $limit $unit]
 }
 
+# Count of constant pins per chain, as "chain count, ..."
+proc osc::limits::held_counts {held} {
+    set counts [dict create]
+    foreach entry $held {
+        dict incr counts [dict get $entry chain]
+    }
+    return [join [lmap chain [lsort [dict keys $counts]] {
+        list $chain [dict get $counts $chain]}] ", "]
+}
+
+proc osc::limits::held_line {result} {
+    set held [dict get $result held]
+    set line [format "%-3s constant      %d footless inputs held by OpenSTA, slew not judged" \
+        [dict get $result corner] [llength $held]]
+    if {[llength $held] > 0} {
+        set worst [lindex [lsort -real -decreasing [lmap entry $held {dict get $entry worst}]] 0]
+        append line [format " (%s; greatest slew OpenSTA computes there %.1f ps)" \
+            [held_counts $held] $worst]
+    }
+    return $line
+}
+
 # Summary lines and the full tables of one corner's result
 proc osc::limits::corner_text {result} {
-    set summary {}
+    set corner [dict get $result corner]
+    set summary [list [held_line $result]]
     set rise_least [least_by_chain [dict get $result slews] rise_slack]
     set fall_least [least_by_chain [dict get $result slews] fall_slack]
     set load_least [least_by_chain [dict get $result loads]]
@@ -481,22 +581,47 @@ proc osc::limits::corner_text {result} {
             lappend summary [load_line [dict get $load_least $chain]]
         }
     }
-    set table [list "" "Footless inputs at corner [dict get $result corner] (ps)" \
-        [format "%-30s %9s %9s %9s %9s" pin rise fall limit slack]]
+
+    set ties [dict get $result ties]
+    set table [list "" [format "Tie outputs stated to OpenSTA at corner %s: %d at logic one, %d at logic zero" \
+        $corner [dict get $ties one] [dict get $ties zero]]]
+    lappend table "" "Footless inputs at corner $corner (ps)" \
+        [format "%-30s %9s %9s %9s %9s" pin rise fall limit slack]
     foreach entry [lsort -real -index 0 [lmap entry [dict get $result slews] {
             list [dict get $entry slack] $entry}]] {
         set entry [lindex $entry 1]
         lappend table [format "%-30s %9.1f %9.1f %9.1f %9.1f" [dict get $entry pin] \
             [dict get $entry rise] [dict get $entry fall] [dict get $entry limit] [dict get $entry slack]]
     }
-    lappend table "" "Nets into footless inputs at corner [dict get $result corner] (fF)" \
-        [format "%-24s %-28s %8s %8s %8s %8s %8s" net driver pins wire total limit slack]
+
+    lappend table "" "Footless inputs that OpenSTA holds constant at corner $corner,\
+        with the slews it computes there but has no edge for (ps, not judged)" \
+        [format "%-30s %5s %-24s %9s %9s %9s" pin value net rise fall limit]
+    foreach entry [lsort -real -decreasing -index 0 [lmap entry [dict get $result held] {
+            list [dict get $entry worst] $entry}]] {
+        set entry [lindex $entry 1]
+        lappend table [format "%-30s %5s %-24s %9.1f %9.1f %9.1f" [dict get $entry pin] \
+            [dict get $entry value] [dict get $entry net] [dict get $entry rise] \
+            [dict get $entry fall] [dict get $entry limit]]
+    }
+    if {[llength [dict get $result held_rows]] > 0} {
+        lappend table "" "OpenSTA's max_slew rows at constant pins at corner $corner (ps, not violations)"
+        foreach row [dict get $result held_rows] {
+            lassign $row kind pin limit value
+            lappend table [format "%-30s %9.1f against %.1f" $pin $value $limit]
+        }
+    }
+
+    lappend table "" "Nets into footless inputs at corner $corner (fF; constant counts the\
+        constant footless inputs on the net, whose load is judged all the same)" \
+        [format "%-24s %-28s %8s %8s %8s %8s %8s %8s" net driver pins wire total limit slack constant]
     foreach entry [lsort -real -index 0 [lmap entry [dict get $result loads] {
             list [dict get $entry slack] $entry}]] {
         set entry [lindex $entry 1]
-        lappend table [format "%-24s %-28s %8.2f %8.2f %8.2f %8.2f %8.2f" [dict get $entry net] \
+        lappend table [format "%-24s %-28s %8.2f %8.2f %8.2f %8.2f %8.2f %8d" [dict get $entry net] \
             [dict get $entry driver] [dict get $entry pin_cap] [dict get $entry wire_cap] \
-            [dict get $entry total] [dict get $entry limit] [dict get $entry slack]]
+            [dict get $entry total] [dict get $entry limit] [dict get $entry slack] \
+            [dict get $entry held]]
     }
     return [list $summary $table]
 }
@@ -533,17 +658,23 @@ proc osc::limits::run_openroad {corner libraries odb sdc spef folder} {
     return $dump
 }
 
-# Footless inputs that die/core.tcl sets, to catch a run of another netlist
-proc osc::limits::expected_inputs {} {
+# Footless inputs and tie outputs that die/core.tcl sets, to catch a run of
+# another netlist, as {inputs count one count zero count}
+proc osc::limits::expected_counts {} {
     variable root
     variable footless_cell
     variable footless_inputs
     source [file join $root die core.tcl]
     set counts [osc::core::counts]
-    if {![dict exists $counts $footless_cell]} {
-        error "die/core.tcl sets no $footless_cell"
+    set expected [dict create]
+    foreach {key cell} [list inputs $footless_cell one $osc::core::tiehi zero $osc::core::tielo] {
+        if {![dict exists $counts $cell]} {
+            error "die/core.tcl sets no $cell"
+        }
+        dict set expected $key [dict get $counts $cell]
     }
-    return [expr {[dict get $counts $footless_cell] * [llength $footless_inputs]}]
+    dict set expected inputs [expr {[dict get $expected inputs] * [llength $footless_inputs]}]
+    return $expected
 }
 
 # ----------------------------------------------------------------------------
@@ -648,10 +779,17 @@ proc osc::limits::main {arguments} {
             error "$dump is of corner [dict get $data corner], not $corner"
         }
         if {$ran} {
-            set expected [expected_inputs]
+            set expected [expected_counts]
             set found [llength [dict get $data slews]]
-            if {$found != $expected} {
-                error "corner $corner: the ODB has $found footless inputs, die/core.tcl sets $expected"
+            if {$found != [dict get $expected inputs]} {
+                error "corner $corner: the ODB has $found footless inputs, die/core.tcl sets\
+                       [dict get $expected inputs]"
+            }
+            foreach key {one zero} {
+                if {[dict get $data ties $key] != [dict get $expected $key]} {
+                    error "corner $corner: [dict get $data ties $key] tie outputs stated at\
+                           logic $key, die/core.tcl sets [dict get $expected $key]"
+                }
             }
         }
         set result [judge $data [read_limits $libraries]]

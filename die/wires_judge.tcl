@@ -14,6 +14,19 @@ namespace eval osc::wires {
     variable styles       {footless footed static}
     variable dual_rail    {footless footed}
 
+    # net groups of each style, and the groups whose nets come in rail pairs
+    variable kinds        {stage data output side p_leaf clk_leaf}
+    variable kinds_of     {footless {stage data output side p_leaf}
+                           footed   {stage output clk_leaf}
+                           static   {stage output}}
+    variable paired       {stage data output side}
+    variable titles       {stage    "stage-to-stage nets y01 to y19"
+                           data     "data separator to stage 1, y00"
+                           output   "stage 20 outputs, y"
+                           side     "side separator outputs, side<GG>"
+                           p_leaf   "P leaf nets, p_<GG>"
+                           clk_leaf "CLK leaf nets, clk_<GG>"}
+
     # SPEF over LEF figure at half or double fails
     variable ratio_low    0.5
     variable ratio_high   2.0
@@ -30,20 +43,59 @@ namespace eval osc::wires {
 # Chain nets
 # ----------------------------------------------------------------------------
 
-# Stage-to-stage nets as {style fanout net}, named as die/core.tcl names them
+# Chain nets as {kind style fanout net}, named as die/core.tcl names them,
+# in the order of kinds, then chains
 proc osc::wires::chain_nets {} {
     variable root
     variable styles
     variable dual_rail
+    variable kinds
+    variable kinds_of
     source [file join $root die core.tcl]
+    osc::core::build
+    set wires [lsort -dictionary [dict keys $osc::core::wires]]
+    set outputs [lindex [osc::core::ports] 1]
+
     set nets {}
-    foreach style $styles {
-        foreach fanout $osc::core::fanouts {
-            for {set k 1} {$k < $osc::core::stages} {incr k} {
-                set net ${style}_fo${fanout}_y[format %02d $k]
-                lappend nets [list $style $fanout $net]
-                if {$style in $dual_rail} {
-                    lappend nets [list $style $fanout ${net}_n]
+    foreach kind $kinds {
+        foreach style $styles {
+            if {$kind ni [dict get $kinds_of $style]} {
+                continue
+            }
+            foreach fanout $osc::core::fanouts {
+                set chain ${style}_fo${fanout}
+                switch -- $kind {
+                    stage {
+                        set names {}
+                        for {set k 1} {$k < $osc::core::stages} {incr k} {
+                            set net ${chain}_y[format %02d $k]
+                            lappend names $net
+                            if {$style in $dual_rail} {
+                                lappend names ${net}_n
+                            }
+                        }
+                    }
+                    data {
+                        set names [lsearch -all -inline -regexp $wires "^${chain}_y00(_n)?\$"]
+                    }
+                    output {
+                        set names [lsearch -all -inline -regexp $outputs "^${chain}_y(_n)?\$"]
+                    }
+                    side {
+                        set names [lsearch -all -inline -regexp $wires "^${chain}_side\[0-9\]+(_n)?\$"]
+                    }
+                    p_leaf {
+                        set names [lsearch -all -inline -glob $osc::core::p_leaves ${chain}_p_*]
+                    }
+                    clk_leaf {
+                        set names [lsearch -all -inline -glob $osc::core::clk_leaves ${chain}_clk_*]
+                    }
+                }
+                if {[llength $names] == 0} {
+                    error "die/core.tcl gives $chain no $kind nets"
+                }
+                foreach net $names {
+                    lappend nets [list $kind $style $fanout $net]
                 }
             }
         }
@@ -416,7 +468,7 @@ proc osc::wires::inside_window {ratio} {
 proc osc::wires::judge {chain_nets totals lengths units} {
     set entries {}
     foreach item $chain_nets {
-        lassign $item style fanout net
+        lassign $item kind style fanout net
         if {![dict exists $totals $net]} {
             error "net $net is not in the SPEF"
         }
@@ -442,7 +494,7 @@ proc osc::wires::judge {chain_nets totals lengths units} {
         set coupling [dict get $totals $net coupling]
         set ground   [expr {$total - $coupling}]
         set ratio    [expr {$ground / $estimate}]
-        lappend entries [dict create style $style fanout $fanout net $net \
+        lappend entries [dict create kind $kind style $style fanout $fanout net $net \
             total $total coupling $coupling ground $ground \
             length $length layers [dict get $lengths $net lengths] \
             vias [dict get $lengths $net vias] estimate $estimate \
@@ -452,12 +504,20 @@ proc osc::wires::judge {chain_nets totals lengths units} {
     return $entries
 }
 
-# Mean total over mean second calculation per style and fan-out, so that
-# the group figure the core reports cannot be off by two unseen
+proc osc::wires::group_key {entry} {
+    return [list [dict get $entry kind] [dict get $entry style] [dict get $entry fanout]]
+}
+
+proc osc::wires::group_name {kind style fanout} {
+    return "$kind $style fo$fanout"
+}
+
+# Mean total over mean second calculation per kind, style and fan-out, so
+# that the group figure the core reports cannot be off by two unseen
 proc osc::wires::groups {entries} {
     set members [dict create]
     foreach entry $entries {
-        dict lappend members "[dict get $entry style] [dict get $entry fanout]" $entry
+        dict lappend members [group_key $entry] $entry
     }
     set table {}
     dict for {group list} $members {
@@ -471,19 +531,20 @@ proc osc::wires::groups {entries} {
         }
         set count [llength $list]
         set ratio [expr {$total / $estimate}]
-        lappend table [dict create style [lindex $group 0] fanout [lindex $group 1] \
-            count $count total [expr {$total / $count}] estimate [expr {$estimate / $count}] \
+        lappend table [dict create kind [lindex $group 0] style [lindex $group 1] \
+            fanout [lindex $group 2] count $count total [expr {$total / $count}] \
+            estimate [expr {$estimate / $count}] \
             share [expr {$total > 0 ? $coupling / $total : 0.0}] \
             ratio $ratio inside [inside_window $ratio]]
     }
     return $table
 }
 
-# Count, mean, least and greatest of one key per style and fan-out
+# Count, mean, least and greatest of one key per kind, style and fan-out
 proc osc::wires::statistics {entries key} {
     set groups [dict create]
     foreach entry $entries {
-        dict lappend groups "[dict get $entry style] [dict get $entry fanout]" [dict get $entry $key]
+        dict lappend groups [group_key $entry] [dict get $entry $key]
     }
     set table {}
     dict for {group values} $groups {
@@ -495,6 +556,69 @@ proc osc::wires::statistics {entries key} {
             [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
     }
     return $table
+}
+
+# Rail pairs of the dual-rail groups as dicts of kind, style, fanout, net,
+# its rail's net and both couplings
+proc osc::wires::pairs {entries} {
+    variable dual_rail
+    variable paired
+    set by_net [dict create]
+    foreach entry $entries {
+        dict set by_net [dict get $entry net] $entry
+    }
+    set pairs {}
+    foreach entry $entries {
+        set net [dict get $entry net]
+        if {[dict get $entry style] ni $dual_rail || [dict get $entry kind] ni $paired
+            || [string match *_n $net]} {
+            continue
+        }
+        if {![dict exists $by_net ${net}_n]} {
+            error "net $net has no rail ${net}_n among the chain nets"
+        }
+        set coupling [dict get $entry coupling]
+        set rail_coupling [dict get $by_net ${net}_n coupling]
+        lappend pairs [dict create kind [dict get $entry kind] style [dict get $entry style] \
+            fanout [dict get $entry fanout] net $net rail ${net}_n coupling $coupling \
+            rail_coupling $rail_coupling sum [expr {$coupling + $rail_coupling}]]
+    }
+    return $pairs
+}
+
+# Per kind, style and fan-out: pairs, least and greatest pair coupling,
+# pairs with none and single rails with none
+proc osc::wires::pair_statistics {pairs} {
+    set members [dict create]
+    foreach pair $pairs {
+        dict lappend members [group_key $pair] $pair
+    }
+    set table {}
+    dict for {key list} $members {
+        set sums [lmap pair $list {dict get $pair sum}]
+        set uncoupled 0
+        set rails 0
+        foreach pair $list {
+            incr uncoupled [expr {[dict get $pair sum] <= 0}]
+            incr rails [expr {[dict get $pair coupling] <= 0}]
+            incr rails [expr {[dict get $pair rail_coupling] <= 0}]
+        }
+        lappend table [list {*}$key [llength $list] [tcl::mathfunc::min {*}$sums] \
+            [tcl::mathfunc::max {*}$sums] $uncoupled $rails]
+    }
+    return $table
+}
+
+# Error lines of every pair without coupling
+proc osc::wires::pair_violations {pairs} {
+    set lines {}
+    foreach pair $pairs {
+        if {[dict get $pair sum] <= 0} {
+            lappend lines "pair [dict get $pair net] and [dict get $pair rail]: no coupling\
+                capacitance in the SPEF on either rail"
+        }
+    }
+    return $lines
 }
 
 # Error lines of every net and group outside the window
@@ -515,9 +639,10 @@ proc osc::wires::violations {entries groups} {
         if {[dict get $group inside]} {
             continue
         }
-        lappend lines [format "group %s fo%s: mean total %.3f fF, mean second calculation %.3f fF, ratio %.3f outside %s to %s" \
-            [dict get $group style] [dict get $group fanout] [dict get $group total] \
-            [dict get $group estimate] [dict get $group ratio] $ratio_low $ratio_high]
+        lappend lines [format "group %s: mean total %.3f fF, mean second calculation %.3f fF, ratio %.3f outside %s to %s" \
+            [group_name [dict get $group kind] [dict get $group style] [dict get $group fanout]] \
+            [dict get $group total] [dict get $group estimate] [dict get $group ratio] \
+            $ratio_low $ratio_high]
     }
     return $lines
 }
@@ -526,19 +651,31 @@ proc osc::wires::violations {entries groups} {
 # Text
 # ----------------------------------------------------------------------------
 
-proc osc::wires::report_lines {entries groups units spef_path lef_path} {
+proc osc::wires::report_lines {entries groups pairs units spef_path lef_path} {
     variable ratio_low
     variable ratio_high
+    variable titles
     set lines [list "# Written by die/wires_judge.tcl; chain net wire load of the routed core" ""]
 
-    lappend lines "Wire capacitance of the stage-to-stage nets from $spef_path (fF, pin capacitance excluded)" \
-        [format "%-9s %6s %6s %8s %8s %8s %10s" style fanout nets mean least greatest "mean um"]
+    lappend lines "The chain nets fall into these groups, each judged per style and fan-out." \
+        [format "%-9s %6s  %s" group nets names]
+    set sizes [dict create]
+    foreach entry $entries {
+        dict incr sizes [dict get $entry kind]
+    }
+    dict for {kind size} $sizes {
+        lappend lines [format "%-9s %6d  %s" $kind $size [dict get $titles $kind]]
+    }
+
+    lappend lines "" "Wire capacitance of the chain nets from $spef_path (fF, pin capacitance excluded)." \
+        "The stage 20 outputs also drive the set_load of their output port in STA, which is not in the SPEF and not in these figures." \
+        [format "%-9s %-9s %6s %6s %8s %8s %8s %10s" group style fanout nets mean least greatest "mean um"]
     set caps [statistics $entries total]
     set runs [statistics $entries length]
     foreach row $caps run $runs {
-        lassign $row style fanout count mean least greatest
-        lappend lines [format "%-9s %6s %6d %8.2f %8.2f %8.2f %10.1f" \
-            $style $fanout $count $mean $least $greatest [lindex $run 3]]
+        lassign $row kind style fanout count mean least greatest
+        lappend lines [format "%-9s %-9s %6s %6d %8.2f %8.2f %8.2f %10.1f" \
+            $kind $style $fanout $count $mean $least $greatest [lindex $run 4]]
     }
 
     lappend lines "" "Unit capacitance from $lef_path, CPERSQDIST x WIDTH + 2 x EDGECAPACITANCE" \
@@ -549,31 +686,40 @@ proc osc::wires::report_lines {entries groups units spef_path lef_path} {
     }
 
     lappend lines "" "The LEF figure is a wire to ground with no neighbour. Each net's SPEF ground part (total less coupling) is judged against it, and each group's mean total against its mean LEF figure, both inside $ratio_low to $ratio_high exclusive." \
-        [string trimright [format "%-9s %6s %8s %8s %8s %8s %9s %8s" "" "" ground ground ground nets coupling group]] \
-        [format "%-9s %6s %8s %8s %8s %8s %9s %8s %7s" style fanout mean least greatest outside share total verdict]
+        [string trimright [format "%-9s %-9s %6s %8s %8s %8s %8s %9s %8s" "" "" "" ground ground ground nets coupling group]] \
+        [format "%-9s %-9s %6s %8s %8s %8s %8s %9s %8s %7s" group style fanout mean least greatest outside share total verdict]
     set outside [dict create]
     foreach entry $entries {
-        dict incr outside "[dict get $entry style] [dict get $entry fanout]" [expr {![dict get $entry inside]}]
+        dict incr outside [group_key $entry] [expr {![dict get $entry inside]}]
     }
     foreach row [statistics $entries ground_ratio] group $groups {
-        lassign $row style fanout count mean least greatest
-        set nets [dict get $outside "$style $fanout"]
+        lassign $row kind style fanout count mean least greatest
+        set nets [dict get $outside [list $kind $style $fanout]]
         set verdict [expr {$nets == 0 && [dict get $group inside] ? "ok" : "FAIL"}]
-        lappend lines [format "%-9s %6s %8.3f %8.3f %8.3f %8d %8.0f%% %8.3f %7s" $style $fanout \
+        lappend lines [format "%-9s %-9s %6s %8.3f %8.3f %8.3f %8d %8.0f%% %8.3f %7s" $kind $style $fanout \
             $mean $least $greatest $nets [expr {100.0 * [dict get $group share]}] \
             [dict get $group ratio] $verdict]
     }
 
+    lappend lines "" "Coupling of the rail pairs of the dual-rail groups (fF). A pair passes when its two rails together have coupling capacitance in the SPEF, and one rail alone may have none." \
+        [format "%-9s %-9s %6s %6s %8s %8s %8s %8s %7s" group style fanout pairs least greatest uncoupled "rails" verdict]
+    foreach row [pair_statistics $pairs] {
+        lassign $row kind style fanout count least greatest uncoupled rails
+        lappend lines [format "%-9s %-9s %6s %6d %8.3f %8.3f %8d %8d %7s" $kind $style $fanout \
+            $count $least $greatest $uncoupled $rails [expr {$uncoupled == 0 ? "ok" : "FAIL"}]]
+    }
+    lappend lines "The column uncoupled counts pairs with no coupling on either rail, and rails counts single rails with none of their own."
+
     lappend lines "" "Every chain net (lengths in um, capacitance in fF, ratios over the LEF figure)" \
-        [format "%-20s %8s %5s %8s %8s %8s %8s %7s %7s  %s" net length vias total coupling ground \
+        [format "%-9s %-22s %8s %5s %8s %8s %8s %8s %7s %7s  %s" group net length vias total coupling ground \
             LEF ground total layers]
     foreach entry $entries {
         set layers {}
         dict for {layer um} [dict get $entry layers] {
             lappend layers "$layer $um"
         }
-        lappend lines [format "%-20s %8.2f %5d %8.3f %8.3f %8.3f %8.3f %7.3f %7.3f  %s" \
-            [dict get $entry net] [dict get $entry length] [dict get $entry vias] \
+        lappend lines [format "%-9s %-22s %8.2f %5d %8.3f %8.3f %8.3f %8.3f %7.3f %7.3f  %s" \
+            [dict get $entry kind] [dict get $entry net] [dict get $entry length] [dict get $entry vias] \
             [dict get $entry total] [dict get $entry coupling] [dict get $entry ground] \
             [dict get $entry estimate] [dict get $entry ground_ratio] \
             [dict get $entry total_ratio] [join $layers ", "]]
@@ -654,20 +800,37 @@ proc osc::wires::main {arguments} {
     set lengths [read_dump $dump]
     set entries [judge [chain_nets] $totals $lengths $units]
     set groups  [groups $entries]
+    set pairs   [pairs $entries]
 
-    set lines [report_lines $entries $groups $units [dict get $options spef] [dict get $options lef]]
+    set lines [report_lines $entries $groups $pairs $units [dict get $options spef] \
+        [dict get $options lef]]
     set path [file join $folder wires.rpt]
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
 
     foreach row [statistics $entries total] ratios [statistics $entries ground_ratio] group $groups {
-        lassign $row style fanout count mean least greatest
-        puts [format "wires %-9s fo%s %3d nets, mean %.2f fF, least %.2f fF, greatest %.2f fF, ground ratio %.3f to %.3f, group total ratio %.3f" \
-            $style $fanout $count $mean $least $greatest [lindex $ratios 4] [lindex $ratios 5] \
+        lassign $row kind style fanout count mean least greatest
+        puts [format "wires %-8s %-8s fo%s %3d nets, mean %.2f fF, least %.2f fF, greatest %.2f fF, ground ratio %.3f to %.3f, group total ratio %.3f" \
+            $kind $style $fanout $count $mean $least $greatest [lindex $ratios 5] [lindex $ratios 6] \
             [dict get $group ratio]]
     }
-    set outside [violations $entries $groups]
+    set least ""
+    set rails 0
+    foreach row [pair_statistics $pairs] {
+        lassign $row - - - - smallest - - single
+        if {$least eq "" || $smallest < $least} {
+            set least $smallest
+        }
+        incr rails $single
+    }
+    if {$least eq ""} {
+        error "no dual-rail pair among the chain nets"
+    }
+    set uncoupled [pair_violations $pairs]
+    puts [format "wires pairs %d dual-rail pairs, %d with no coupling, least pair coupling %.3f fF; %d rails with no coupling of their own" \
+        [llength $pairs] [llength $uncoupled] $least $rails]
+    set outside [concat [violations $entries $groups] $uncoupled]
     foreach line $outside {
         puts "error: $line"
     }

@@ -79,6 +79,7 @@ proc near {value wanted} {
 
 expect_run limits_just_inside 0 {
     {^limits: ok, 0 violations}
+    {^tt  constant      0 footless inputs held by OpenSTA, slew not judged$}
     {^tt  footless_fo4  rise slew least slack      0.1 ps at footless_fo4_stage01/A }
     {^tt  footless_fo4  fall slew least slack      0.1 ps at footless_fo4_stage01/A_N }
     {^tt  footless_fo4  load      least slack     0.01 fF at footless_fo4_sep_data/X }
@@ -121,6 +122,74 @@ foreach order {ab ba} {
 }
 
 # ----------------------------------------------------------------------------
+# Constant footless inputs
+# ----------------------------------------------------------------------------
+
+# OpenSTA lists the constant B_N at 650 ps, and the judge must not
+foreach order {ab ba} {
+    set result [judge_dump [case core_limits_constant_past_$order.dump]]
+    expect_run limits_constant_past_$order 0 {
+        {^tt  constant      2 footless inputs held by OpenSTA, slew not judged \(footless_fo4 2; greatest slew OpenSTA computes there 650.0 ps\)$}
+        {^tt  footless_fo4  rise slew least slack      0.1 ps at footless_fo4_stage01/A }
+        {^limits: ok, 0 violations}
+    } $result
+}
+
+set report [file join $scratch limits limits.rpt]
+if {[catch {open $report r} handle]} {
+    record limits_constant_report 0 "no $report"
+} else {
+    set text [read $handle]
+    close $handle
+    record limits_constant_report [expr {
+        [regexp -line {^footless_fo4_stage01/B_N +0 footless_fo4_side01_n +650\.0 +95\.0 +600\.0$} $text]
+        && [regexp -line {^footless_fo4_load01_1/B_N +0 footless_fo4_side01_n +320\.0 +40\.0 +600\.0$} $text]
+        && [regexp -line {^footless_fo4_stage01/B_N +650\.0 against 600\.0$} $text]
+        && [regexp -line {^footless_fo4_side01_n +footless_fo4_sep_side01/X_N +23\.00 +3\.00 +26\.00 +40\.00 +14\.00 +2$} $text]
+        && ![regexp -line {^footless_fo4_stage01/B_N +650\.0 +95\.0 +600\.0 +-50\.0$} $text]}] \
+        "the report does not set the constant pins apart"
+}
+
+expect_run limits_constant_without_slew 0 {
+    {^tt  constant      1 footless inputs held by OpenSTA, slew not judged \(footless_fo4 1; greatest slew OpenSTA computes there 0.0 ps\)$}
+    {^limits: ok, 0 violations}
+} [judge_dump [case core_limits_constant_zero.dump]]
+
+expect_run limits_real_edge_just_past 1 {
+    {^error: corner tt: footless_fo4_stage01/B rise slew 600.1 ps over its max_transition 600.0 ps$}
+    {^limits: FAIL, 1 violations}
+} [judge_dump [case core_limits_real_b_past.dump]]
+
+expect_run limits_no_slew_not_constant 2 {
+    {^error: footless_fo4_load01_1/B_N has a zero slew and is not held constant; OpenSTA did not time it$}
+} [judge_dump [case core_limits_unheld_no_slew.dump]]
+
+expect_run limits_constant_unknown_pin 2 {
+    {^error: the constant list names footless_fo4_stage07/B_N, which is no footless input of the ODB$}
+} [judge_dump [case core_limits_constant_unknown.dump]]
+
+expect_run limits_constant_real_edge 2 {
+    {^error: OpenSTA holds footless_fo4_stage01/B at 0; the core ties only B_N, at 0$}
+} [judge_dump [case core_limits_constant_on_b.dump]]
+
+expect_run limits_constant_count 2 {
+    {^error: .*core_limits_constant_count.dump lists 2 constant pins but counts 3$}
+} [judge_dump [case core_limits_constant_count.dump]]
+
+expect_run limits_no_ties_line 2 {
+    {^error: .*core_limits_no_ties.dump has no ties line$}
+} [judge_dump [case core_limits_no_ties.dump]]
+
+expect_run limits_constant_other_net 2 {
+    {^error: constant pins sit on net footless_fo4_side09_n, which has no load line$}
+} [judge_dump [case core_limits_constant_other_net.dump]]
+
+expect_run limits_constant_load_just_past 1 {
+    {^error: corner tt: footless_fo4_sep_side01/X_N load 40.01 fF on net footless_fo4_side01_n over its max_capacitance 40.00 fF$}
+    {^limits: FAIL, 1 violations}
+} [judge_dump [case core_limits_constant_load_past.dump]]
+
+# ----------------------------------------------------------------------------
 # OpenSTA's own rows
 # ----------------------------------------------------------------------------
 
@@ -159,7 +228,7 @@ expect_run limits_missing_odb 2 {
     -corner tt -lib $liberty]]
 
 expect_run limits_garbled_line 2 {
-    {^error: .*core_limits_garbled.dump line 6: garbled line: slew footless_fo4_stage01/B }
+    {^error: .*core_limits_garbled.dump line 7: garbled line: slew footless_fo4_stage01/B }
 } [judge_dump [case core_limits_garbled.dump]]
 
 expect_run limits_garbled_report 2 {
@@ -175,7 +244,7 @@ expect_run limits_empty_result 2 {
 } [judge_dump [case core_limits_empty.dump]]
 
 expect_run limits_zero_slew 2 {
-    {^error: footless_fo4_stage02/A has a zero slew; OpenSTA did not time it$}
+    {^error: footless_fo4_stage02/A has a zero slew and is not held constant; OpenSTA did not time it$}
 } [judge_dump [case core_limits_zero_slew.dump]]
 
 expect_run limits_pin_without_transition 2 {
@@ -253,21 +322,42 @@ expect_error wires_dump_truncated {ends without its end line} {
 }
 
 set chain_nets [osc::wires::chain_nets]
-record wires_chain_nets [expr {[llength $chain_nets] == 190
-    && [lindex $chain_nets 0] eq {footless 4 footless_fo4_y01}
-    && [lindex $chain_nets 1] eq {footless 4 footless_fo4_y01_n}
-    && [lindex $chain_nets end] eq {static 8 static_fo8_y19}}] \
+record wires_chain_nets [expr {[llength $chain_nets] == 594
+    && [lindex $chain_nets 0] eq {stage footless 4 footless_fo4_y01}
+    && [lindex $chain_nets 1] eq {stage footless 4 footless_fo4_y01_n}
+    && [lindex $chain_nets end] eq {clk_leaf footed 8 footed_fo8_clk_20}}] \
     "[llength $chain_nets] nets from [lindex $chain_nets 0] to [lindex $chain_nets end]"
+
+# every group of every chain, from die/core.tcl
+set sizes [dict create]
+foreach item $chain_nets {
+    dict incr sizes [lrange $item 0 2]
+}
+record wires_chain_groups [expr {$sizes eq [dict create \
+    {stage footless 4} 38 {stage footless 8} 38 {stage footed 4} 38 {stage footed 8} 38 \
+    {stage static 4} 19 {stage static 8} 19 {data footless 4} 2 {data footless 8} 2 \
+    {output footless 4} 2 {output footless 8} 2 {output footed 4} 2 {output footed 8} 2 \
+    {output static 4} 1 {output static 8} 1 {side footless 4} 80 {side footless 8} 160 \
+    {p_leaf footless 4} 40 {p_leaf footless 8} 80 {clk_leaf footed 4} 10 {clk_leaf footed 8} 20]}] \
+    "groups $sizes"
+record wires_chain_group_members [expr {
+    [lsearch -exact $chain_nets {data footless 8 footless_fo8_y00_n}] >= 0
+    && [lsearch -exact $chain_nets {output footed 4 footed_fo4_y_n}] >= 0
+    && [lsearch -exact $chain_nets {output static 8 static_fo8_y}] >= 0
+    && [lsearch -exact $chain_nets {side footless 8 footless_fo8_side80_n}] >= 0
+    && [lsearch -exact $chain_nets {p_leaf footless 4 footless_fo4_p_40}] >= 0
+    && [lsearch -exact $chain_nets {clk_leaf footed 4 footed_fo4_clk_10}] >= 0}] \
+    "chain nets lack a member of a new group"
 
 # ----------------------------------------------------------------------------
 # Wire load: ground part of each net
 # ----------------------------------------------------------------------------
 
 set some_nets {
-    {footless 4 footless_fo4_y01}
-    {footless 4 footless_fo4_y01_n}
-    {footless 4 footless_fo4_y02}
-    {static   4 static_fo4_y01}
+    {stage footless 4 footless_fo4_y01}
+    {stage footless 4 footless_fo4_y01_n}
+    {stage footless 4 footless_fo4_y02}
+    {stage static   4 static_fo4_y01}
 }
 
 proc entries_of {dump {spef ""} {nets ""}} {
@@ -287,13 +377,14 @@ proc entry_of {entries net} {
     error "no entry of $net"
 }
 
-proc group_of {groups style fanout} {
+proc group_of {groups kind style fanout} {
     foreach group $groups {
-        if {[dict get $group style] eq $style && [dict get $group fanout] == $fanout} {
+        if {[dict get $group kind] eq $kind && [dict get $group style] eq $style
+            && [dict get $group fanout] == $fanout} {
             return $group
         }
     }
-    error "no group $style $fanout"
+    error "no group $kind $style $fanout"
 }
 
 proc brief {entries} {
@@ -346,13 +437,13 @@ record wires_ground_just_inside_bounds [expr {[all_inside $entries]
 
 # the total alone, at 2.2, would fail
 set coupled_nets {
-    {footed 4 footed_fo4_y01}
-    {footed 4 footed_fo4_y01_n}
-    {footed 4 footed_fo4_y02}
+    {stage footed 4 footed_fo4_y01}
+    {stage footed 4 footed_fo4_y01_n}
+    {stage footed 4 footed_fo4_y02}
 }
 set entries [entries_of core_wires_coupled.dump core_wires_coupled.spef $coupled_nets]
 set entry   [entry_of $entries footed_fo4_y01]
-set group   [group_of [osc::wires::groups $entries] footed 4]
+set group   [group_of [osc::wires::groups $entries] stage footed 4]
 record wires_heavy_coupling_passes [expr {[ratio_near $entry total_ratio 2.2]
     && [ratio_near $entry ground_ratio 1.1] && [near [dict get $entry coupling] 2.2]
     && [all_inside $entries] && [ratio_near $group ratio 1.55] && [dict get $group inside]
@@ -374,12 +465,12 @@ expect_error wires_unknown_layer {runs on TopMetal2, which has no capacitance in
 }
 
 expect_error wires_net_without_length {^net footless_fo4_load01_1_y has no routed length$} {
-    osc::wires::judge {{footless 4 footless_fo4_load01_1_y}} \
+    osc::wires::judge {{stage footless 4 footless_fo4_load01_1_y}} \
         [dict create footless_fo4_load01_1_y {total 1.0 coupling 0.0}] $lengths $units
 }
 
 expect_error wires_zero_second_calculation {^net footless_fo4_y01 has a second calculation of zero$} {
-    osc::wires::judge {{footless 4 footless_fo4_y01}} $totals $lengths \
+    osc::wires::judge {{stage footless 4 footless_fo4_y01}} $totals $lengths \
         [dict create Metal2 {per_um 0.0} Metal3 {per_um 0.0}]
 }
 
@@ -387,9 +478,10 @@ expect_error wires_zero_second_calculation {^net footless_fo4_y01 has a second c
 set entries [osc::wires::judge $some_nets $totals $lengths $units]
 foreach {order list} [list forward $entries backward [lreverse $entries]] {
     set table [osc::wires::statistics $list total]
-    set row [lsearch -inline -index 0 $table footless]
-    record wires_statistics_$order [expr {[lindex $row 2] == 3 && [near [lindex $row 3] 4.0]
-        && [near [lindex $row 4] 3.0] && [near [lindex $row 5] 5.0]}] "row $row"
+    set row [lsearch -inline -index 1 $table footless]
+    record wires_statistics_$order [expr {[lrange $row 0 2] eq {stage footless 4}
+        && [lindex $row 3] == 3 && [near [lindex $row 4] 4.0]
+        && [near [lindex $row 5] 3.0] && [near [lindex $row 6] 5.0]}] "row $row"
 }
 
 # ----------------------------------------------------------------------------
@@ -405,7 +497,7 @@ foreach {name dump wanted inside} {
     wires_group_just_inside_low   core_wires_group_inside_low.dump  0.5050 1
 } {
     set entries [entries_of $dump]
-    set group   [group_of [osc::wires::groups $entries] footless 4]
+    set group   [group_of [osc::wires::groups $entries] stage footless 4]
     record $name [expr {[ratio_near $group ratio $wanted] && [dict get $group inside] == $inside
         && [near [dict get $group total] 4.0] && [dict get $group count] == 3}] "group $group"
 }
@@ -413,7 +505,7 @@ foreach {name dump wanted inside} {
 # every net passes, and the group alone fails
 set entries [entries_of core_wires_group_past_high.dump]
 set lines   [osc::wires::violations $entries [osc::wires::groups $entries]]
-record wires_group_violation_line [expr {[all_inside $entries] && $lines eq [list "group footless fo4: mean total 4.000 fF, mean second calculation 1.980 fF, ratio 2.020 outside 0.5 to 2.0"]}] \
+record wires_group_violation_line [expr {[all_inside $entries] && $lines eq [list "group stage footless fo4: mean total 4.000 fF, mean second calculation 1.980 fF, ratio 2.020 outside 0.5 to 2.0"]}] \
     "lines $lines, ratios [brief $entries]"
 
 # ----------------------------------------------------------------------------
@@ -449,9 +541,15 @@ expect_run wires_command_sum_coupling 2 {
 
 set result [judge_wires core_wires_full.spef core_wires_full.dump full]
 expect_run wires_command_full 0 {
-    {^wires footless  fo4  38 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.500$}
-    {^wires static    fo8  19 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
-    {^wires: ok, 190 chain nets in 6 groups, ground ratio 1.000 to 1.000, group total ratio 1.000 to 1.500; report }
+    {^wires stage    footless fo4  38 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.500$}
+    {^wires stage    static   fo8  19 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
+    {^wires data     footless fo8   2 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.500$}
+    {^wires output   static   fo4   1 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
+    {^wires side     footless fo8 160 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.500$}
+    {^wires p_leaf   footless fo4  40 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
+    {^wires clk_leaf footed   fo8  20 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
+    {^wires pairs 202 dual-rail pairs, 0 with no coupling, least pair coupling 2.000 fF; 0 rails with no coupling of their own$}
+    {^wires: ok, 594 chain nets in 20 groups, ground ratio 1.000 to 1.000, group total ratio 1.000 to 1.500; report }
 } $result
 record wires_command_full_quiet [expr {![string match *error:* [lindex $result 1]]}] [lindex $result 1]
 
@@ -461,25 +559,92 @@ if {[catch {open $report r} handle]} {
 } else {
     set text [read $handle]
     close $handle
-    record wires_report_written [expr {[regexp -line {^footed +8 +1\.000 +1\.000 +1\.000 +0 +33% +1\.500 +ok$} $text]
-        && [regexp -line {^footed_fo8_y01_n +20\.00 +2 +3\.000 +1\.000 +2\.000 +2\.000 +1\.000 +1\.500  Metal2 20\.000$} $text]}] \
-        "the report lacks the footed fo8 rows"
+    record wires_report_written [expr {
+        [regexp -line {^stage +footed +8 +1\.000 +1\.000 +1\.000 +0 +33% +1\.500 +ok$} $text]
+        && [regexp -line {^side +footless +4 +80 +3\.00 +3\.00 +3\.00 +20\.0$} $text]
+        && [regexp -line {^clk_leaf +footed +4 +1\.000 +1\.000 +1\.000 +0 +0% +1\.000 +ok$} $text]
+        && [regexp -line {^output +footed +8 +1 +2\.000 +2\.000 +0 +0 +ok$} $text]
+        && [regexp -line {^The stage 20 outputs also drive the set_load of their output port in STA, which is not in the SPEF} $text]
+        && [regexp -line {^stage +footed_fo8_y01_n +20\.00 +2 +3\.000 +1\.000 +2\.000 +2\.000 +1\.000 +1\.500  Metal2 20\.000$} $text]
+        && [regexp -line {^p_leaf +footless_fo8_p_80 +20\.00 +2 +2\.000 +0\.000 +2\.000 +2\.000 +1\.000 +1\.000  Metal2 20\.000$} $text]}] \
+        "the report lacks a group row, the output note or a net row"
 }
 
 set result [judge_wires core_wires_full.spef core_wires_full_group_off.dump group_off]
 expect_run wires_command_group_off 1 {
-    {^error: group footed fo8: mean total 3.000 fF, mean second calculation 1.480 fF, ratio 2.027 outside 0.5 to 2.0$}
-    {^wires footed    fo8  38 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.351 to 1.351, group total ratio 2.027$}
-    {^wires: FAIL, 190 chain nets in 6 groups, }
+    {^error: group stage footed fo8: mean total 3.000 fF, mean second calculation 1.480 fF, ratio 2.027 outside 0.5 to 2.0$}
+    {^wires stage    footed   fo8  38 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.351 to 1.351, group total ratio 2.027$}
+    {^wires: FAIL, 594 chain nets in 20 groups, }
 } $result
 record wires_command_group_off_alone [expr {[regexp -all -line {^error:} [lindex $result 1]] == 1}] \
     [lindex $result 1]
+
+set result [judge_wires core_wires_full.spef core_wires_full_side_off.dump side_off]
+expect_run wires_command_side_group_off 1 {
+    {^error: group side footless fo4: mean total 3.000 fF, mean second calculation 1.480 fF, ratio 2.027 outside 0.5 to 2.0$}
+    {^wires: FAIL, 594 chain nets in 20 groups, }
+} $result
+record wires_command_side_group_off_alone [expr {[regexp -all -line {^error:} [lindex $result 1]] == 1}] \
+    [lindex $result 1]
+
+# ----------------------------------------------------------------------------
+# Wire load: coupling of the rail pairs
+# ----------------------------------------------------------------------------
+
+# a SPEF with every coupling put to ground passes each ratio alone
+set result [judge_wires core_wires_full_uncoupled.spef core_wires_full.dump uncoupled]
+expect_run wires_command_uncoupled 1 {
+    {^error: pair footless_fo4_y01 and footless_fo4_y01_n: no coupling capacitance in the SPEF on either rail$}
+    {^error: pair footless_fo8_side80 and footless_fo8_side80_n: no coupling capacitance in the SPEF on either rail$}
+    {^error: pair footed_fo8_y and footed_fo8_y_n: no coupling capacitance in the SPEF on either rail$}
+    {^wires pairs 202 dual-rail pairs, 202 with no coupling, least pair coupling 0.000 fF; 404 rails with no coupling of their own$}
+    {^wires: FAIL, 594 chain nets in 20 groups, }
+} $result
+record wires_command_uncoupled_pairs_only [expr {[regexp -all -line {^error:} [lindex $result 1]] == 202
+    && [regexp -all -line {^error: pair } [lindex $result 1]] == 202}] [lindex $result 1]
+
+set result [judge_wires core_wires_full_one_pair.spef core_wires_full.dump one_pair]
+expect_run wires_command_one_pair_uncoupled 1 {
+    {^error: pair footless_fo8_side17 and footless_fo8_side17_n: no coupling capacitance in the SPEF on either rail$}
+    {^wires pairs 202 dual-rail pairs, 1 with no coupling, least pair coupling 0.000 fF; 2 rails with no coupling of their own$}
+} $result
+record wires_command_one_pair_alone [expr {[regexp -all -line {^error:} [lindex $result 1]] == 1}] \
+    [lindex $result 1]
+
+proc rail {kind net coupling} {
+    return [dict create kind $kind style footless fanout 4 net $net coupling $coupling]
+}
+
+# one rail without coupling passes, both fail
+set pairs [osc::wires::pairs [list [rail stage footless_fo4_y01 0.5] [rail stage footless_fo4_y01_n 0.0] \
+    [rail stage footless_fo4_y02 0.0] [rail stage footless_fo4_y02_n 0.0] \
+    [rail p_leaf footless_fo4_p_01 0.0]]]
+record wires_pair_one_rail [expr {[llength $pairs] == 2
+    && [osc::wires::pair_violations $pairs] eq [list "pair footless_fo4_y02 and footless_fo4_y02_n: no coupling capacitance in the SPEF on either rail"]}] \
+    "pairs $pairs"
+
+expect_error wires_pair_missing_rail {^net footless_fo4_side01 has no rail footless_fo4_side01_n among the chain nets$} {
+    osc::wires::pairs [list [rail side footless_fo4_side01 1.0]]
+}
+
+# least and greatest pair coupling of 0.5, 2.0 and 1.0 fF in both orders
+set rails [list [rail side footless_fo4_side01 0.5] [rail side footless_fo4_side01_n 0.0] \
+    [rail side footless_fo4_side02 1.0] [rail side footless_fo4_side02_n 1.0] \
+    [rail side footless_fo4_side03 0.25] [rail side footless_fo4_side03_n 0.75]]
+foreach {order list} [list forward $rails backward [lreverse $rails]] {
+    set table [osc::wires::pair_statistics [osc::wires::pairs $list]]
+    set row [lindex $table 0]
+    record wires_pair_statistics_$order [expr {[llength $table] == 1
+        && [lrange $row 0 3] eq {side footless 4 3} && [near [lindex $row 4] 0.5]
+        && [near [lindex $row 5] 2.0] && [lrange $row 6 7] eq {0 1}}] "table $table"
+}
 
 # committed full-size cases match their generator
 set generated [file join $scratch generated]
 set result [run_command [list [info nameofexecutable] [case core_wires_full.tcl] $generated]]
 set same [expr {[lindex $result 0] == 0}]
-foreach name {core_wires_full.spef core_wires_full.dump core_wires_full_group_off.dump} {
+foreach name {core_wires_full.spef core_wires_full_uncoupled.spef core_wires_full_one_pair.spef
+              core_wires_full.dump core_wires_full_group_off.dump core_wires_full_side_off.dump} {
     if {$same && [catch {
         set committed [open [case $name] r]
         set fresh     [open [file join $generated $name] r]

@@ -26,10 +26,11 @@ file mkdir $folder
 set ground       0.002
 set coupling     0.001
 set length       20.000
-set short_group  {footed 8}
 set short_length 14.800
+set lost_pair    footless_fo8_side17
 
 set header "Written by tests/cases/core_wires_full.tcl"
+set nets   [osc::wires::chain_nets]
 
 # ----------------------------------------------------------------------------
 # SPEF
@@ -39,46 +40,88 @@ proc partner {net} {
     return [expr {[string match *_n $net] ? [string range $net 0 end-2] : "${net}_n"}]
 }
 
-set lines [list \
-    "// $header: every chain net, 2 fF to ground, 1 fF between the rails of a pair" \
-    {*SPEF "ieee 1481-1999"} \
-    {*DESIGN "oscchain_core"} \
-    {*VENDOR "The OpenROAD Project"} \
-    {*PROGRAM "OpenROAD"} \
-    {*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"} \
-    {*DIVIDER /} \
-    {*DELIMITER :} \
-    {*BUS_DELIMITER []} \
-    {*T_UNIT 1 NS} \
-    {*C_UNIT 1 PF} \
-    {*R_UNIT 1 OHM} \
-    {*L_UNIT 1 HENRY} \
-    ""]
-foreach item [osc::wires::chain_nets] {
-    lassign $item style fanout net
-    regexp {^(.*)_y([0-9]+)(_n)?$} $net -> chain stage rail
-    set driver   ${chain}_stage$stage
-    set receiver ${chain}_stage[format %02d [expr {[scan $stage %d] + 1}]]
-    set pins [expr {$rail eq "" ? {Y A} : {Y_N A_N}}]
-    set dual [expr {$style in $osc::wires::dual_rail}]
-    set total [expr {$dual ? $ground + $coupling : $ground}]
-    lappend lines "*D_NET $net $total" \
-        "*CONN" \
-        "*I $driver:[lindex $pins 0] O" \
-        "*I $receiver:[lindex $pins 1] I" \
-        "*CAP" \
-        "1 $net:1 $ground"
-    if {$dual} {
-        lappend lines "2 $net:1 [partner $net]:1 $coupling"
+# Driver and receiver pins of a net as *CONN lines
+proc connections {kind net} {
+    set rail [expr {[string match *_n $net] ? "_N" : ""}]
+    set true_net [expr {$rail eq "" ? $net : [string range $net 0 end-2]}]
+    switch -- $kind {
+        stage {
+            regexp {^(.*)_y([0-9]+)$} $true_net -> chain stage
+            set next [format %02d [expr {[scan $stage %d] + 1}]]
+            return [list "*I ${chain}_stage$stage:Y$rail O" "*I ${chain}_stage$next:A$rail I"]
+        }
+        data {
+            regexp {^(.*)_y00$} $true_net -> chain
+            return [list "*I ${chain}_sep_data:X$rail O" "*I ${chain}_stage01:A$rail I"]
+        }
+        output {
+            regexp {^(.*)_y$} $true_net -> chain
+            return [list "*I ${chain}_stage20:Y$rail O" "*P $net O"]
+        }
+        side {
+            regexp {^(.*)_side([0-9]+)$} $true_net -> chain group
+            return [list "*I ${chain}_sep_side$group:X$rail O"]
+        }
+        p_leaf {
+            return [list "*I [string map {_p_ _pleaf_} $net]:X O"]
+        }
+        clk_leaf {
+            return [list "*I [string map {_clk_ _clkleaf_} $net]:X O"]
+        }
     }
-    lappend lines "*RES" \
-        "1 $driver:[lindex $pins 0] $net:1 10.0" \
-        "*END" \
-        ""
+    error "no connections for kind $kind"
 }
-set handle [open [file join $folder core_wires_full.spef] w]
-puts -nonewline $handle [join $lines \n]
-close $handle
+
+# SPEF of every chain net; the coupling of the nets in lost goes to ground
+proc spef {comment lost} {
+    global ground coupling header nets
+    set lines [list \
+        "// $header: $comment" \
+        {*SPEF "ieee 1481-1999"} \
+        {*DESIGN "oscchain_core"} \
+        {*VENDOR "The OpenROAD Project"} \
+        {*PROGRAM "OpenROAD"} \
+        {*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"} \
+        {*DIVIDER /} \
+        {*DELIMITER :} \
+        {*BUS_DELIMITER []} \
+        {*T_UNIT 1 NS} \
+        {*C_UNIT 1 PF} \
+        {*R_UNIT 1 OHM} \
+        {*L_UNIT 1 HENRY} \
+        ""]
+    foreach item $nets {
+        lassign $item kind style fanout net
+        set conns [connections $kind $net]
+        set dual [expr {$style in $osc::wires::dual_rail && $kind in $osc::wires::paired}]
+        set total [expr {$dual ? $ground + $coupling : $ground}]
+        lappend lines "*D_NET $net $total" "*CONN" {*}$conns "*CAP"
+        if {$dual && ($lost eq "all" || $net in $lost)} {
+            lappend lines "1 $net:1 $total"
+        } else {
+            lappend lines "1 $net:1 $ground"
+            if {$dual} {
+                lappend lines "2 $net:1 [partner $net]:1 $coupling"
+            }
+        }
+        set driver [lindex [lindex $conns 0] 1]
+        lappend lines "*RES" "1 $driver $net:1 10.0" "*END" ""
+    }
+    return [join $lines \n]
+}
+
+foreach {name comment lost} [list \
+    core_wires_full.spef \
+        "every chain net, 2 fF to ground, 1 fF between the rails of a pair" {} \
+    core_wires_full_uncoupled.spef \
+        "every chain net, its coupling put to ground" all \
+    core_wires_full_one_pair.spef \
+        "every chain net, the coupling of $lost_pair and its rail put to ground" \
+        [list $lost_pair ${lost_pair}_n]] {
+    set handle [open [file join $folder $name] w]
+    puts -nonewline $handle [spef $comment $lost]
+    close $handle
+}
 
 # ----------------------------------------------------------------------------
 # Dumps
@@ -87,15 +130,16 @@ close $handle
 # The short group's nets stay inside the window one by one while their
 # mean total comes to 2.03 times their mean LEF figure.
 foreach {name short comment} [list \
-    core_wires_full.dump           0 "every net 20 um" \
-    core_wires_full_group_off.dump 1 "footed fo8 nets $short_length um, the rest 20 um"] {
+    core_wires_full.dump           {}                  "every net 20 um" \
+    core_wires_full_group_off.dump {stage footed 8}    "stage footed fo8 nets $short_length um, the rest 20 um" \
+    core_wires_full_side_off.dump  {side footless 4}   "side footless fo4 nets $short_length um, the rest 20 um"] {
     set lines [list "# $header: $comment"]
-    foreach item [osc::wires::chain_nets] {
-        lassign $item style fanout net
-        set um [expr {$short && "$style $fanout" eq $short_group ? $short_length : $length}]
+    foreach item $nets {
+        lassign $item kind style fanout net
+        set um [expr {[list $kind $style $fanout] eq $short ? $short_length : $length}]
         lappend lines [format "net %s vias 2 Metal2 %.3f" $net $um]
     }
-    lappend lines "end [llength [osc::wires::chain_nets]]"
+    lappend lines "end [llength $nets]"
     set handle [open [file join $folder $name] w]
     puts $handle [join $lines \n]
     close $handle
