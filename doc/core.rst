@@ -198,8 +198,17 @@ Liberty gives A, A_N, B and B_N of osc_footless_nand2_1 a max_transition of
 characterisation*). ``die/limits_judge.tcl`` times the routed core with
 OpenSTA at tt and ss, with the SPEF of the run (one OpenRCX extraction at
 typical), and fails on any violation at a footless input or its driver, or
-anywhere else. The least slack per chain of the run of Section 8 is listed
-below. No pin or net violates.
+anywhere else.
+
+B_N of every footless gate comes from a side separator whose A_N is tied
+low, so it is 0 at all times. OpenSTA holds these 240 pins at 0 from the tie
+cells' functions and times no path through them, yet it still computes a slew
+there and checks it (up to 562.6 ps at ss on a rising edge that never
+occurs). The check therefore lists the pins that OpenSTA holds constant, sets
+their slews apart and still judges the load of their nets. It fails on a
+constant anywhere else than B_N at 0, and on any footless input that has no
+slew and is not on the list. The least slack of the real edges per chain of
+the run of Section 8 is listed below. No pin or net violates.
 
 .. list-table::
    :header-rows: 1
@@ -212,27 +221,28 @@ below. No pin or net violates.
      - Driver load (fF)
    * - tt
      - footless_fo4
-     - 308.5 (B_N)
+     - 222.7 (B)
      - 126.8 (A)
      - 32.99 of 80
    * - tt
      - footless_fo8
-     - 314.3 (B_N)
+     - 264.4 (A)
      - 215.8 (A)
      - 63.63 of 80
    * - ss
      - footless_fo4
-     - 552.2 (B_N)
+     - 398.5 (B)
      - 205.6 (A)
      - 32.79 of 80
    * - ss
      - footless_fo8
-     - 562.6 (B_N)
+     - 414.7 (B)
      - 352.4 (A)
      - 63.15 of 80
 
-The worst rising slews fall on B_N, the rail that a side separator holds at 0
-from its tied-low input. That edge never occurs, but OpenSTA times it.
+The worst rising slews fall on B, which a side separator raises through its
+pass PMOS, and the worst falling slews on A, driven by the output inverter of
+the stage before.
 
 
 6 Wire load
@@ -302,14 +312,48 @@ The domino nets carry 1.3 to 1.8 times the stated figure, because each
 domino cell is two rows tall and 3.4 to 5.3 um wide, so its load gates lie
 farther apart than the 1.92 um sg13g2_nand2_1.
 
+The other nets of the chains are listed below, with their mean and range in
+fF. The SPEF of an output net holds its wire only, and the output port's load
+of the SDC comes on top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Nets
+     - Count
+     - Mean (least to greatest)
+   * - footless data separator to stage 1, FO4 and FO8
+     - 2, 2
+     - 1.13 (0.97 to 1.30), 1.06 (0.92 to 1.19)
+   * - stage 20 output, footless FO4 and FO8
+     - 2, 2
+     - 5.70 (4.99 to 6.42), 11.96 (11.62 to 12.29)
+   * - stage 20 output, footed FO4 and FO8
+     - 2, 2
+     - 5.10 (4.87 to 5.34), 9.47 (9.19 to 9.74)
+   * - stage 20 output, static FO4 and FO8
+     - 1, 1
+     - 3.09, 4.54
+   * - side separator outputs, FO4 and FO8
+     - 80, 160
+     - 1.92 (0.88 to 3.34), 1.90 (0.81 to 3.65)
+   * - P leaves, FO4 and FO8
+     - 40, 80
+     - 2.13 (1.45 to 3.03), 2.04 (1.33 to 3.42)
+   * - CLK leaves, FO4 and FO8
+     - 10, 20
+     - 6.24 (4.13 to 7.44), 6.71 (5.39 to 8.57)
+
 The figure is compared with a second calculation, the routed length on each
 layer times the unit capacitance of the kit's technology LEF (CPERSQDIST x
 WIDTH + 2 x EDGECAPACITANCE, 0.093 fF/um on Metal2 and 0.092 fF/um on Metal3).
 That figure has no neighbour, so it is compared with each net's ground part,
 and the mean total of each group is compared with the group's mean LEF figure.
-In the run of Section 8 the ground parts lie at 0.84 to 1.22 times the LEF
-figure and the group totals at 1.27 to 1.55 times, inside the window of 0.5 to
-2 that catches a factor of 2.
+In the run of Section 8 the ground parts of all 594 nets lie at 0.77 to 1.29
+times the LEF figure and the group totals at 0.98 to 1.56 times, inside the
+window of 0.5 to 2 that catches a factor of 2. Every one of the 202 rail pairs
+carries coupling capacitance, and a SPEF without it fails the check.
 
 
 7 Timing

@@ -638,9 +638,13 @@ separator. The findings are listed below.
        600 ps at ss, 0.7 fF of wire short of failing on an edge that never
        occurs.
      - major, because a re-route could fail a correct core
-     - The slew check states the tie constants to OpenSTA, lists the
-       footless inputs it holds constant, and fails on any footless input
-       without a slew that is not on that list.
+     - OpenSTA already holds B_N at 0 from the tie cells' functions but
+       still computes and checks a slew there. The slew check lists the
+       footless inputs that OpenSTA holds constant (240 B_N pins), sets their
+       slews apart, still judges their nets' loads, and fails on a constant
+       anywhere else than B_N at 0 and on any footless input without a slew
+       that is not on the list. The worst real rising slew at ss is then
+       414.7 ps, on B.
      - ``tests/test_core_limits.tcl``.
    * - RC-4
      - max_capacitance on X and X_N was set from the falling slew only,
