@@ -152,6 +152,7 @@ core-checks: core
 	tclsh die/count.tcl -generator die/core.tcl -netlist $(CORE_RESULTS)/1_2_yosys.v \
 	    -inventory $(CORE_CHECKS)/count/routed.txt -report $(CORE_CHECKS)/count \
 	    $(wildcard views/lef/osc_*.lef)
+	tclsh die/connect.tcl -netlist $(CORE_RESULTS)/6_final.v -report $(CORE_CHECKS)/connect
 	tclsh die/limits_judge.tcl -odb $(CORE_ODB) -spef $(CORE_RESULTS)/6_final.spef \
 	    -sdc die/core.sdc -out $(CORE_CHECKS)/limits \
 	    -corner tt -lib $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib -lib views/lib/oscchain_tt.lib \

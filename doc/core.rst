@@ -126,6 +126,17 @@ below. The flow adds only fill and decap cells.
 A deliberate test bug (``tests/faults/core_drop_load.patch``) drops one load
 gate from a copy of the generator, and the check fails on it.
 
+Counts cannot see wiring, so ``die/connect.tcl`` checks the routed netlist
+against the plan's numbers, not against the generator. Every stage output
+rail drives exactly N inputs of its own chain, every load output drives
+nothing, every footless side input comes from a separator that feeds at most
+two gates and shares their P net, and every leaf of the P and CLK trees hangs
+on a branch under the root. In the run of Section 8 it judged 200 stage output
+rails, 120 side separators and the 120 P and 30 CLK leaves, and found no
+fault. Three deliberate test bugs (a separator moved to another P leaf, a load
+gate on the previous stage, a side input from a tie cell) each keep every
+count and fail this check.
+
 
 3 Floorplan and placement
 -------------------------
