@@ -448,7 +448,7 @@ proc build_library {corner_name} {
         }
         dict set cells $cell $data
     }
-    set_max_capacitance cells
+    set_max_capacitance cells $corner_name
     return [dict create name oscchain_$corner_name corner $corner cells $cells \
         generator "char/char.tcl from the netlists of signoff extract"]
 }
@@ -474,11 +474,13 @@ proc merge_groups {groups} {
     return [dict values $merged]
 }
 
-# Every output that drives footless rails gets the load at which its
-# falling slew, with its input at the footless limit, reaches that limit.
-proc set_max_capacitance {cells_name} {
+# Every output that drives footless rails gets the least load at which its
+# rising or its falling slew, with its input at the footless limit, reaches
+# that limit. Timing checks hold both edges at a rail to max_transition, and
+# the separator's rising edge through its pass PMOS is the slower one.
+proc set_max_capacitance {cells_name corner_name} {
     upvar $cells_name cells
-    global limit
+    global limit results
     if {$limit eq ""} {
         error "the footless limit is not known: characterise the footless cell or give -limit"
     }
@@ -488,21 +490,12 @@ proc set_max_capacitance {cells_name} {
             continue
         }
         foreach pin $pins {
-            set least ""
-            foreach group [dict get $cells $cell outputs $pin timing] {
-                if {![dict exists $group fall]} {
-                    continue
-                }
-                set load [osc::liberty::load_at [dict get $group index1] [dict get $group index2] \
-                    [dict get $group fall slew] $limit $limit]
-                if {$least eq "" || $load < $least} {
-                    set least $load
-                }
+            if {[catch {osc::liberty::least_load [dict get $cells $cell outputs $pin timing] $limit} found]} {
+                error "no max_capacitance of $cell/$pin: $found"
             }
-            if {$least eq ""} {
-                error "$cell/$pin has no falling arc to set its max_capacitance from"
-            }
-            dict set cells $cell outputs $pin max_capacitance $least
+            lassign $found load edge
+            dict set cells $cell outputs $pin max_capacitance $load
+            dict set results $corner_name max_capacitance $cell/$pin [list $load $edge]
         }
     }
 }
@@ -572,5 +565,15 @@ if {[llength $footless] > 0} {
         }
     }
     puts [format "char: max_transition of footless rails: %.0f ps" [expr {$limit * 1e12}]]
+    foreach corner_name [dict get $options -corners] {
+        if {![dict exists $results $corner_name max_capacitance]} {
+            continue
+        }
+        dict for {pin found} [dict get $results $corner_name max_capacitance] {
+            lassign $found load edge
+            puts [format "char: max_capacitance of %s at %s: %.2f fF (edge %s)" $pin $corner_name \
+                [expr {$load * 1e15}] $edge]
+        }
+    }
 }
 puts [format "char: %d runs in %.1f s with %d jobs" [llength $pool(jobs)] $seconds $jobs]

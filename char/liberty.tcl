@@ -69,6 +69,36 @@ proc osc::liberty::load_at {index1 index2 rows x limit} {
     return [lindex $index2 end]
 }
 
+# The least load at which the rising or the falling slew of any timing group
+# reaches a limit, with the input at that limit, and the edge that sets it
+# (none at the table end). Both edges must have a group.
+proc osc::liberty::least_load {groups limit} {
+    set least ""
+    set edge_of_least none
+    foreach edge {rise fall} {
+        set found 0
+        foreach group $groups {
+            if {![dict exists $group $edge]} {
+                continue
+            }
+            set found 1
+            set index1 [dict get $group index1]
+            set index2 [dict get $group index2]
+            set rows   [dict get $group $edge slew]
+            set load   [load_at $index1 $index2 $rows $limit $limit]
+            if {$least eq "" || $load < $least} {
+                set least $load
+                set reached [expr {[interpolate $index1 $index2 $rows $limit [lindex $index2 end]] >= $limit}]
+                set edge_of_least [expr {$reached ? $edge : "none"}]
+            }
+        }
+        if {!$found} {
+            error "no [dict get {rise rising fall falling} $edge] arc"
+        }
+    }
+    return [list $least $edge_of_least]
+}
+
 # ----------------------------------------------------------------------------
 # Library text
 # ----------------------------------------------------------------------------

@@ -148,6 +148,60 @@ expect_error load_at_first_load_too_slow \
     {osc::liberty::load_at $index1 $index2 $slew_rows 0.06 0.015} "smallest load"
 
 # ----------------------------------------------------------------------------
+# max_capacitance from both edges
+# ----------------------------------------------------------------------------
+
+# A timing group whose slew at the 600 ps input rises linearly from 100 ps
+# at 1 fF to the given end slews at 80 fF; an empty end leaves that edge out.
+proc edge_group {rise_end fall_end} {
+    set group [dict create related A index1 {20e-12 600e-12} index2 {1e-15 80e-15}]
+    foreach edge {rise fall} end [list $rise_end $fall_end] {
+        if {$end ne ""} {
+            dict set group $edge [dict create slew [list {50e-12 50e-12} [list 100e-12 $end]]]
+        }
+    }
+    return $group
+}
+
+# The load at which such a group's slew reaches 600 ps.
+proc crossing {end} {
+    return [expr {1e-15 + (600e-12 - 100e-12) / ($end - 100e-12) * 79e-15}]
+}
+
+proc expect_least_load {name groups load edge} {
+    if {[catch {osc::liberty::least_load $groups 600e-12} found]} {
+        record $name 0 $found
+        return
+    }
+    lassign $found got_load got_edge
+    record $name [expr {[close_to $got_load $load] && $got_edge eq $edge}] \
+        [format "%.3f fF from %s, expected %.3f fF from %s" \
+            [expr {$got_load * 1e15}] $got_edge [expr {$load * 1e15}] $edge]
+}
+
+expect_least_load least_load_rising_only [list [edge_group 1100e-12 350e-12]] [crossing 1100e-12] rise
+expect_least_load least_load_falling_only [list [edge_group 350e-12 1100e-12]] [crossing 1100e-12] fall
+expect_least_load least_load_rising_lesser [list [edge_group 2100e-12 1100e-12]] [crossing 2100e-12] rise
+expect_least_load least_load_falling_lesser [list [edge_group 1100e-12 2100e-12]] [crossing 2100e-12] fall
+expect_least_load least_load_neither [list [edge_group 599.9e-12 350e-12]] 80e-15 none
+expect_least_load least_load_rising_just_past [list [edge_group 600.1e-12 350e-12]] [crossing 600.1e-12] rise
+expect_least_load least_load_falling_just_past [list [edge_group 350e-12 600.1e-12]] [crossing 600.1e-12] fall
+expect_least_load least_load_groups_lesser_first \
+    [list [edge_group 2100e-12 350e-12] [edge_group 1100e-12 350e-12]] [crossing 2100e-12] rise
+expect_least_load least_load_groups_lesser_second \
+    [list [edge_group 1100e-12 350e-12] [edge_group 2100e-12 350e-12]] [crossing 2100e-12] rise
+expect_least_load least_load_edges_in_two_groups \
+    [list [edge_group 1100e-12 ""] [edge_group "" 2100e-12]] [crossing 2100e-12] fall
+expect_error least_load_no_rising_arc \
+    {osc::liberty::least_load [list [edge_group "" 1100e-12]] 600e-12} "no rising arc"
+expect_error least_load_no_falling_arc \
+    {osc::liberty::least_load [list [edge_group 1100e-12 ""]] 600e-12} "no falling arc"
+expect_error least_load_no_groups {osc::liberty::least_load {} 600e-12} "no rising arc"
+expect_error least_load_first_load_too_slow \
+    {osc::liberty::least_load [list [dict replace [edge_group 1100e-12 350e-12] \
+        rise {slew {{50e-12 50e-12} {700e-12 900e-12}}}]] 600e-12} "smallest load"
+
+# ----------------------------------------------------------------------------
 # Slowest side state
 # ----------------------------------------------------------------------------
 

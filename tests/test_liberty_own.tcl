@@ -37,14 +37,22 @@ proc group_of {library cell output related edge} {
     return [lindex $found 0]
 }
 
-# One footless gate driven through a step list (2 ns a step, 20 ps edges),
-# the last step at the given slew; prints delay, slew and the related
-# source's charge over the arc.
-proc footless_run {name corner_name steps related output slew load} {
-    global scratch netlists env
+# Reset levels, instance nets, loaded outputs and inverting inputs of each
+# simulated cell
+set benches {
+    osc_footless_nand2_1 {levels {P 1 A 0 A_N 0 B 0 B_N 0} nets {a a_n b b_n p y y_n} loads {y y_n} inverting {}}
+    osc_separator_1      {levels {P 1 A 0 A_N 0}           nets {a a_n p x x_n}       loads {x x_n} inverting {P}}
+}
+
+# One gate driven through a step list (2 ns a step, 20 ps edges), the last
+# step at the given slew; prints delay, slew and the related source's charge
+# over the arc.
+proc cell_run {name corner_name cell steps related output slew load} {
+    global scratch netlists env benches
     set corner [osc::corners::get $corner_name]
     set vdd [dict get $corner vdd]
-    set levels {P 1 A 0 A_N 0 B 0 B_N 0}
+    set bench [dict get $benches $cell]
+    set levels [dict get $bench levels]
     set points [dict create]
     dict for {pin level} $levels {
         dict set points $pin [list 0 [expr {$level * $vdd}]]
@@ -67,14 +75,21 @@ proc footless_run {name corner_name steps related output slew load} {
     set arc $time
     set stop [expr {$arc + $slew / 0.6 + 3e-9}]
     set in_edge [expr {[dict get $levels $related] ? "RISE" : "FALL"}]
-    set out_edge [expr {$in_edge eq "RISE" ? "RISE" : "FALL"}]
+    if {$related in [dict get $bench inverting]} {
+        set out_edge [expr {$in_edge eq "RISE" ? "FALL" : "RISE"}]
+    } else {
+        set out_edge $in_edge
+    }
     set text "* $name\n[osc::corners::header $corner]"
-    append text ".include [file join $netlists osc_footless_nand2_1.spice]\n"
-    append text "X1 a a_n b b_n p y y_n vdd 0 osc_footless_nand2_1\nVdd vdd 0 $vdd\n"
+    append text ".include [file join $netlists $cell.spice]\n"
+    append text "X1 [dict get $bench nets] vdd 0 $cell\nVdd vdd 0 $vdd\n"
     dict for {pin list} $points {
         append text "V[string tolower $pin] [string tolower $pin] 0 PWL([join [lmap value $list {format %.6g $value}]])\n"
     }
-    append text "Cy y 0 $load\nCyn y_n 0 $load\n.control\nset num_threads = 1\n"
+    foreach net [dict get $bench loads] {
+        append text "C$net $net 0 $load\n"
+    }
+    append text ".control\nset num_threads = 1\n"
     append text "tran 1p [format %.6g $stop] 0 2p\n"
     set half [expr {$vdd / 2}]
     set low [expr {0.2 * $vdd}]
@@ -135,7 +150,8 @@ foreach corner_name {tt ss} {
                 index1 index2 slews
             set slew [expr {[lindex $index1 2] * 1e-9}]
             set load [expr {[lindex $index2 2] * 1e-12}]
-            lassign [footless_run [string map {/ _} $name] $corner_name $steps $related Y_N $slew $load] \
+            lassign [cell_run [string map {/ _} $name] $corner_name osc_footless_nand2_1 $steps $related Y_N \
+                $slew $load] \
                 delay output_slew capacitance
             set table_delay [expr {[lindex $delays 2 2] * 1e-9}]
             set table_slew [expr {[lindex $slews 2 2] * 1e-9}]
@@ -159,41 +175,76 @@ foreach corner_name {tt ss} {
 }
 
 # ----------------------------------------------------------------------------
-# max_capacitance of the footless outputs
+# max_capacitance of the outputs that drive footless rails
 # ----------------------------------------------------------------------------
 
-# At its max_capacitance, with its input rail at max_transition, the falling
-# Y must reach max_transition and not pass it.
+# At its max_capacitance, with its input at the footless max_transition, no
+# edge of the output may pass max_transition, and the slower edge must reach
+# it unless the figure is the end of the table.
+set drives {
+    osc_footless_nand2_1 Y {
+        A_N {{P 0} {A_N 1}}
+        A_N {{P 0} {B 1} {A_N 1}}
+        B_N {{P 0} {B_N 1}}
+        B_N {{P 0} {A 1} {B_N 1}}
+        A_N {{P 0} {A_N 1} {B 1} {P 1} {A_N 0}}
+        A_N {{P 0} {B 1} {A_N 1} {P 1} {B 0} {A_N 0}}
+        A_N {{P 0} {B_N 1} {A_N 1} {P 1} {B_N 0} {A_N 0}}
+        B_N {{P 0} {B_N 1} {A 1} {P 1} {B_N 0}}
+        B_N {{P 0} {A 1} {B_N 1} {P 1} {A 0} {B_N 0}}
+        B_N {{P 0} {A_N 1} {B_N 1} {P 1} {A_N 0} {B_N 0}}
+    }
+    osc_separator_1 X {
+        A   {{P 0} {A 1}}
+        P   {{A 1} {P 0}}
+        P   {{A 1} {P 0} {P 1}}
+    }
+    osc_separator_1 X_N {
+        A_N {{P 0} {A_N 1}}
+        P   {{A_N 1} {P 0}}
+        P   {{A_N 1} {P 0} {P 1}}
+    }
+}
+
+# Last load of the first slew table of an output
+proc table_end {library cell output} {
+    set pin [osc::libread::child [osc::libread::child $library cell $cell] pin $output]
+    foreach timing [osc::libread::children $pin timing] {
+        foreach name {rise_transition fall_transition} {
+            foreach table [osc::libread::children $timing $name] {
+                return [expr {[lindex [osc::libread::table $library $table] 1 end] * 1e-12}]
+            }
+        }
+    }
+    error "$cell/$output has no slew table"
+}
+
 foreach corner_name {tt ss} {
     set path [file join $libs oscchain_$corner_name.lib]
-    if {[catch {
-        set library [osc::libread::load $path]
-        set cell [osc::libread::child $library cell osc_footless_nand2_1]
-        set limit [expr {[osc::libread::attribute [osc::libread::child $cell pin A_N] max_transition] * 1e-9}]
-        set load [expr {[osc::libread::attribute [osc::libread::child $cell pin Y] max_capacitance] * 1e-12}]
-        set table_end [expr {[lindex [lindex [osc::libread::table $library [lindex [osc::libread::children \
-            [group_of $library osc_footless_nand2_1 Y A_N fall] fall_transition] 0]] 1] end] * 1e-12}]
-        set worst 0
-        foreach {related steps} {
-            A_N {{P 0} {A_N 1} {B 1} {P 1} {A_N 0}}
-            A_N {{P 0} {B 1} {A_N 1} {P 1} {B 0} {A_N 0}}
-            A_N {{P 0} {B_N 1} {A_N 1} {P 1} {B_N 0} {A_N 0}}
-            B_N {{P 0} {B_N 1} {A 1} {P 1} {B_N 0}}
-            B_N {{P 0} {A 1} {B_N 1} {P 1} {A 0} {B_N 0}}
-            B_N {{P 0} {A_N 1} {B_N 1} {P 1} {A_N 0} {B_N 0}}
-        } {
-            lassign [footless_run ${corner_name}_max_capacitance_[incr run] $corner_name $steps $related Y \
-                $limit $load] delay output_slew
-            set worst [expr {max($worst, $output_slew)}]
+    foreach {cell_name output runs} $drives {
+        set name $corner_name/max_capacitance/$output
+        if {[catch {
+            set library [osc::libread::load $path]
+            set footless [osc::libread::child $library cell osc_footless_nand2_1]
+            set limit [expr {[osc::libread::attribute [osc::libread::child $footless pin A_N] max_transition] * 1e-9}]
+            set cell [osc::libread::child $library cell $cell_name]
+            set load [expr {[osc::libread::attribute [osc::libread::child $cell pin $output] max_capacitance] * 1e-12}]
+            set end [table_end $library $cell_name $output]
+            set worst 0
+            foreach {related steps} $runs {
+                lassign [cell_run ${corner_name}_max_capacitance_[incr run] $corner_name $cell_name $steps \
+                    $related $output $limit $load] delay output_slew
+                set worst [expr {max($worst, $output_slew)}]
+            }
+        } message]} {
+            record $name 0 $message
+            continue
         }
-    } message]} {
-        record $corner_name/max_capacitance/Y 0 $message
-        continue
+        set reaches [expr {$load >= $end * (1 - 1e-6) || $worst >= 0.95 * $limit}]
+        record $name [expr {$worst <= 1.05 * $limit && $reaches}] \
+            [format "max_capacitance %.2f fF: slowest %s slew %.1f ps against a limit of %.1f ps" \
+                [expr {$load * 1e15}] $output [expr {$worst * 1e12}] [expr {$limit * 1e12}]]
     }
-    set reaches [expr {$load >= $table_end * (1 - 1e-6) || $worst >= 0.95 * $limit}]
-    record $corner_name/max_capacitance/Y [expr {$worst <= 1.05 * $limit && $reaches}] \
-        [format "max_capacitance %.2f fF: falling Y slew %.1f ps against a limit of %.1f ps" \
-            [expr {$load * 1e15}] [expr {$worst * 1e12}] [expr {$limit * 1e12}]]
 }
 
 finish
