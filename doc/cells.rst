@@ -362,6 +362,13 @@ valid before P falls. The first stage after the separator then sees its
 rails rise on the P edge itself, which is the case that constraint 1 limits
 (Section 2.5).
 
+Each output charges through its 0.15 pass PMOS, so its rising edge slows
+quickly with load. The Liberty files limit each output to 29.85 fF at tt and
+15.71 fF at ss, the load at which the rising slew, with P falling at 600 ps,
+reaches the footless ``max_transition`` (*oscchain characterisation*,
+Section 6). Fan-out 4 of the sizing runs (Section 2.5) loads an output
+beyond the ss figure, and fan-out 8 beyond both.
+
 
 2.4 Device sizes
 ~~~~~~~~~~~~~~~~
@@ -1022,6 +1029,12 @@ passed checks that have one, and of the project's own runs, is listed below.
      - passed
      - The falling Y_N arcs and rail A's falling edge of the footless cell,
        and ``max_capacitance`` of Y, at tt and ss.
+
+The ``max_capacitance`` of X and X_N has since been set from both output
+edges (Section 2.3), and ``tests/test_liberty_own.tcl`` now runs both edges
+of Y, X and X_N at their ``max_capacitance``. On the sources of commit
+3fd3834, ``make unit-tests`` passed, and sign-off's liberty, arcs, rebuilt
+and spec checks (``--only``) gave the results of the table above.
 
 The sign-off figures of area are 39.917 um2 (osc_footless_nand2_1), 25.402
 um2 (osc_separator_1) and 32.659 um2 (osc_footed_nand2_1).

@@ -291,41 +291,71 @@ ff, which the first release does not characterise, at 109 ps (case C-1 of
 netlist at the Liberty's ``max_transition``, at tt and ss, and requires at
 least 6 ps.
 
-The ``max_capacitance`` of Y, Y_N, X and X_N is the load at which the
-output's falling slew, with its input at the footless limit, reaches that
-limit, taken as the least over the output's falling arcs, and the end of
-the table where the slew stays below the limit. With a 600 ps limit every
-one of these outputs stays below it at 80 fF, so each carries 80 fF at tt
-and at ss. That figure is therefore the end of the table and not a load at
-which the slew was seen to reach the limit. The largest falling slews at
-80 fF with the input at 600 ps, from the Liberty files of the run on the
-sources of commit ff4463c (Section 9), are listed below.
+The ``max_capacitance`` of Y, Y_N, X and X_N is the least load at which
+either the rising or the falling slew of the output, with its input at the
+footless limit, reaches that limit. It is taken over every arc into the
+output, and it is the end of the table where neither edge reaches the limit
+at 80 fF. The c2 bench concerns a falling rail only, but a timing check
+holds the slew of both edges at a footless rail to its ``max_transition``,
+so both edges bound the load. The figures of the run on the sources of
+commit 3fd3834 (Section 9) are listed below with the edge that sets each.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 36 36
+   :widths: 20 20 20 40
 
    * - Output
-     - Falling slew at tt
-     - Falling slew at ss
+     - tt
+     - ss
+     - Set by
+   * - Y, Y_N
+     - 80.00 fF
+     - 80.00 fF
+     - End of the table, since neither edge reaches 600 ps
+   * - X, X_N
+     - 29.85 fF
+     - 15.71 fF
+     - Rising edge, arc from P falling
+
+The separator's outputs charge through the narrow pass PMOS, so their
+rising edge is much slower than their falling one. The rising arc from A
+(or A_N) reaches 600 ps at a slightly larger load, 30.17 fF at tt and
+15.99 fF at ss, and the falling arc from P stays below the limit at 80 fF.
+The footless outputs stay below the limit on both edges, so their figure
+is the end of the table and not a load at which a slew was seen to reach
+the limit. The largest slews of each output at 80 fF with the input at
+600 ps, from the Liberty files of the same run, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Output
+     - Rising at tt
+     - Falling at tt
+     - Rising at ss
+     - Falling at ss
    * - Y
+     - 333.8 ps
      - 266.6 ps
+     - 516.6 ps
      - 436.0 ps
    * - Y_N
+     - 336.3 ps
      - 264.7 ps
+     - 520.3 ps
      - 434.9 ps
    * - X, X_N
+     - 1533.4 ps
      - 263.4 ps
+     - 2750.1 ps
      - 347.7 ps
 
-The limit bounds the falling edge only, since constraint 2 concerns a
-falling rail. The separator's rising slew is much larger, because its
-output charges through the narrow pass PMOS. It reaches 600 ps at about
-30 fF at tt and 16 fF at ss, and at 80 fF with the input at 600 ps it is
-1533 ps at tt and 2750 ps at ss. A timing check that holds every slew at a
-footless rail to its ``max_transition`` therefore fails on a separator
-output that carries more than those loads, although its
-``max_capacitance`` is 80 fF.
+A footless rail input presents 3.8 to 6.0 fF in the Liberty files. With the
+wire of the separator sizing runs (1 fF and 0.5 fF per fan-out, Section 2.5
+of *oscchain cells*), fan-out 4 loads a separator output with 18 to 27 fF
+and fan-out 8 with 35 to 53 fF. Fan-out 4 therefore passes the ss figure of
+15.71 fF, and fan-out 8 passes the figures of both corners.
 
 
 7 Sign-off and tests
@@ -348,14 +378,18 @@ The tests of the characteriser are listed below.
      - Cases
    * - ``tests/test_char.tcl``
      - Sign-off vectors equal to the blocks; interpolation at and just past
-       each end of both indices; max_capacitance between loads, never
-       reached and reached at once; the slowest side state with unequal
-       delays in both orders; missing, failed, garbled, repeated and
-       unfinished result lines of arcs, capacitance, leakage and settling
-       runs; Liberty written and read back; a garbled Liberty; the Verilog
-       specify delay against a hand interpolation; a missing netlist, a
-       table point just past each end of the range, an unknown corner, an
-       ngspice model error and an ngspice crash
+       each end of both indices; the load at a slew between loads, never
+       reached and reached at once; max_capacitance set by the rising edge
+       alone, by the falling edge alone, by either edge where both reach
+       the limit with each the lesser in turn, by neither edge, just past
+       the limit on each edge, by unequal arcs of one edge in both orders,
+       and refused for a missing rising or falling arc; the slowest side
+       state with unequal delays in both orders; missing, failed, garbled,
+       repeated and unfinished result lines of arcs, capacitance, leakage
+       and settling runs; Liberty written and read back; a garbled Liberty;
+       the Verilog specify delay against a hand interpolation; a missing
+       netlist, a table point just past each end of the range, an unknown
+       corner, an ngspice model error and an ngspice crash
    * - ``tests/test_c2_slew.tcl``
      - Device finder with no match, two matches, a garbled line, another
        cell and the real netlist; event reader on small tables, on a saved
@@ -367,7 +401,8 @@ The tests of the characteriser are listed below.
    * - ``tests/test_liberty_own.tcl``
      - The falling arcs of Y_N at the middle grid point of each corner and
        the falling edge of rail A, from decks written apart from the
-       characteriser; ``max_capacitance`` of Y at the limit
+       characteriser; ``max_capacitance`` of Y, X and X_N on both edges at
+       the limit
 
 The figure that sign-off does not simulate, ``max_transition``, has a
 second calculation: a saved waveform of the bench at the Liberty's limit
@@ -384,6 +419,10 @@ Sign-off's arcs check holds each simulated table entry within 5 % or 2 ps
 of its own run. ``tests/test_liberty_own.tcl`` does the same for the arcs it
 cannot show, with a 2 ps largest step and 2 ns vector steps, so that its
 numbers come from another deck and other settings than the characteriser's.
+At the ``max_capacitance`` of Y, X and X_N it runs every rising and falling
+arc into the output with the input at ``max_transition``. The largest slew
+must lie no more than 5 % above the limit and, unless the figure is the end
+of the table, no more than 5 % below it.
 
 
 9 Run time
@@ -396,8 +435,12 @@ the sources of commit ff4463c (``make JOBS=3`` on a machine of eight cores,
 after the layouts were built) reported 64 runs in 290.5 s with three jobs.
 A second run of the same sources with ``taskset -c 0,1`` and two jobs,
 while other work ran on the remaining cores, reported 64 runs in 411.9 s
-and wrote the same Liberty files, byte for byte. The committed Liberty
-files are those of these runs.
+and wrote the same Liberty files, byte for byte. The run on the sources of
+commit 3fd3834 (``make JOBS=3 views`` on the same machine, after the layouts
+and extracted netlists were built, while other work ran on the machine)
+reported 64 runs in 293.2 s with three jobs. Its Liberty files differ from
+those committed before it only in the ``max_capacitance`` of X and X_N, and
+they are the committed ones.
 
 The earlier load index (1 to 40 fF) with three-nanosecond steps took less.
 Run with ``taskset -c 0,1 make views`` on the sources of that release, it
