@@ -10,7 +10,7 @@ namespace eval osc::connect {
     variable stages        20
     variable fanouts       {4 8}
     variable styles        {footless footed static}
-    variable side_gates    2
+    variable side_gates    1
 
     # cells, inputs and outputs
     variable cells {

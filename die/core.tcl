@@ -11,7 +11,7 @@ package require Tcl 8.6
 namespace eval osc::core {
     variable stages        20
     variable fanouts       {4 8}
-    variable side_group    2
+    variable side_group    1
     variable tie_group     8
     variable leaf_group    8
     variable branch_group  8

@@ -20,6 +20,11 @@ namespace eval osc::wires {
                            footed   {stage output clk_leaf}
                            static   {stage output}}
     variable paired       {stage data output side}
+
+    # Every pair of these groups must carry coupling. A side-separator net
+    # feeds one gate over a few um and may have no neighbour, so those pairs
+    # are judged as a group, which must carry some.
+    variable pair_judged  {stage data output}
     variable titles       {stage    "stage-to-stage nets y01 to y19"
                            data     "data separator to stage 1, y00"
                            output   "stage 20 outputs, y"
@@ -609,13 +614,27 @@ proc osc::wires::pair_statistics {pairs} {
     return $table
 }
 
-# Error lines of every pair without coupling
+# Error lines of every judged pair without coupling, and of every other
+# paired group with no coupling on any of its pairs
 proc osc::wires::pair_violations {pairs} {
+    variable pair_judged
     set lines {}
+    set coupled [dict create]
     foreach pair $pairs {
-        if {[dict get $pair sum] <= 0} {
+        set key [group_key $pair]
+        dict incr coupled $key 0
+        if {[dict get $pair sum] > 0} {
+            dict incr coupled $key
+        } elseif {[dict get $pair kind] in $pair_judged} {
             lappend lines "pair [dict get $pair net] and [dict get $pair rail]: no coupling\
                 capacitance in the SPEF on either rail"
+        }
+    }
+    dict for {key count} $coupled {
+        lassign $key kind style fanout
+        if {$kind ni $pair_judged && $count == 0} {
+            lappend lines "group $kind $style fo$fanout: no coupling capacitance in the SPEF\
+                on any of its rail pairs"
         }
     }
     return $lines
@@ -652,6 +671,7 @@ proc osc::wires::violations {entries groups} {
 # ----------------------------------------------------------------------------
 
 proc osc::wires::report_lines {entries groups pairs units spef_path lef_path} {
+    variable pair_judged
     variable ratio_low
     variable ratio_high
     variable titles
@@ -701,12 +721,17 @@ proc osc::wires::report_lines {entries groups pairs units spef_path lef_path} {
             [dict get $group ratio] $verdict]
     }
 
-    lappend lines "" "Coupling of the rail pairs of the dual-rail groups (fF). A pair passes when its two rails together have coupling capacitance in the SPEF, and one rail alone may have none." \
+    lappend lines "" "Coupling of the rail pairs of the dual-rail groups (fF). A pair of the groups [join $pair_judged {, }] passes when its two rails together have coupling capacitance in the SPEF, and one rail alone may have none. Any other paired group passes when some of its pairs have coupling." \
         [format "%-9s %-9s %6s %6s %8s %8s %8s %8s %7s" group style fanout pairs least greatest uncoupled "rails" verdict]
     foreach row [pair_statistics $pairs] {
         lassign $row kind style fanout count least greatest uncoupled rails
+        if {$kind in $pair_judged} {
+            set verdict [expr {$uncoupled == 0 ? "ok" : "FAIL"}]
+        } else {
+            set verdict [expr {$uncoupled < $count ? "ok" : "FAIL"}]
+        }
         lappend lines [format "%-9s %-9s %6s %6d %8.3f %8.3f %8d %8d %7s" $kind $style $fanout \
-            $count $least $greatest $uncoupled $rails [expr {$uncoupled == 0 ? "ok" : "FAIL"}]]
+            $count $least $greatest $uncoupled $rails $verdict]
     }
     lappend lines "The column uncoupled counts pairs with no coupling on either rail, and rails counts single rails with none of their own."
 
@@ -828,8 +853,9 @@ proc osc::wires::main {arguments} {
         error "no dual-rail pair among the chain nets"
     }
     set uncoupled [pair_violations $pairs]
+    set bare [llength [lmap pair $pairs {expr {[dict get $pair sum] <= 0 ? 1 : [continue]}}]]
     puts [format "wires pairs %d dual-rail pairs, %d with no coupling, least pair coupling %.3f fF; %d rails with no coupling of their own" \
-        [llength $pairs] [llength $uncoupled] $least $rails]
+        [llength $pairs] $bare $least $rails]
     set outside [concat [violations $entries $groups] $uncoupled]
     foreach line $outside {
         puts "error: $line"

@@ -501,8 +501,8 @@ record full_report_holds_every_error \
 run_case committed_core 0 [list \
     "Chains of 20 stages, gates: footless_fo4 80, footless_fo8 160, footed_fo4 80, footed_fo8 160, static_fo4 80, static_fo8 160" \
     "Stage output rails judged: 200" \
-    "Side separators: 120 feeding 240 footless gates, at most 2 each" \
-    "P tree: root footless_p_root, 15 branches, 120 leaves; leaf fan-out least 3 (footless_fo4_pleaf_02), greatest 4 (footless_fo4_pleaf_01)" \
+    "Side separators: 240 feeding 240 footless gates, at most 1 each" \
+    "P tree: root footless_p_root, 30 branches, 240 leaves; leaf fan-out least 2 (footless_fo4_pleaf_02), greatest 3 (footless_fo4_pleaf_01)" \
     "CLK tree: root footed_clk_root, 4 branches, 30 leaves; leaf fan-out least 8 (footed_fo4_clkleaf_01), greatest 8 (footed_fo4_clkleaf_01)" \
     "connect: pass"] \
     [file join $root die core.v] $script
@@ -550,8 +550,7 @@ proc run_fault {name errors} {
 }
 
 run_fault side_p_leaf [list \
-    "footless_fo8_load02_4 pin P is on net footless_fo8_p_07, its separator footless_fo8_sep_side07 pin P on net footless_fo8_p_08; a separator and the gates it feeds share one P net" \
-    "footless_fo8_load02_5 pin P is on net footless_fo8_p_07, its separator footless_fo8_sep_side07 pin P on net footless_fo8_p_08; a separator and the gates it feeds share one P net"]
+    "footless_fo8_load01_6 pin P is on net footless_fo8_p_07, its separator footless_fo8_sep_side07 pin P on net footless_fo8_p_08; a separator and the gates it feeds share one P net"]
 
 run_fault load_previous_stage [list \
     "footed_fo4_stage04 pin Y drives 5 A pins of footed_fo4 gates on net footed_fo4_y04, expected 4" \
@@ -562,6 +561,6 @@ run_fault load_previous_stage [list \
     "footed_fo4_load05_2 pin A_N: driven by footed_fo4_stage04 pin Y_N (osc_footed_nand2_1) on net footed_fo4_y04_n, expected footed_fo4_stage05 pin Y_N"]
 
 run_fault side_from_tie [list \
-    "footless_fo4_stage10 pin B: driven by footless_fo4_tiehi19 pin L_HI (sg13g2_tiehi) on net footless_fo4_side19_hi, expected a side separator pin X"]
+    "footless_fo4_stage10 pin B: driven by footless_fo4_tiehi37 pin L_HI (sg13g2_tiehi) on net footless_fo4_side37_hi, expected a side separator pin X"]
 
 finish

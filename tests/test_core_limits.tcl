@@ -322,7 +322,7 @@ expect_error wires_dump_truncated {ends without its end line} {
 }
 
 set chain_nets [osc::wires::chain_nets]
-record wires_chain_nets [expr {[llength $chain_nets] == 594
+record wires_chain_nets [expr {[llength $chain_nets] == 954
     && [lindex $chain_nets 0] eq {stage footless 4 footless_fo4_y01}
     && [lindex $chain_nets 1] eq {stage footless 4 footless_fo4_y01_n}
     && [lindex $chain_nets end] eq {clk_leaf footed 8 footed_fo8_clk_20}}] \
@@ -337,8 +337,8 @@ record wires_chain_groups [expr {$sizes eq [dict create \
     {stage footless 4} 38 {stage footless 8} 38 {stage footed 4} 38 {stage footed 8} 38 \
     {stage static 4} 19 {stage static 8} 19 {data footless 4} 2 {data footless 8} 2 \
     {output footless 4} 2 {output footless 8} 2 {output footed 4} 2 {output footed 8} 2 \
-    {output static 4} 1 {output static 8} 1 {side footless 4} 80 {side footless 8} 160 \
-    {p_leaf footless 4} 40 {p_leaf footless 8} 80 {clk_leaf footed 4} 10 {clk_leaf footed 8} 20]}] \
+    {output static 4} 1 {output static 8} 1 {side footless 4} 160 {side footless 8} 320 \
+    {p_leaf footless 4} 80 {p_leaf footless 8} 160 {clk_leaf footed 4} 10 {clk_leaf footed 8} 20]}] \
     "groups $sizes"
 record wires_chain_group_members [expr {
     [lsearch -exact $chain_nets {data footless 8 footless_fo8_y00_n}] >= 0
@@ -545,11 +545,11 @@ expect_run wires_command_full 0 {
     {^wires stage    static   fo8  19 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
     {^wires data     footless fo8   2 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.500$}
     {^wires output   static   fo4   1 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
-    {^wires side     footless fo8 160 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.500$}
-    {^wires p_leaf   footless fo4  40 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
+    {^wires side     footless fo8 320 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.500$}
+    {^wires p_leaf   footless fo4  80 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
     {^wires clk_leaf footed   fo8  20 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
-    {^wires pairs 202 dual-rail pairs, 0 with no coupling, least pair coupling 2.000 fF; 0 rails with no coupling of their own$}
-    {^wires: ok, 594 chain nets in 20 groups, ground ratio 1.000 to 1.000, group total ratio 1.000 to 1.500; report }
+    {^wires pairs 322 dual-rail pairs, 0 with no coupling, least pair coupling 2.000 fF; 0 rails with no coupling of their own$}
+    {^wires: ok, 954 chain nets in 20 groups, ground ratio 1.000 to 1.000, group total ratio 1.000 to 1.500; report }
 } $result
 record wires_command_full_quiet [expr {![string match *error:* [lindex $result 1]]}] [lindex $result 1]
 
@@ -561,7 +561,7 @@ if {[catch {open $report r} handle]} {
     close $handle
     record wires_report_written [expr {
         [regexp -line {^stage +footed +8 +1\.000 +1\.000 +1\.000 +0 +33% +1\.500 +ok$} $text]
-        && [regexp -line {^side +footless +4 +80 +3\.00 +3\.00 +3\.00 +20\.0$} $text]
+        && [regexp -line {^side +footless +4 +160 +3\.00 +3\.00 +3\.00 +20\.0$} $text]
         && [regexp -line {^clk_leaf +footed +4 +1\.000 +1\.000 +1\.000 +0 +0% +1\.000 +ok$} $text]
         && [regexp -line {^output +footed +8 +1 +2\.000 +2\.000 +0 +0 +ok$} $text]
         && [regexp -line {^The stage 20 outputs also drive the set_load of their output port in STA, which is not in the SPEF} $text]
@@ -574,7 +574,7 @@ set result [judge_wires core_wires_full.spef core_wires_full_group_off.dump grou
 expect_run wires_command_group_off 1 {
     {^error: group stage footed fo8: mean total 3.000 fF, mean second calculation 1.480 fF, ratio 2.027 outside 0.5 to 2.0$}
     {^wires stage    footed   fo8  38 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.351 to 1.351, group total ratio 2.027$}
-    {^wires: FAIL, 594 chain nets in 20 groups, }
+    {^wires: FAIL, 954 chain nets in 20 groups, }
 } $result
 record wires_command_group_off_alone [expr {[regexp -all -line {^error:} [lindex $result 1]] == 1}] \
     [lindex $result 1]
@@ -582,7 +582,7 @@ record wires_command_group_off_alone [expr {[regexp -all -line {^error:} [lindex
 set result [judge_wires core_wires_full.spef core_wires_full_side_off.dump side_off]
 expect_run wires_command_side_group_off 1 {
     {^error: group side footless fo4: mean total 3.000 fF, mean second calculation 1.480 fF, ratio 2.027 outside 0.5 to 2.0$}
-    {^wires: FAIL, 594 chain nets in 20 groups, }
+    {^wires: FAIL, 954 chain nets in 20 groups, }
 } $result
 record wires_command_side_group_off_alone [expr {[regexp -all -line {^error:} [lindex $result 1]] == 1}] \
     [lindex $result 1]
@@ -595,21 +595,31 @@ record wires_command_side_group_off_alone [expr {[regexp -all -line {^error:} [l
 set result [judge_wires core_wires_full_uncoupled.spef core_wires_full.dump uncoupled]
 expect_run wires_command_uncoupled 1 {
     {^error: pair footless_fo4_y01 and footless_fo4_y01_n: no coupling capacitance in the SPEF on either rail$}
-    {^error: pair footless_fo8_side80 and footless_fo8_side80_n: no coupling capacitance in the SPEF on either rail$}
     {^error: pair footed_fo8_y and footed_fo8_y_n: no coupling capacitance in the SPEF on either rail$}
-    {^wires pairs 202 dual-rail pairs, 202 with no coupling, least pair coupling 0.000 fF; 404 rails with no coupling of their own$}
-    {^wires: FAIL, 594 chain nets in 20 groups, }
+    {^error: group side footless fo4: no coupling capacitance in the SPEF on any of its rail pairs$}
+    {^error: group side footless fo8: no coupling capacitance in the SPEF on any of its rail pairs$}
+    {^wires pairs 322 dual-rail pairs, 322 with no coupling, least pair coupling 0.000 fF; 644 rails with no coupling of their own$}
+    {^wires: FAIL, 954 chain nets in 20 groups, }
 } $result
-record wires_command_uncoupled_pairs_only [expr {[regexp -all -line {^error:} [lindex $result 1]] == 202
-    && [regexp -all -line {^error: pair } [lindex $result 1]] == 202}] [lindex $result 1]
+record wires_command_uncoupled_pairs_only [expr {[regexp -all -line {^error:} [lindex $result 1]] == 84
+    && [regexp -all -line {^error: pair } [lindex $result 1]] == 82
+    && [regexp -all -line {^error: group side } [lindex $result 1]] == 2}] [lindex $result 1]
 
+# one stage pair without coupling fails alone
 set result [judge_wires core_wires_full_one_pair.spef core_wires_full.dump one_pair]
 expect_run wires_command_one_pair_uncoupled 1 {
-    {^error: pair footless_fo8_side17 and footless_fo8_side17_n: no coupling capacitance in the SPEF on either rail$}
-    {^wires pairs 202 dual-rail pairs, 1 with no coupling, least pair coupling 0.000 fF; 2 rails with no coupling of their own$}
+    {^error: pair footless_fo8_y05 and footless_fo8_y05_n: no coupling capacitance in the SPEF on either rail$}
+    {^wires pairs 322 dual-rail pairs, 1 with no coupling, least pair coupling 0.000 fF; 2 rails with no coupling of their own$}
 } $result
 record wires_command_one_pair_alone [expr {[regexp -all -line {^error:} [lindex $result 1]] == 1}] \
     [lindex $result 1]
+
+# one side pair without coupling passes, since its group carries some
+set result [judge_wires core_wires_full_side_pair.spef core_wires_full.dump side_pair]
+expect_run wires_command_side_pair_uncoupled 0 {
+    {^wires pairs 322 dual-rail pairs, 1 with no coupling, least pair coupling 0.000 fF; 2 rails with no coupling of their own$}
+    {^wires: ok, 954 chain nets in 20 groups, }
+} $result
 
 proc rail {kind net coupling} {
     return [dict create kind $kind style footless fanout 4 net $net coupling $coupling]
@@ -644,7 +654,7 @@ set generated [file join $scratch generated]
 set result [run_command [list [info nameofexecutable] [case core_wires_full.tcl] $generated]]
 set same [expr {[lindex $result 0] == 0}]
 foreach name {core_wires_full.spef core_wires_full_uncoupled.spef core_wires_full_one_pair.spef
-              core_wires_full.dump core_wires_full_group_off.dump core_wires_full_side_off.dump} {
+              core_wires_full_side_pair.spef core_wires_full.dump core_wires_full_group_off.dump core_wires_full_side_off.dump} {
     if {$same && [catch {
         set committed [open [case $name] r]
         set fresh     [open [file join $generated $name] r]

@@ -27,7 +27,8 @@ set ground       0.002
 set coupling     0.001
 set length       20.000
 set short_length 14.800
-set lost_pair    footless_fo8_side17
+set lost_pair    footless_fo8_y05
+set lost_side    footless_fo8_side17
 
 set header "Written by tests/cases/core_wires_full.tcl"
 set nets   [osc::wires::chain_nets]
@@ -117,7 +118,10 @@ foreach {name comment lost} [list \
         "every chain net, its coupling put to ground" all \
     core_wires_full_one_pair.spef \
         "every chain net, the coupling of $lost_pair and its rail put to ground" \
-        [list $lost_pair ${lost_pair}_n]] {
+        [list $lost_pair ${lost_pair}_n] \
+    core_wires_full_side_pair.spef \
+        "every chain net, the coupling of $lost_side and its rail put to ground" \
+        [list $lost_side ${lost_side}_n]] {
     set handle [open [file join $folder $name] w]
     puts -nonewline $handle [spef $comment $lost]
     close $handle
