@@ -353,9 +353,11 @@ the limit. The largest slews of each output at 80 fF with the input at
 
 A footless rail input presents 3.8 to 6.0 fF in the Liberty files. With the
 wire of the separator sizing runs (1 fF and 0.5 fF per fan-out, Section 2.5
-of *oscchain cells*), fan-out 4 loads a separator output with 18 to 27 fF
-and fan-out 8 with 35 to 53 fF. Fan-out 4 therefore passes the ss figure of
-15.71 fF, and fan-out 8 passes the figures of both corners.
+of *oscchain cell datasheet*), fan-out 4 loads a separator output with 18 to
+27 fF and fan-out 8 with 35 to 53 fF. Fan-out 4 therefore exceeds the ss
+figure of 15.71 fF, and fan-out 8 exceeds the figures of both corners. In
+the die core each side separator feeds one footless gate (*oscchain die
+core*, Section 1).
 
 
 7 Sign-off and tests

@@ -31,7 +31,7 @@ inverts. The chains are listed below.
      - 80 and 160 osc_footless_nand2_1
      - A data separator from the ports d_footless, d_footless_n into stage 1.
        B and B_N from side separators whose inputs are a sg13g2_tiehi and a
-       sg13g2_tielo, one separator for every two gates.
+       sg13g2_tielo, one separator for each gate.
    * - footed_fo4, footed_fo8
      - 80 and 160 osc_footed_nand2_1
      - Stage 1 from the ports d_footed, d_footed_n. B and B_N from a tie
@@ -48,20 +48,21 @@ separator drives stage 1 only.
 
 A footless side input may never come from a supply, since its rail must
 return to 0 in every precharge phase, so B and B_N come from separators. Each
-side separator and its two gates share one P leaf buffer (sg13g2_buf_4). A
-separator whose P fell before the P of the gates it feeds would raise their
-rails while their trees still conduct, and no timing arc from P would show
-it. The 120 P leaves of the two footless chains hang on 15 sg13g2_buf_8
+side separator and its gate share one P leaf buffer (sg13g2_buf_4). A
+separator whose P fell before the P of the gate it feeds would raise its
+rails while its trees still conduct, and no timing arc from P would show
+it. The 240 P leaves of the two footless chains hang on 30 sg13g2_buf_8
 branches under one sg13g2_buf_16 root from the port p_footless. The data
 separator shares the leaf of stage 1. The footed chains have one CLK leaf for
 every eight gates, 30 leaves on 4 branches under one root from the port
 clk_footed.
 
-Two gates a side separator is a choice of this core. The separator raises its
+One gate a side separator is a choice of this core. The separator raises its
 output through a pass PMOS, which constraint 1 keeps no wider than the control
-PMOS of the gates, and at ss its rising output reaches the footless
-max_transition of 600 ps at about 16 fF. With two gates, B carries 7.7 fF of
-pins and B_N 11.7 fF, plus wire.
+PMOS of the gates, so its max_capacitance is set by its rising edge, 29.85 fF
+at tt and 15.71 fF at ss. With one gate, B carries 3.8 fF of pin and B_N
+5.9 fF, plus at most 2.8 fF of wire. With two gates B_N would carry 11.7 fF
+of pins and up to 3.7 fF of wire, within 0.4 fF of the ss limit.
 
 
 2 Netlist
@@ -99,29 +100,29 @@ below. The flow adds only fill and decap cells.
      - 240
      - 240
    * - osc_separator_1
-     - 122
-     - 122
-     - 122
+     - 242
+     - 242
+     - 242
    * - sg13g2_nand2_1
      - 240
      - 240
      - 240
    * - sg13g2_buf_4, sg13g2_buf_8, sg13g2_buf_16
-     - 150, 19, 2
-     - 150, 19, 2
-     - 150, 19, 2
+     - 270, 34, 2
+     - 270, 34, 2
+     - 270, 34, 2
    * - sg13g2_tiehi, sg13g2_tielo
-     - 180, 150
-     - 180, 150
-     - 180, 150
+     - 300, 270
+     - 300, 270
+     - 300, 270
    * - sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4, sg13g2_decap_8
      - 0
      - 0
-     - 466, 418, 393, 2719
+     - 580, 542, 492, 3483
    * - total
-     - 1343
-     - 1343
-     - 5339
+     - 1838
+     - 1838
+     - 6935
 
 A deliberate test bug (``tests/faults/core_drop_load.patch``) drops one load
 gate from a copy of the generator, and the check fails on it.
@@ -129,11 +130,10 @@ gate from a copy of the generator, and the check fails on it.
 Counts cannot see wiring, so ``die/connect.tcl`` checks the routed netlist
 against the plan's numbers, not against the generator. Every stage output
 rail drives exactly N inputs of its own chain, every load output drives
-nothing, every footless side input comes from a separator that feeds at most
-two gates and shares their P net, and every leaf of the P and CLK trees hangs
-on a branch under the root. In the run of Section 8 it judged 200 stage output
-rails, 120 side separators and the 120 P and 30 CLK leaves, and found no
-fault. Three deliberate test bugs (a separator moved to another P leaf, a load
+nothing, every footless side input comes from a separator that feeds one gate
+and shares its P net, and every leaf of the P and CLK trees hangs on a branch
+under the root. In the run of Section 8 it judged 200 stage output rails, 240
+side separators and the 240 P and 30 CLK leaves, and found no fault. Three deliberate test bugs (a separator moved to another P leaf, a load
 gate on the previous stage, a side input from a tie cell) each keep every
 count and fail this check.
 
@@ -151,18 +151,18 @@ Section 8 are listed below.
    * - Item
      - Value
    * - Die
-     - 296.58 by 296.58 um
+     - 327.64 by 327.64 um
    * - Core
-     - 261.12 by 257.04 um, from (17.76, 18.90)
+     - 292.32 by 291.06 um, from (17.76, 18.90)
    * - Rows
-     - 68 CoreSite rows and 34 DoubleSite rows
+     - 77 CoreSite rows and 38 DoubleSite rows
    * - Cell area
-     - 27,370 um\ :sup:`2`, 41 % of the core
+     - 34,256 um\ :sup:`2`, 40 % of the core
    * - Placement density
      - 0.60, not timing driven
 
 The oscchain cells sit on the DoubleSite rows (``ADDITIONAL_SITES =
-DoubleSite``). Each of the 602 oscchain instances stands on an even kit row,
+DoubleSite``). Each of the 722 oscchain instances stands on an even kit row,
 counted from the core's lower edge, in R0 or MX, which ``die/count.tcl``
 checks. On an odd row the cell's outer rails would meet VDD. The placed core
 is shown below (ORFS's placement picture of the run of Section 8).
@@ -180,17 +180,17 @@ takes out, just before detailed routing, every stack whose Metal2 comes within
 the Metal2 spacing of any cell's Metal2 (``die/pdn_clear.tcl``). The step runs
 after the last placement change, because the legaliser of the clock step
 turns cells that the mirroring pass had flipped. In the run of Section 8 it
-took out 19 of 380 stacks, and each rail keeps its other stacks and the ring.
+took out 37 of 468 stacks, and each rail keeps its other stacks and the ring.
 
 
 4 Routing
 ---------
 
 The router uses Metal2 to Metal5. The run of Section 8 ended with no
-violation in the router's own check, 23,326 um of wire (12,403 um on Metal2,
-10,677 um on Metal3, 245 um on Metal4) and 7,588 vias. Sign-off's routed
+violation in the router's own check, 28,178 um of wire (16,201 um on Metal2,
+11,767 um on Metal3, 209 um on Metal4) and 9,018 vias. Sign-off's routed
 check then found every library cell used as now drawn, no violation in the
-kit's KLayout DRC deck, and 18,076 devices matching in LVS.
+kit's KLayout DRC deck, and 21,782 devices matching in LVS.
 
 The router reached every pin of the oscchain cells. The three pins of
 osc_footless_nand2_1 with fewer landing points than the cell template asks
@@ -214,46 +214,48 @@ anywhere else.
 B_N of every footless gate comes from a side separator whose A_N is tied
 low, so it is 0 at all times. OpenSTA holds these 240 pins at 0 from the tie
 cells' functions and times no path through them, yet it still computes a slew
-there and checks it (up to 562.6 ps at ss on a rising edge that never
+there and checks it (up to 340.3 ps at ss on a rising edge that never
 occurs). The check therefore lists the pins that OpenSTA holds constant, sets
 their slews apart and still judges the load of their nets. It fails on a
 constant anywhere else than B_N at 0, and on any footless input that has no
-slew and is not on the list. The least slack of the real edges per chain of
-the run of Section 8 is listed below. No pin or net violates.
+slew and is not on the list. The least slack of the real edges and of the
+driver loads per chain of the run of Section 8 is listed below. No pin or net
+violates.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 22 22 26
+   :widths: 12 18 20 20 30
 
    * - Corner
      - Chain
      - Rising slew (ps)
      - Falling slew (ps)
-     - Driver load (fF)
+     - Least load slack (fF)
    * - tt
      - footless_fo4
-     - 222.7 (B)
-     - 126.8 (A)
-     - 32.99 of 80
+     - 163.5 (A)
+     - 130.0 (A)
+     - 21.17 (B_N net, 8.69 of 29.85)
    * - tt
      - footless_fo8
-     - 264.4 (A)
-     - 215.8 (A)
-     - 63.63 of 80
+     - 271.0 (A)
+     - 220.6 (A)
+     - 14.87 (stage 20, 65.13 of 80)
    * - ss
      - footless_fo4
-     - 398.5 (B)
-     - 205.6 (A)
-     - 32.79 of 80
+     - 292.9 (A)
+     - 211.4 (A)
+     - 7.07 (B_N net, 8.64 of 15.71)
    * - ss
      - footless_fo8
-     - 414.7 (B)
-     - 352.4 (A)
-     - 63.15 of 80
+     - 418.4 (A)
+     - 361.1 (A)
+     - 7.77 (B_N net, 7.94 of 15.71)
 
-The worst rising slews fall on B, which a side separator raises through its
-pass PMOS, and the worst falling slews on A, driven by the output inverter of
-the stage before.
+The worst rising slews at FO4 fall on A of stage 1, which the data separator
+raises through its pass PMOS, and at FO8 on A of a load gate of stage 20. The
+least load slack at ss is on a side separator's B_N net, since the
+separator's max_capacitance is set by its slow rising edge.
 
 
 6 Wire load
@@ -279,49 +281,49 @@ stage-to-stage nets (y01 to y19 and their complements) of the run of Section
    * - footless
      - 4
      - 38
-     - 4.72
-     - 2.61
-     - 6.55
+     - 5.23
+     - 2.77
+     - 7.50
      - 3
    * - footless
      - 8
      - 38
-     - 9.04
-     - 6.97
-     - 11.99
+     - 10.97
+     - 7.33
+     - 13.81
      - 5
    * - footed
      - 4
      - 38
-     - 4.01
-     - 2.52
-     - 6.19
+     - 3.91
+     - 2.20
+     - 6.69
      - 3
    * - footed
      - 8
      - 38
-     - 7.81
-     - 6.19
-     - 10.30
+     - 7.84
+     - 4.97
+     - 12.43
      - 5
    * - static
      - 4
      - 19
-     - 1.84
-     - 1.15
-     - 3.58
+     - 1.61
+     - 1.04
+     - 2.49
      - 3
    * - static
      - 8
      - 19
-     - 3.40
-     - 2.72
-     - 5.22
+     - 3.70
+     - 2.85
+     - 7.11
      - 5
 
-The domino nets carry 1.3 to 1.8 times the stated figure, because each
+The domino nets carry 1.3 to 2.2 times the stated figure, because each
 domino cell is two rows tall and 3.4 to 5.3 um wide, so its load gates lie
-farther apart than the 1.92 um sg13g2_nand2_1.
+farther apart than those of the 1.92 um sg13g2_nand2_1.
 
 The other nets of the chains are listed below, with their mean and range in
 fF. The SPEF of an output net holds its wire only, and the output port's load
@@ -336,35 +338,38 @@ of the SDC comes on top.
      - Mean (least to greatest)
    * - footless data separator to stage 1, FO4 and FO8
      - 2, 2
-     - 1.13 (0.97 to 1.30), 1.06 (0.92 to 1.19)
+     - 1.05 (0.81 to 1.29), 1.03 (0.85 to 1.20)
    * - stage 20 output, footless FO4 and FO8
      - 2, 2
-     - 5.70 (4.99 to 6.42), 11.96 (11.62 to 12.29)
+     - 6.82 (6.10 to 7.54), 11.81 (10.50 to 13.12)
    * - stage 20 output, footed FO4 and FO8
      - 2, 2
-     - 5.10 (4.87 to 5.34), 9.47 (9.19 to 9.74)
+     - 6.32 (6.03 to 6.61), 9.03 (8.59 to 9.46)
    * - stage 20 output, static FO4 and FO8
      - 1, 1
-     - 3.09, 4.54
+     - 2.71, 4.99
    * - side separator outputs, FO4 and FO8
-     - 80, 160
-     - 1.92 (0.88 to 3.34), 1.90 (0.81 to 3.65)
+     - 160, 320
+     - 1.19 (0.46 to 2.84), 1.09 (0.45 to 2.24)
    * - P leaves, FO4 and FO8
-     - 40, 80
-     - 2.13 (1.45 to 3.03), 2.04 (1.33 to 3.42)
+     - 80, 160
+     - 1.40 (0.69 to 3.33), 1.29 (0.72 to 2.66)
    * - CLK leaves, FO4 and FO8
      - 10, 20
-     - 6.24 (4.13 to 7.44), 6.71 (5.39 to 8.57)
+     - 6.43 (4.66 to 8.69), 6.62 (4.95 to 9.14)
 
 The figure is compared with a second calculation, the routed length on each
 layer times the unit capacitance of the kit's technology LEF (CPERSQDIST x
 WIDTH + 2 x EDGECAPACITANCE, 0.093 fF/um on Metal2 and 0.092 fF/um on Metal3).
 That figure has no neighbour, so it is compared with each net's ground part,
 and the mean total of each group is compared with the group's mean LEF figure.
-In the run of Section 8 the ground parts of all 594 nets lie at 0.77 to 1.29
-times the LEF figure and the group totals at 0.98 to 1.56 times, inside the
-window of 0.5 to 2 that catches a factor of 2. Every one of the 202 rail pairs
-carries coupling capacitance, and a SPEF without it fails the check.
+In the run of Section 8 the ground parts of all 954 nets lie at 0.64 to 1.36
+times the LEF figure and the group totals at 0.99 to 1.56 times, inside the
+window of 0.5 to 2 that catches a factor of 2. Every rail pair of the stage,
+data and output nets carries coupling capacitance. A side separator's pair
+feeds one gate over a few um and may have no neighbour, so those pairs are
+judged as a group, which must carry some (21 of the 240 pairs had none in
+this run). A SPEF without coupling fails the check.
 
 
 7 Timing
@@ -375,14 +380,14 @@ the chain benches, times each chain from its input port to its output port
 with 1 ns at each port. The longest path at tt is the precharge ripple of the
 footless FO8 chain, from p_footless through its separators and the falling
 arcs of its 20 stages, at about 0.38 ns a stage. Its slack in ORFS's final
-report of the run of Section 8 is 9.92 ns.
+report of the run of Section 8 is 9.73 ns.
 
 
 8 Runs
 ------
 
-The figures of this document come from one ORFS run of the core on four
-threads (``tclsh die/flow.tcl die/config.mk build/core 4``) on the sources of
-this step, which took 222 s, and from ``make core-checks`` and sign-off's
-routed check on its result. ``make core`` runs the same flow with ``CORES``
-threads.
+The figures of this document come from one ORFS run of the core by ``make
+core`` on the eight threads of the development machine (``CORES`` is the
+machine's thread count by default), on the sources of commit df74553, which
+took 155 s, and from ``make core-checks`` and sign-off's routed check on its
+result. CI runs the same flow on two threads.

@@ -550,10 +550,12 @@ check.
        the data separator driving stage 1 and its load gates reached
        1.83 ns.
      - major, because STA applies max_transition to both edges
-     - One side separator for every two gates, and the load gates of
-       stage k on stage k's own outputs, so the data separator drives
-       stage 1 only.
-     - The core's slew check at tt and ss.
+     - One side separator for every two gates at first, then for each
+       gate once max_capacitance was taken from both edges (RC-4), and the
+       load gates of stage k on stage k's own outputs, so the data
+       separator drives stage 1 only.
+     - The core's slew and load check at tt and ss (*oscchain die core*,
+       Section 5) and ``die/connect.tcl``.
    * - B-3
      - Magic's LEF writer leaves out Via1 cuts. The router placed its own
        cuts over the cells' cuts at the P, Y, Y_N and CLK straps, and the
@@ -618,7 +620,7 @@ separator. The findings are listed below.
        placement change. It takes only the vias of each stack at its own
        point and the patches centred on it, so a stripe-to-stripe via or a
        neighbouring stack is kept.
-     - The routed check's DRC and LVS (18,076 devices match in the run of
+     - The routed check's DRC and LVS (21,782 devices match in the run of
        *oscchain die core*, Section 8) and ``tests/test_core_pdn.tcl``.
    * - RC-2
      - The count check compares counts and names with the generator, so a
@@ -643,8 +645,8 @@ separator. The findings are listed below.
        footless inputs that OpenSTA holds constant (240 B_N pins), sets their
        slews apart, still judges their nets' loads, and fails on a constant
        anywhere else than B_N at 0 and on any footless input without a slew
-       that is not on the list. The worst real rising slew at ss is then
-       414.7 ps, on B.
+       that is not on the list. With two gates a separator the worst real
+       rising slew at ss was then 414.7 ps, on B.
      - ``tests/test_core_limits.tcl``.
    * - RC-4
      - max_capacitance on X and X_N was set from the falling slew only,
@@ -653,8 +655,12 @@ separator. The findings are listed below.
      - minor, because the core's slew check catches it, but a user of the
        Liberty would not be warned
      - max_capacitance is the least load at which either edge reaches the
-       limit.
-     - ``tests/test_char.tcl``.
+       limit, 29.85 fF at tt and 15.71 fF at ss on X and X_N from the rising
+       edge, 80 fF (the table end) on Y and Y_N. With two gates a side
+       separator, B_N then came within 0.4 fF of the ss limit, so the core
+       gives each footless gate its own side separator.
+     - ``tests/test_char.tcl``, ``tests/test_liberty_own.tcl`` and the
+       core's load check.
    * - RC-5
      - The row check accepts only R0 and MX, while the cells' symmetry
        allows MY and R180, and it counts row parity from the core's lower
