@@ -5,6 +5,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] verilog.tcl]
+
 namespace eval osc::connect {
     # chain structure
     variable stages        20
@@ -54,8 +56,6 @@ namespace eval osc::connect {
                            reg parameter localparam defparam integer genvar}
     variable behaviour    {always always_comb always_ff initial generate function task
                            specify primitive}
-    variable skipped      [dict create // [list \n line] /* [list */ comment] \
-                               (* [list *) attribute]]
 
     variable error_lines  200
     variable report       ""
@@ -129,63 +129,6 @@ proc osc::connect::read_text {path} {
         stop "netlist is empty: $path"
     }
     return $text
-}
-
-# The match must begin at position; returns its end or -1.
-proc osc::connect::match_at {pattern text position} {
-    if {[regexp -start $position -indices -- $pattern $text found]
-            && [lindex $found 0] == $position} {
-        return [lindex $found 1]
-    }
-    return -1
-}
-
-# Flat list of kind and text. Comments and attributes go; an escaped name
-# keeps its text without the backslash, so \a and a are one name.
-proc osc::connect::tokens {text path} {
-    variable skipped
-    set tokens {}
-    set position 0
-    while {[regexp -start $position -indices {\S} $text found]} {
-        set position [lindex $found 0]
-        set pair [string range $text $position [expr {$position + 1}]]
-        if {[dict exists $skipped $pair]} {
-            lassign [dict get $skipped $pair] closing what
-            set end [string first $closing $text [expr {$position + 2}]]
-            if {$end < 0 && $pair eq "//"} {
-                break
-            }
-            if {$end < 0} {
-                stop "netlist $path: $what not closed"
-            }
-            set position [expr {$end + [string length $closing]}]
-            continue
-        }
-        set char [string index $text $position]
-        if {$char eq "\\"} {
-            set end [match_at {\\\S+} $text $position]
-            if {$end < 0} {
-                stop "netlist $path: lone backslash"
-            }
-            lappend tokens id [string range $text [expr {$position + 1}] $end]
-        } elseif {[set end [match_at {[A-Za-z_][A-Za-z0-9_$]*} $text $position]] >= 0} {
-            lappend tokens id [string range $text $position $end]
-        } elseif {[set end [match_at {[0-9]*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ?_]+|[0-9][0-9_]*}\
-                $text $position]] >= 0} {
-            lappend tokens number [string range $text $position $end]
-        } elseif {$char eq "\""} {
-            set end [match_at {"(?:[^"\\\n]|\\.)*"} $text $position]
-            if {$end < 0} {
-                stop "netlist $path: string not closed"
-            }
-            lappend tokens string [string range $text $position $end]
-        } else {
-            set end $position
-            lappend tokens punct $char
-        }
-        set position [expr {$end + 1}]
-    }
-    return $tokens
 }
 
 # ----------------------------------------------------------------------------
@@ -347,7 +290,9 @@ proc osc::connect::header_ports {kinds texts} {
 proc osc::connect::read_netlist {path} {
     variable declarations
     variable behaviour
-    set tokens [tokens [read_text $path] $path]
+    if {[catch {osc::verilog::tokens [read_text $path] $path} tokens]} {
+        stop $tokens
+    }
     set netlist [dict create ports {} instances {} pins {} assigns {}]
     set modules {}
     set inside 0

@@ -5,6 +5,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] verilog.tcl]
+
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
@@ -23,8 +25,6 @@ set declarations     {input output inout wire reg tri wand wor tri0 tri1 supply0
 set behaviour        {always always_comb always_ff initial generate function task
                       specify primitive}
 
-# comment and attribute openings, their closings and names
-set skipped          [dict create // [list \n line] /* [list */ comment] (* [list *) attribute]]
 
 set lines  {}
 set errors {}
@@ -137,61 +137,6 @@ proc generator_instances {path} {
 # ----------------------------------------------------------------------------
 
 # The match must begin at position; returns its end or -1.
-proc match_at {pattern text position} {
-    if {[regexp -start $position -indices -- $pattern $text found]
-            && [lindex $found 0] == $position} {
-        return [lindex $found 1]
-    }
-    return -1
-}
-
-# Tokens as a flat list of kind and text. Comments and attributes go; an
-# escaped identifier keeps its text without the backslash, as Verilog names it.
-proc verilog_tokens {text path} {
-    set tokens {}
-    set position 0
-    while {[regexp -start $position -indices {\S} $text found]} {
-        set position [lindex $found 0]
-        set pair [string range $text $position [expr {$position + 1}]]
-        if {[dict exists $::skipped $pair]} {
-            lassign [dict get $::skipped $pair] closing what
-            set end [string first $closing $text [expr {$position + 2}]]
-            if {$end < 0 && $pair eq "//"} {
-                break
-            }
-            if {$end < 0} {
-                stop "netlist $path: $what not closed"
-            }
-            set position [expr {$end + [string length $closing]}]
-            continue
-        }
-        set char [string index $text $position]
-        if {$char eq "\\"} {
-            set end [match_at {\\\S+} $text $position]
-            if {$end < 0} {
-                stop "netlist $path: lone backslash"
-            }
-            lappend tokens id [string range $text [expr {$position + 1}] $end]
-        } elseif {[set end [match_at {[A-Za-z_][A-Za-z0-9_$]*} $text $position]] >= 0} {
-            lappend tokens id [string range $text $position $end]
-        } elseif {[set end [match_at {[0-9]*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ?_]+|[0-9][0-9_]*}\
-                $text $position]] >= 0} {
-            lappend tokens number [string range $text $position $end]
-        } elseif {$char eq "\""} {
-            set end [match_at {"(?:[^"\\\n]|\\.)*"} $text $position]
-            if {$end < 0} {
-                stop "netlist $path: string not closed"
-            }
-            lappend tokens string [string range $text $position $end]
-        } else {
-            set end $position
-            lappend tokens punct $char
-        }
-        set position [expr {$end + 1}]
-    }
-    return $tokens
-}
-
 # Index after the group that opens at index, or an error.
 proc skip_group {statement index opening closing} {
     set depth 0
@@ -252,7 +197,9 @@ proc instance_names {statement} {
 # instance -> cell of the one module of a flat netlist
 proc netlist_instances {path} {
     global declarations behaviour
-    set tokens [verilog_tokens [read_text $path netlist] $path]
+    if {[catch {osc::verilog::tokens [read_text $path netlist] $path} tokens]} {
+        stop $tokens
+    }
     set instances [dict create]
     set modules {}
     set inside 0

@@ -53,8 +53,9 @@ project names is served here, so no substitute is used.
 ## Status
 
 Sign-off of the library ends with `SIGNOFF OPEN`: the checks that exist for the
-drawn cells pass, and every open item stands in `signoff/pending` with its
-reason. Nothing is released while that list holds a row.
+drawn cells and the routed core pass, and every open item stands in
+`signoff/pending` with its reason. Nothing is released while that list holds a
+row.
 
 ## Repository
 
