@@ -120,7 +120,8 @@ update-views: views
 CORE_WORK    := $(BUILD)/core
 CORE_RESULTS := $(CORE_WORK)/results/ihp-sg13g2/oscchain_core/base
 CORE_ODB     := $(CORE_RESULTS)/6_final.odb
-CORE_FLOW    := die/core.v die/config.mk die/core.sdc die/dont_touch.tcl die/flow.tcl
+CORE_FLOW    := die/core.v die/config.mk die/core.sdc die/dont_touch.tcl die/pdn_clear.tcl \
+                die/flow.tcl
 
 # the generator's netlist, which sign-off compares with the committed one
 core-verilog: $(BUILD)/die/core.v

@@ -390,4 +390,9 @@ The figures of this document come from one ORFS run of the core by ``make
 core`` on the eight threads of the development machine (``CORES`` is the
 machine's thread count by default), on the sources of commit df74553, which
 took 155 s, and from ``make core-checks`` and sign-off's routed check on its
-result. CI runs the same flow on two threads.
+result. The CI run of commit 003ed33 on a fresh clone, on two cores, ran the
+same flow on two threads in 296 s and printed the same instance counts,
+stack count, wire length, via count, slews, loads and wire figures. Its whole
+``.ci/run`` took 22 min 29 s, of which ``make test`` took 1,348 s, with the
+characterisation at 364 s, and sign-off reported 453 s for its routed
+check.
