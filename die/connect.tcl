@@ -135,23 +135,6 @@ proc osc::connect::read_text {path} {
 # Statements
 # ----------------------------------------------------------------------------
 
-# Index after the group that opens at index, or an error.
-proc osc::connect::skip_group {texts index opening closing} {
-    set depth 0
-    foreach text [lrange $texts $index end] {
-        if {$text eq $opening} {
-            incr depth
-        } elseif {$text eq $closing} {
-            incr depth -1
-        }
-        incr index
-        if {$depth == 0} {
-            return $index
-        }
-    }
-    error "'$opening' not closed"
-}
-
 # A connection or assign operand: {net NAME}, {constant TEXT} or {open}
 proc osc::connect::operand {kinds texts} {
     switch -- [llength $texts] {
@@ -184,7 +167,7 @@ proc osc::connect::parse_instances {kinds texts} {
         if {[lindex $texts 2] ne "("} {
             error "parameters without '('"
         }
-        set index [skip_group $texts 2 ( )]
+        set index [osc::verilog::skip_group $texts 2 ( )]
     }
     set found {}
     while 1 {
@@ -196,7 +179,7 @@ proc osc::connect::parse_instances {kinds texts} {
         if {[lindex $texts $index] ne "("} {
             error "no connections after $name"
         }
-        set close [expr {[skip_group $texts $index ( )] - 1}]
+        set close [expr {[osc::verilog::skip_group $texts $index ( )] - 1}]
         incr index
         set pins [dict create]
         while {$index < $close} {
@@ -205,7 +188,7 @@ proc osc::connect::parse_instances {kinds texts} {
                 error "positional or garbled connection in $name"
             }
             set pin [lindex $texts [expr {$index + 1}]]
-            set end [skip_group $texts [expr {$index + 2}] ( )]
+            set end [osc::verilog::skip_group $texts [expr {$index + 2}] ( )]
             set first [expr {$index + 3}]
             set last  [expr {$end - 2}]
             if {[dict exists $pins $pin]} {
@@ -269,7 +252,7 @@ proc osc::connect::header_ports {kinds texts} {
     if {[lindex $texts 2] ne "("} {
         return $ports
     }
-    set close [expr {[skip_group $texts 2 ( )] - 1}]
+    set close [expr {[osc::verilog::skip_group $texts 2 ( )] - 1}]
     for {set i 3} {$i < $close} {incr i} {
         set text [lindex $texts $i]
         if {$text in {input output inout}} {

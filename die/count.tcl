@@ -137,23 +137,6 @@ proc generator_instances {path} {
 # ----------------------------------------------------------------------------
 
 # The match must begin at position; returns its end or -1.
-# Index after the group that opens at index, or an error.
-proc skip_group {statement index opening closing} {
-    set depth 0
-    foreach {kind text} [lrange $statement [expr {2 * $index}] end] {
-        if {$kind eq "punct" && $text eq $opening} {
-            incr depth
-        } elseif {$kind eq "punct" && $text eq $closing} {
-            incr depth -1
-        }
-        incr index
-        if {$depth == 0} {
-            return $index
-        }
-    }
-    error "'$opening' not closed"
-}
-
 # Names of the instances of one statement: CELL [#(...)] NAME (...) [, NAME (...)]
 proc instance_names {statement} {
     set count [expr {[llength $statement] / 2}]
@@ -167,7 +150,7 @@ proc instance_names {statement} {
         if {[lindex $text_of 2] ne "("} {
             error "parameters without '('"
         }
-        set index [skip_group $statement 2 ( )]
+        set index [osc::verilog::skip_group $text_of 2 ( )]
     }
     set names {}
     while 1 {
@@ -182,7 +165,7 @@ proc instance_names {statement} {
         if {[lindex $text_of $index] ne "("} {
             error "no connections after $name"
         }
-        set index [skip_group $statement $index ( )]
+        set index [osc::verilog::skip_group $text_of $index ( )]
         lappend names $name
         if {$index == $count} {
             return $names

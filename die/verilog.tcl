@@ -1,5 +1,5 @@
 # ============================================================================
-# verilog.tcl    tokens of a flat structural Verilog netlist
+# verilog.tcl    tokens and groups of a flat structural netlist
 # ============================================================================
 
 package require Tcl 8.6
@@ -65,4 +65,21 @@ proc osc::verilog::tokens {text path} {
         set position [expr {$end + 1}]
     }
     return $tokens
+}
+
+# Index after the group that opens at index, or an error.
+proc osc::verilog::skip_group {texts index opening closing} {
+    set depth 0
+    foreach text [lrange $texts $index end] {
+        if {$text eq $opening} {
+            incr depth
+        } elseif {$text eq $closing} {
+            incr depth -1
+        }
+        incr index
+        if {$depth == 0} {
+            return $index
+        }
+    }
+    error "'$opening' not closed"
 }
