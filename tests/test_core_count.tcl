@@ -50,6 +50,20 @@ proc case_path {name} {
     return [file join $::cases $name]
 }
 
+# A netlist case made from the nominal one by one change, which must match
+# exactly once, so that every variant differs from it by that change alone.
+proc netlist_variant {name from to} {
+    set text [read_file $::netlist]
+    set first [string first $from $text]
+    if {$first < 0 || [string first $from $text [expr {$first + 1}]] >= 0} {
+        record variant_$name 0 "the change of $name does not match the nominal netlist once"
+        return [file join $::scratch nokit_no_variant.v]
+    }
+    set path [file join $::scratch core_count_netlist_$name.v]
+    write_file $path [string replace $text $first [expr {$first + [string length $from] - 1}] $to]
+    return $path
+}
+
 # Same columns as the count's table of instances per cell
 proc table_row {cell expected synthesis routed} {
     return [format "  %-24s %9d %10d %8d" $cell $expected $synthesis $routed]
@@ -163,11 +177,47 @@ run_case unplaced 1 [list \
 # Lost, re-celled and added instances
 # ----------------------------------------------------------------------------
 
+# netlists after synthesis that differ from the nominal one in one place
+set lost_netlist [netlist_variant lost {  );
+  (* keep = 32'b00000000000000000000000000000001 *)
+  osc_footless_nand2_1 footless_fo4_load01_1 (
+    .A(footless_fo4_y00),
+    .A_N(footless_fo4_y00_n),
+    .B(1'b1),
+    .B_N(1'b0),
+    .P(p_footless),
+    .Y(footless_fo4_load01_1_y),
+    .Y_N(footless_fo4_load01_1_y_n)
+} {}]
+set recelled_netlist [netlist_variant recelled \
+    "sg13g2_tiehi static_fo4_tiehi01 (\n    .L_HI(static_fo4_tie01_hi)" \
+    "sg13g2_tielo static_fo4_tiehi01 (\n    .L_LO(static_fo4_tie01_hi)"]
+set added_netlist [netlist_variant added "\nendmodule" {
+  wire \flow_net[0] ;
+  assign static_fo4_y = \flow_net[0] ;
+  (* src = "flow" *)
+  sg13g2_buf_1 \flow_buffer[0]  (
+    .A(static_fo4_y),
+    .X(\flow_net[0] )
+  );
+  sg13g2_buf_1 #(.UNUSED(1)) flow_buffer_a (.A(d_static)), flow_buffer_b (.A(d_static));
+endmodule}]
+set garbled_netlist [netlist_variant garbled ".X_N(footless_fo4_y00_n)\n  );" \
+    ".X_N(footless_fo4_y00_n)\n  ;"]
+set two_modules_netlist [netlist_variant two_modules "\nendmodule" {
+endmodule
+
+module oscchain_spare(a, y);
+  input a;
+  output y;
+  sg13g2_buf_1 spare_buffer (.A(a), .X(y));
+endmodule}]
+
 run_case netlist_lost 1 [list \
     "error: netlist after synthesis: instance footless_fo4_load01_1 (osc_footless_nand2_1) is lost" \
     [table_row osc_footless_nand2_1 2 1 2] \
     "count: FAIL, 1 error"] \
-    [arguments_for netlist_lost "" [case_path core_count_netlist_lost.v]]
+    [arguments_for netlist_lost "" $lost_netlist]
 
 run_case routed_lost 1 [list \
     "error: routed core: instance footless_fo4_load01_1 (osc_footless_nand2_1) is lost" \
@@ -180,7 +230,7 @@ run_case netlist_recelled 1 [list \
     [table_row sg13g2_tiehi 1 0 1] \
     [table_row sg13g2_tielo 0 1 0] \
     "count: FAIL, 1 error"] \
-    [arguments_for netlist_recelled "" [case_path core_count_netlist_recelled.v]]
+    [arguments_for netlist_recelled "" $recelled_netlist]
 
 run_case routed_recelled 1 [list \
     "error: routed core: instance static_fo4_tiehi01 is sg13g2_tielo, the generator's is sg13g2_tiehi" \
@@ -199,7 +249,7 @@ run_case flow_added 0 [list \
     [added_row sg13g2_fill_1  0 1] \
     [added_row total          3 5] \
     "count: pass"] \
-    [arguments_for flow_added "" [case_path core_count_netlist_added.v] \
+    [arguments_for flow_added "" $added_netlist \
         [case_path core_count_routed_added.txt]]
 
 set added [file join $scratch flow_added added.txt]
@@ -259,13 +309,15 @@ foreach {name pattern} {
 }
 
 foreach {name pattern} {
-    netlist_garbled      {unparsed statement}
     netlist_empty        {no module}
     netlist_no_instances {holds no cell instances}
-    netlist_two_modules  {2 modules}
 } {
     run_refusal $name $pattern [arguments_for $name "" [case_path core_count_$name.v]]
 }
+run_refusal netlist_garbled {unparsed statement} \
+    [arguments_for netlist_garbled "" $garbled_netlist]
+run_refusal netlist_two_modules {2 modules} \
+    [arguments_for netlist_two_modules "" $two_modules_netlist]
 
 set zero_bytes [file join $scratch zero_bytes.v]
 write_file $zero_bytes ""
