@@ -519,7 +519,8 @@ found the case below.
 
 Building the first die core (*oscchain die core*) found the cases B-1 to B-5
 below. Each was mended before the core was signed off by sign-off's routed
-check.
+check. Their figures come from the flow runs, core checks and routed checks
+made on the core as it stood before each fix. Those runs are not kept.
 
 .. list-table::
    :header-rows: 1
