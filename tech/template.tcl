@@ -195,12 +195,51 @@ proc osc::via1x {x y} {
     paint via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
-# Metal2 strap centred on x across the VDD rail, from the via at half-local
-# y in the bottom half to its mirror in the top half
-proc osc::rail_strap {x y} {
+# Poly crossing of the VDD rail, centred on the site centre x and running
+# from half-local y low in the bottom half to its mirror in the top half.
+# The ntap strip opens under it and loses the one tap contact at x; the rail
+# Metal1 stays whole over the poly.
+proc osc::rail_crossing {x width low} {
+    variable row_height
     variable cell_height
-    paint_global metal2 [expr {$x - 0.10}] [expr {$y - 0.145}] \
-        [expr {$x + 0.10}] [expr {$cell_height - $y + 0.145}]
+    variable site_width
+    variable tap_height
+    variable tap_pitch
+    variable rail_width
+    variable contact
+
+    set sites [expr {($x - $tap_pitch / 2.0) / $site_width}]
+    if {abs($sites - round($sites)) > 1e-6} {
+        error "rail crossing at $x is not on a site centre"
+    }
+    # the neighbouring contacts keep their 0.07 Activ enclosure
+    set gap [expr {$width / 2.0 + 0.07}]
+    set room [expr {$tap_pitch - $contact / 2.0 - 0.07}]
+    if {$width < 0.13 || $gap > $room + 1e-9} {
+        error "rail crossing width $width is outside 0.13 to [format %.2f [expr {2 * ($room - 0.07)}]]"
+    }
+    if {$low >= $row_height - $rail_width / 2.0} {
+        error "rail crossing must start below the rail, not at $low"
+    }
+
+    set strip_low  [expr {$row_height - $tap_height / 2.0}]
+    set strip_high [expr {$row_height + $tap_height / 2.0}]
+    set half_rail  [expr {$rail_width / 2.0}]
+    set left  [expr {$x - $tap_pitch / 2.0}]
+    set right [expr {$x + $tap_pitch / 2.0}]
+
+    # the contact goes with the rail Metal1 it carried, which is given back,
+    # and the strip then opens under the poly
+    magic::box [um $left] [um $strip_low] [um $right] [um $strip_high]
+    magic::erase nsc
+    paint_global nsubdiff $left $strip_low $right $strip_high
+    paint_global metal1 $left [expr {$row_height - $half_rail}] $right \
+        [expr {$row_height + $half_rail}]
+    magic::box [um [expr {$x - $gap}]] [um $strip_low] [um [expr {$x + $gap}]] [um $strip_high]
+    magic::erase nsubdiff
+
+    paint_global poly [expr {$x - $width / 2.0}] $low \
+        [expr {$x + $width / 2.0}] [expr {$cell_height - $low}]
 }
 
 # metal1 wire of width w along one axis, given as a centre line

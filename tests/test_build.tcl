@@ -369,6 +369,23 @@ if {![info exists env(PDK_ROOT)]} {
     check magic_script_missing $magic 1 {nokit_layout.tcl failed in Magic} $folder \
         [list OSC_SCRIPT [file join $folder nokit_layout.tcl]]
     check magic_script_unset $magic 1 {} $folder [list OSC_SCRIPT -unset]
+
+    # rail crossings of the template at and just past each limit
+    set crossing [list OSC_SCRIPT [file join $cases magic_rail_crossing.tcl]]
+    check rail_crossing_nominal $magic 0 {crossing drawn, 2 tap contacts left of 3} \
+        $folder [list {*}$crossing OSC_CROSSING {0.72 0.30 3.43}]
+    check rail_crossing_widest $magic 0 {crossing drawn, 2 tap contacts left of 3} \
+        $folder [list {*}$crossing OSC_CROSSING {0.72 0.52 3.43}]
+    check rail_crossing_too_wide $magic 1 {rail crossing width 0.53 is outside 0.13 to 0.52} \
+        $folder [list {*}$crossing OSC_CROSSING {0.72 0.53 3.43}]
+    check rail_crossing_narrowest $magic 0 {crossing drawn, 2 tap contacts left of 3} \
+        $folder [list {*}$crossing OSC_CROSSING {0.72 0.13 3.43}]
+    check rail_crossing_too_narrow $magic 1 {rail crossing width 0.12 is outside 0.13 to 0.52} \
+        $folder [list {*}$crossing OSC_CROSSING {0.72 0.12 3.43}]
+    check rail_crossing_off_site $magic 1 {rail crossing at 0.73 is not on a site centre} \
+        $folder [list {*}$crossing OSC_CROSSING {0.73 0.30 3.43}]
+    check rail_crossing_at_rail $magic 1 {rail crossing must start below the rail, not at 3.56} \
+        $folder [list {*}$crossing OSC_CROSSING {0.72 0.30 3.56}]
 }
 
 # ----------------------------------------------------------------------------

@@ -15,8 +15,8 @@
 # c1 and c2 are the control inverters, ta/tb the precharge tree, pa/pb the
 # pull-down, k the keeper and o1/o2 the output inverter (one NMOS finger,
 # two PMOS fingers). In each half a poly spine above the PMOS strip joins the
-# control gates; a Metal2 strap over the VDD rail carries P from the pin bar
-# in the bottom half to a second P contact in the top half.
+# control gates, and the two spines meet in a poly crossing of the VDD rail
+# beside the P contact of the bottom half.
 
 set root  $env(OSC_ROOT)
 set build $env(OSC_BUILD)
@@ -64,7 +64,10 @@ set p_tree_bot   2.47
 set p_out_bot    2.51
 set endcap       0.18
 set spine        {3.43 3.56}
-set p_strap      1.10
+
+# P crossing of the VDD rail
+set p_crossing       0.72
+set p_crossing_width 0.30
 
 # routing tracks
 set l1 1.435
@@ -234,19 +237,12 @@ draw_half parallel
 osc::set_half top
 draw_half series
 
-# P: pin bar in the bottom half, second contact in the top half, and the
-# Metal2 strap between them; the spine's poly alone would delay the far
-# control gates of the other half by about a picosecond
-foreach {half bar_right} [list bottom 2.22 top [expr {$p_strap + 0.145}]] {
-    osc::set_half $half
-    osc::pcont 0.69 $t4
-    osc::paint metal1 0.56 [expr {$t4 - 0.105}] $bar_right [expr {$t4 + 0.105}]
-}
+# P: pin bar and contact in the bottom half, and a poly crossing of the VDD
+# rail beside the contact that joins the two spines
 osc::set_half bottom
-osc::via1x $p_strap $t4
-osc::set_half top
-osc::via1x $p_strap $t4
-osc::rail_strap $p_strap $t4
+osc::pcont 0.69 $t4
+osc::paint metal1 0.56 [expr {$t4 - 0.105}] 2.22 [expr {$t4 + 0.105}]
+osc::rail_crossing $p_crossing $p_crossing_width [lindex $spine 0]
 
 # ----------------------------------------------------------------------------
 # Pins

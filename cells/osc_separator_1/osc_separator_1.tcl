@@ -13,9 +13,9 @@
 #   NMOS  VSS |P| X
 #
 # The pins are bars that run left from their columns: X on L1, the input
-# between T2 and T3, and P on T4. In each half a poly spine above the
-# PMOS carries P from the gate column to its contact under the P bar, and a
-# Metal2 strap over the VDD rail joins the two P bars.
+# between T2 and T3, and P on T4 in the bottom half. In each half a poly spine
+# above the PMOS joins the gate column, and a poly crossing of the VDD rail
+# joins the two spines, so the P contact of the bottom half feeds both gates.
 
 set root  $env(OSC_ROOT)
 set build $env(OSC_BUILD)
@@ -31,7 +31,6 @@ set width 3.36
 set x_in   2.19
 set x_out  2.76
 set x_p    1.10
-set x_via  0.75
 set gate   {2.41 2.54}
 set left   0.50
 
@@ -56,6 +55,10 @@ set bar   0.21
 set nc {0.55 1.10}
 set pc {2.84 3.00}
 
+# P crossing of the VDD rail
+set p_crossing       1.20
+set p_crossing_width 0.30
+
 osc::begin $cell $width
 osc::frame
 
@@ -63,8 +66,8 @@ osc::frame
 # One half of the cell
 # ----------------------------------------------------------------------------
 
-proc draw_half {} {
-    foreach name {x_in x_out x_p x_via gate left n_bottom n_top p_pad_bot
+proc draw_half {with_p} {
+    foreach name {x_in x_out x_p gate left n_bottom n_top p_pad_bot
                   p_neck_bot p_top endcap spine y_out y_in y_p bar nc pc} {
         upvar #0 $name $name
     }
@@ -82,11 +85,9 @@ proc draw_half {} {
     osc::dcont p $x_in  {*}$pc
     osc::dcont p $x_out {*}$pc
 
-    # gate column, spine and the P contact under the P bar
+    # gate column and spine
     osc::gate $gate [expr {$n_bottom - $endcap}] [lindex $spine 1]
     osc::poly [expr {$x_p - 0.065}] [lindex $spine 0] [lindex $gate 1] [lindex $spine 1]
-    osc::poly [expr {$x_p - 0.065}] $y_p [expr {$x_p + 0.065}] [lindex $spine 1]
-    osc::pcont $x_p $y_p
 
     # NMOS source to the rail
     osc::paint metal1 [expr {$x_in - 0.08}] 0.0 [expr {$x_in + 0.08}] [lindex $nc 1]
@@ -99,21 +100,25 @@ proc draw_half {} {
     osc::wire metal1 $x_in $y_in $x_in [lindex $pc 1]
     osc::paint metal1 $left [expr {$y_in - $half_bar}] [expr {$x_in + 0.08}] [expr {$y_in + $half_bar}]
 
-    # P bar and the via of the strap
-    osc::paint metal1 $left [expr {$y_p - $half_bar}] [expr {$x_in - 0.08 - 0.18}] [expr {$y_p + $half_bar}]
-    osc::via1x $x_via $y_p
+    # P contact under the P bar
+    if {$with_p} {
+        osc::poly [expr {$x_p - 0.065}] $y_p [expr {$x_p + 0.065}] [lindex $spine 1]
+        osc::pcont $x_p $y_p
+        osc::paint metal1 $left [expr {$y_p - $half_bar}] [expr {$x_in - 0.08 - 0.18}] \
+            [expr {$y_p + $half_bar}]
+    }
 }
 
 # ----------------------------------------------------------------------------
-# Both halves and the P strap
+# Both halves and the P crossing
 # ----------------------------------------------------------------------------
 
 osc::set_half bottom
-draw_half
+draw_half 1
 osc::set_half top
-draw_half
+draw_half 0
 
-osc::rail_strap $x_via $y_p
+osc::rail_crossing $p_crossing $p_crossing_width [lindex $spine 0]
 
 # ----------------------------------------------------------------------------
 # Pins
