@@ -29,7 +29,7 @@ LIB        := $(CORNERS:%=$(BUILD)/views/lib/oscchain_%.lib)
 CHAR       := $(wildcard char/*.tcl)
 
 .PHONY: all views check-env netlists layouts extracted update-views lvs-klayout \
-        unit-tests core core-verilog core-checks signoff test clean
+        rail-bands unit-tests core core-verilog core-checks signoff test clean
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -120,8 +120,7 @@ update-views: views
 CORE_WORK    := $(BUILD)/core
 CORE_RESULTS := $(CORE_WORK)/results/ihp-sg13g2/oscchain_core/base
 CORE_ODB     := $(CORE_RESULTS)/6_final.odb
-CORE_FLOW    := die/core.v die/config.mk die/core.sdc die/dont_touch.tcl die/pdn_clear.tcl \
-                die/flow.tcl
+CORE_FLOW    := die/core.v die/config.mk die/core.sdc die/dont_touch.tcl die/flow.tcl
 
 # the generator's netlist, which sign-off compares with the committed one
 core-verilog: $(BUILD)/die/core.v
@@ -167,6 +166,10 @@ lvs-klayout: $(GDS) $(CDL)
 	        $(BUILD)/lvs_klayout/$$cell || exit 1; \
 	done
 
+# no cell metal where the platform's supply via stacks land
+rail-bands: $(GDS)
+	$(PYTHON_EXE) tech/rail_bands.py $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds $(cell))
+
 unit-tests: views
 	tclsh tests/run.tcl
 
@@ -174,7 +177,7 @@ signoff: views core core-verilog
 	signoff lock
 	signoff run $(SIGNOFF)
 
-test: views core unit-tests lvs-klayout core-checks signoff
+test: views core unit-tests lvs-klayout rail-bands core-checks signoff
 
 clean:
 	rm -rf $(BUILD)

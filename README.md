@@ -22,7 +22,7 @@ Two commands do all the work from a fresh clone:
 | Command | What it does |
 |---|---|
 | `make` | builds every view (xschem netlists, Magic layouts and GDS, extracted netlists, LEF, Liberty and Verilog views) and the routed die core under `build/` |
-| `make test` | builds, runs the project's own tests, the kit's KLayout LVS of every cell (`make lvs-klayout`), the checks of the routed core (`make core-checks`), and sign-off |
+| `make test` | builds, runs the project's own tests, the kit's KLayout LVS of every cell (`make lvs-klayout`), the check that no cell metal lies where the power grid's via stacks land (`make rail-bands`), the checks of the routed core (`make core-checks`), and sign-off |
 
 `make update-views` copies the LEF, Liberty and Verilog views just built over
 the committed ones in `views/`; sign-off compares the two on every run. The
