@@ -28,6 +28,3 @@ export GPL_TIMING_DRIVEN = 0
 
 # every generator instance and net keeps its cell and its wiring
 export PRE_FLOORPLAN_TCL = $(OSC_ROOT)/die/dont_touch.tcl
-
-# supply via stacks placed before the cells must clear the cells' Metal2
-export PRE_DETAIL_ROUTE_TCL = $(OSC_ROOT)/die/pdn_clear.tcl
