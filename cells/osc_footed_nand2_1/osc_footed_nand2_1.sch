@@ -11,7 +11,7 @@ E {}
 T {Ports} -380 -300 0 0 0.4 0.4 {}
 T {Node DN: precharge, parallel pull-down} 60 -300 0 0 0.4 0.4 {}
 T {Node DP: precharge, series pull-down} 760 -300 0 0 0.4 0.4 {}
-T {Foot (one finger in each half of the layout)} 60 440 0 0 0.4 0.4 {}
+T {Foot (two fingers side by side in the bottom half of the layout)} 60 440 0 0 0.4 0.4 {}
 T {Output inverters} 1260 -300 0 0 0.4 0.4 {}
 T {Keepers} 1260 200 0 0 0.4 0.4 {}
 N 140 -120 120 -120 {lab=CLK}

@@ -5,16 +5,24 @@
 # Run by magic -dnull -noconsole with the kit's magicrc and the project root
 # in env(OSC_ROOT), output folder in env(OSC_BUILD).
 #
-# The bottom half holds node DN (parallel pull-down, output Y), the top half
-# node DP (series pull-down, output Y_N). Columns of the bottom half:
+# The bottom half holds the foot, both pull-down networks and the precharge
+# devices, the top half the output inverters and the keepers. Columns of the
+# bottom half:
 #
-#   PMOS  VDD ~~~~~~~~~~~ |p| DN |k| VDD |o1| Y |o2| VDD
-#   NMOS  VSS |f| FOOT |a| DN |b| FOOT    VSS |o1| Y
+#   PMOS                      DN |c| VDD |c| DP
+#   NMOS  FOOT |an| DN |bn| FOOT |c| VSS |c| FOOT |b| SN |a| DP
 #
-# f is the foot finger and p the precharge device, one CLK poly joining both;
-# a/b the pull-down, k the keeper, o1/o2 the output inverter. The top half
-# has FOOT |B| SN |A| DP in place of the pull-down. Metal2 straps carry CLK
-# and FOOT across the VDD rail.
+# c is a CLK column, a foot finger under a precharge device; an/bn is the
+# parallel pull-down of DN and b/a the series pull-down of DP. DN and DP leave
+# their pull-down contacts below the NMOS and climb the side walls to the
+# precharge drains, around three rows of input pins. Columns of the top half:
+#
+#   PMOS  DN |kn| VDD |o1| Y |o2| VDD |o3| Y_N |o4| VDD |kp| DP
+#   NMOS                   Y |o2| VSS |o3| Y_N
+#
+# o1/o2 is the output inverter of DN, o3/o4 that of DP, and kn/kp are the
+# keepers. DN and DP cross the VDD rail in poly into the spines of their
+# output gates, and a poly contact low on o1 and on o4 feeds the keeper drain.
 
 set root  $env(OSC_ROOT)
 set build $env(OSC_BUILD)
@@ -24,74 +32,112 @@ set cell  osc_footed_nand2_1
 set width 4.32
 
 # ----------------------------------------------------------------------------
-# Columns (x, um)
+# Columns of the bottom half (x, um)
 # ----------------------------------------------------------------------------
 
 # contact centres
-set x_edge   0.30
-set x_source 0.53
-set x_foot   1.04
-set x_node   1.55
-set x_foot2  2.06
-set x_dp     2.36
-set x_out0   2.90
-set x_out1   3.41
-set x_out2   3.92
+set x_foot_left  0.67
+set x_dn         1.18
+set x_foot_mid   1.69
+set x_ground     2.20
+set x_foot_right 2.71
+set x_dp         3.53
 
 # gate edges
-set g_foot   {0.72 0.85}
-set g_left   {1.23 1.36}
-set g_right  {1.74 1.87}
-set g_input_a {2.04 2.17}
-set g_keep   {1.74 2.24}
-set g_out1   {3.09 3.22}
-set g_out2   {3.60 3.73}
+set g_a_n        {0.86 0.99}
+set g_b_n        {1.37 1.50}
+set g_clock1     {1.88 2.01}
+set g_clock2     {2.39 2.52}
+set g_b          {2.90 3.03}
+set g_a          {3.21 3.34}
 
-# poly contacts of CLK and the inputs
-set x_clock_contact 0.76
-set x_input  1.18
-set x_input_a 1.98
+# side walls of DN and DP
+set x_wall_n     0.30
+set x_wall_p     4.02
 
-# Metal2 straps
-set x_clock  0.90
-set strap    {0.15 0.35}
+# poly contacts off the column centre, clear of the next column
+set x_b_contact  2.88
+set x_a_contact  3.36
+set x_dn_contact 1.55
+set x_dp_contact 2.85
+
+# ----------------------------------------------------------------------------
+# Columns of the top half (x, um)
+# ----------------------------------------------------------------------------
+
+# contact centres
+set x_keep_n     0.26
+set x_vdd1       1.14
+set x_y          1.65
+set x_vdd2       2.16
+set x_y_n        2.67
+set x_vdd3       3.18
+set x_keep_p     4.06
+
+# gate edges
+set g_keep_n     {0.45 0.95}
+set g_out1       {1.33 1.46}
+set g_out2       {1.84 1.97}
+set g_out3       {2.35 2.48}
+set g_out4       {2.86 2.99}
+set g_keep_p     {3.37 3.87}
+
+# keeper feed contacts, offset outward to clear the output drains
+set x_feed_n     1.31
+set x_feed_p     3.01
+
+# ----------------------------------------------------------------------------
+# Rail crossings (x, um)
+# ----------------------------------------------------------------------------
+
+set x_cross_n      1.68
+set x_cross_p      2.64
+set crossing_width 0.30
 
 # ----------------------------------------------------------------------------
 # Heights (half-local y, um)
 # ----------------------------------------------------------------------------
 
 # NMOS keep 0.30 from the ptap implant and 0.31 from the nwell edge
-set n_bottom     0.48
-set n_narrow_top 0.78
-set n_pull_top   1.22
-set n_wide_top   1.44
-set p_top        3.07
-set p_narrow_bot 2.77
-set p_pre_bot    2.47
-set p_out_bot    2.51
-set endcap       0.18
-set cap_top      [expr {$p_top + $endcap}]
-set gate_low     [expr {$n_bottom - $endcap}]
-
-# routing tracks
-set l1_pc 1.44
-set t3 2.14
-set t4 2.505
-set bar 0.21
+set n_bottom   0.48
+set n_pull_top 1.22
+set n_wide_top 1.44
+set p_top      3.07
+set p_keep_bot 2.77
+set p_pre_bot  2.47
+set p_out_bot  2.51
+set endcap     0.18
+set cap_top    [expr {$p_top + $endcap}]
+set gate_low   [expr {$n_bottom - $endcap}]
+set spine      {3.43 3.56}
 
 # contact spans
-set nc      {0.55 1.10}
-set nc_dp   {0.55 1.30}
-set pc_top  {2.84 3.00}
-set pc_out  {2.64 3.00}
+set nc         {0.55 1.10}
+set nc_short   {0.83 1.10}
+set pc_top     {2.84 3.00}
+set pc_out     {2.64 3.00}
 
-# poly contacts above a 0.96 active, and the CLK poly bridge
-set pc_high 1.66
-set bridge  {2.20 2.40}
+# Five input pins share the bottom half, so its tracks between L1 and the
+# PMOS are three rows of 0.21 pin bars at a pitch of 0.39 instead of T2 to T4.
+set row1       {1.33 1.54}
+set row2       {1.72 1.93}
+set row3       {2.11 2.32}
+set pc_row1    1.44
+set pc_row2    [osc::mid $row2]
+set pc_row3    [osc::mid $row3]
 
-# Metal2 strap ends, via centres
-set via_foot  0.85
-set via_clock 2.95
+# DN and DP runs under the NMOS and over the PMOS, contacts under the rail
+set run_low    {0.44 0.60}
+set run_high   {2.79 3.05}
+set pc_rail    3.29
+
+# FOOT strap over the NMOS contacts
+set via_foot   0.945
+
+# top half: keeper feeds on T2, output bars on T4
+set t2         1.80
+set t4         2.505
+set bar        0.21
 
 # ----------------------------------------------------------------------------
 # Pin shapes (x1 y1 x2 y2, half-local)
@@ -101,171 +147,183 @@ proc box {xs ys} {
     return [list [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]]
 }
 
-set pad_input [box {0.56 1.26} {1.33 2.245}]
-set pad_clock [box {0.56 1.26} {2.425 3.38}]
-set pad_b_n   [box {1.81 3.15} {1.33 1.84}]
-set pad_a     [box {1.44 2.06} {0.40 1.84}]
-set bar_out   [box [list [expr {[osc::mid $g_keep] - 0.13}] [expr {$x_out1 + 0.08}]] \
-                   [list [expr {$t4 - $bar / 2.0}] [expr {$t4 + $bar / 2.0}]]]
+set t4_bar    [list [expr {$t4 - $bar / 2.0}] [expr {$t4 + $bar / 2.0}]]
+set bar_a_n   [box {0.56 1.70} $row1]
+set bar_b_n   [box {0.56 1.70} $row2]
+set bar_clock [box {0.56 2.08} $row3]
+set bar_b     [box {1.88 3.76} $row2]
+set bar_a     [box {2.26 3.76} $row3]
+set bar_y     [box {0.57 1.73} $t4_bar]
+set bar_y_n   [box {2.59 3.75} $t4_bar]
 
 osc::begin $cell $width
 osc::frame
 
 # ----------------------------------------------------------------------------
-# One half of the cell
-# ----------------------------------------------------------------------------
-#
-# kind is parallel (node DN, bottom half) or series (node DP, top half).
-
-proc draw_half {kind} {
-    foreach name {x_edge x_source x_foot x_node x_foot2 x_dp x_out0 x_out1
-                  x_out2 g_foot g_left g_right g_input_a g_keep g_out1 g_out2
-                  x_clock_contact x_input x_input_a x_clock strap n_bottom
-                  n_narrow_top n_pull_top n_wide_top p_top p_narrow_bot
-                  p_pre_bot p_out_bot endcap cap_top gate_low l1_pc t3 t4 bar
-                  nc nc_dp pc_top pc_out pc_high bridge via_foot via_clock
-                  pad_input pad_clock pad_b_n pad_a bar_out} {
-        upvar #0 $name $name
-    }
-
-    # foot finger, and the pull-down after its FOOT contact
-    set foot_end [expr {[lindex $g_foot 1] + 0.23}]
-    osc::diff n [expr {$x_source - 0.15}] $n_bottom $foot_end $n_wide_top
-    if {$kind eq "parallel"} {
-        osc::diff n $foot_end $n_bottom [expr {$x_foot2 + 0.15}] $n_pull_top
-        set contacts [list $x_source $x_foot $x_node $x_foot2]
-    } else {
-        # SN is stretched to make room for the A pad above it, so its
-        # middle is narrowed to keep the node small
-        set sn_low  [expr {[lindex $g_left 1] + 0.23}]
-        set sn_high [expr {[lindex $g_input_a 0] - 0.23}]
-        osc::diff n $foot_end $n_bottom $sn_low $n_wide_top
-        osc::diff n $sn_low $n_bottom $sn_high $n_narrow_top
-        osc::diff n $sn_high $n_bottom [expr {$x_dp + 0.15}] $n_wide_top
-        set contacts [list $x_source $x_foot]
-        osc::dcont n $x_dp {*}$nc_dp
-    }
-    osc::diff n [expr {$x_out0 - 0.15}] $n_bottom [expr {$x_out1 + 0.15}] $n_pull_top
-    foreach x [concat $contacts [list $x_out0 $x_out1]] {
-        osc::dcont n $x {*}$nc
-    }
-
-    # PMOS strip; the precharge source runs to a contact at the edge, which
-    # leaves the column beside the precharge gate free for the CLK pad
-    osc::diff p [expr {$x_edge - 0.15}] $p_narrow_bot [expr {$x_out2 + 0.15}] $p_top
-    osc::diff p [expr {[lindex $g_left 0] - 0.23}] $p_pre_bot \
-        [expr {[lindex $g_left 1] + 0.23}] $p_top
-    osc::diff p [expr {$x_out0 - 0.15}] $p_out_bot [expr {$x_out2 + 0.15}] $p_top
-    foreach x [list $x_edge $x_node $x_out0 $x_out2] {
-        osc::dcont p $x {*}$pc_top
-    }
-    osc::dcont p $x_out1 {*}$pc_out
-
-    # CLK: foot gate up to a bridge, precharge gate down to it, one contact
-    osc::gate $g_foot $gate_low [lindex $bridge 1]
-    osc::poly [lindex $g_foot 0] [lindex $bridge 0] [lindex $g_left 1] [lindex $bridge 1]
-    osc::gate $g_left [lindex $bridge 0] $cap_top
-    osc::poly [expr {$x_clock_contact - 0.15}] [lindex $bridge 0] \
-        [expr {$x_clock_contact + 0.15}] [expr {$t4 + 0.15}]
-    osc::pcont $x_clock_contact $t4
-
-    # keeper and output gates; both output fingers join above the strip
-    osc::gate $g_keep [expr {$t4 - 0.15}] $cap_top
-    osc::pcont [osc::mid $g_keep] $t4
-    osc::gate $g_out1 $gate_low [expr {$cap_top + 0.13}]
-    osc::gate $g_out2 [expr {$p_out_bot - $endcap}] [expr {$cap_top + 0.13}]
-    osc::poly [lindex $g_out1 0] $cap_top [lindex $g_out2 1] [expr {$cap_top + 0.13}]
-    osc::poly [expr {$x_out0 - 0.15}] [expr {$t3 - 0.15}] [lindex $g_out1 1] [expr {$t3 + 0.15}]
-    osc::pcont $x_out0 $t3
-
-    # input gates
-    osc::gate $g_left $gate_low [expr {$pc_high + 0.15}]
-    osc::pcont $x_input $pc_high y
-    if {$kind eq "parallel"} {
-        set jog_low  [expr {$n_pull_top + 0.07}]
-        set jog_high [expr {$jog_low + 0.13}]
-        osc::gate $g_right $gate_low $jog_high
-        osc::poly [lindex $g_right 0] $jog_low [expr {$x_foot2 + 0.15}] $jog_high
-        osc::pcont $x_foot2 $l1_pc
-    } else {
-        osc::gate $g_input_a $gate_low [expr {$pc_high + 0.15}]
-        osc::poly [expr {$x_input_a - 0.15}] [expr {$pc_high - 0.15}] \
-            [lindex $g_input_a 1] [expr {$pc_high + 0.15}]
-        osc::pcont $x_input_a $pc_high y
-    }
-
-    # supplies
-    foreach x [list $x_source $x_out0] {
-        osc::paint metal1 [expr {$x - 0.08}] 0.0 [expr {$x + 0.08}] [lindex $nc 1]
-    }
-    foreach x [list $x_edge $x_out0 $x_out2] {
-        osc::paint metal1 [expr {$x - 0.08}] [lindex $pc_top 0] [expr {$x + 0.08}] 3.56
-    }
-
-    # dynamic node: PMOS drain down to the output gate track, NMOS drain up
-    set node_low [expr {[lindex $nc 0] - 0.05}]
-    set node_top [expr {[lindex $pc_top 1] + 0.05}]
-    set t3_low   [expr {$t3 - 0.08}]
-    if {$kind eq "parallel"} {
-        osc::paint metal1 [expr {$x_node - 0.08}] $node_low [expr {$x_node + 0.08}] $node_top
-    } else {
-        osc::paint metal1 [expr {$x_node - 0.08}] $t3_low [expr {$x_node + 0.08}] $node_top
-        osc::paint metal1 [expr {$x_dp - 0.08}] $node_low [expr {$x_dp + 0.08}] [expr {$t3 + 0.08}]
-    }
-    osc::wire metal1 $x_node $t3 $x_out0 $t3
-
-    # output and keeper gate
-    osc::paint metal1 [expr {$x_out1 - 0.08}] $node_low [expr {$x_out1 + 0.08}] $node_top
-    osc::paint metal1 {*}$bar_out
-
-    # FOOT contacts onto the Metal2 run along the NMOS band
-    osc::via1 $x_foot $via_foot
-    if {$kind eq "parallel"} {
-        osc::via1 $x_foot2 $via_foot
-        set foot_right $x_foot2
-    } else {
-        set foot_right $x_foot
-    }
-    osc::paint metal2 [lindex $strap 0] [expr {$via_foot - 0.10}] \
-        [expr {$foot_right + 0.10}] [expr {$via_foot + 0.10}]
-
-    # pads over the left columns: input below, CLK above
-    osc::paint metal1 {*}$pad_input
-    osc::paint metal1 {*}$pad_clock
-    osc::via1 $x_clock $via_clock
-    osc::paint metal1 {*}[expr {$kind eq "parallel" ? $pad_b_n : $pad_a}]
-}
-
-# ----------------------------------------------------------------------------
-# Both halves
+# Bottom half: foot, pull-down and precharge
 # ----------------------------------------------------------------------------
 
 osc::set_half bottom
-draw_half parallel
+
+# NMOS strip, 0.74 under the DN pull-down and 0.96 from the foot on
+osc::diff n [expr {$x_foot_left - 0.15}] $n_bottom [expr {$x_foot_mid + 0.15}] $n_pull_top
+osc::diff n [expr {[lindex $g_clock1 0] - 0.23}] $n_bottom [expr {$x_dp + 0.15}] $n_wide_top
+foreach x [list $x_dn $x_foot_mid $x_ground $x_foot_right $x_dp] {
+    osc::dcont n $x {*}$nc
+}
+
+# the left FOOT contact starts high to let DN pass under it, and its
+# Metal1 is widened to the M1.d area
+osc::dcont n $x_foot_left {*}$nc_short
+osc::paint metal1 [expr {$x_foot_left - 0.105}] [expr {[lindex $nc_short 0] - 0.05}] \
+    [expr {$x_foot_left + 0.19}] [expr {[lindex $nc_short 1] + 0.05}]
+
+# precharge strip over the foot
+osc::diff p [expr {$x_foot_mid - 0.15}] $p_pre_bot [expr {$x_foot_right + 0.15}] $p_top
+foreach x [list $x_foot_mid $x_ground $x_foot_right] {
+    osc::dcont p $x {*}$pc_top
+}
+
+# CLK columns, bridged under the precharge strip
+osc::gate $g_clock1 $gate_low $cap_top
+osc::gate $g_clock2 $gate_low $cap_top
+osc::poly [lindex $g_clock1 0] [expr {$pc_row3 - 0.15}] [lindex $g_clock2 1] [expr {$pc_row3 + 0.15}]
+osc::pcont [osc::mid $g_clock1] $pc_row3
+
+# input gates
+osc::gate $g_a_n $gate_low $pc_row1
+osc::pcont [osc::mid $g_a_n] $pc_row1
+osc::gate $g_b_n $gate_low $pc_row2
+osc::pcont [osc::mid $g_b_n] $pc_row2
+osc::gate $g_b $gate_low $pc_row2
+osc::pcont $x_b_contact $pc_row2
+osc::gate $g_a $gate_low $pc_row3
+osc::pcont $x_a_contact $pc_row3
+
+# supplies
+osc::paint metal1 [expr {$x_ground - 0.08}] 0.0 [expr {$x_ground + 0.08}] [expr {[lindex $nc 1] + 0.05}]
+osc::paint metal1 [expr {$x_ground - 0.08}] [lindex $run_high 0] [expr {$x_ground + 0.08}] 3.56
+
+# FOOT strap across the DN and VSS contacts
+foreach x [list $x_foot_left $x_foot_mid $x_foot_right] {
+    osc::via1 $x $via_foot
+}
+osc::paint metal2 [expr {$x_foot_left - 0.10}] [expr {$via_foot - 0.10}] \
+    [expr {$x_foot_right + 0.10}] [expr {$via_foot + 0.10}]
+
+# DN: under the left foot contact, up the left wall, over to the precharge.
+# The run under the NMOS keeps 0.22 (M1.e) from the rail, as it runs beside
+# it for more than 1 um.
+set wall [expr {$x_wall_n - 0.08}]
+osc::paint metal1 $wall [lindex $run_low 0] [expr {$x_dn + 0.08}] [lindex $run_low 1]
+osc::paint metal1 $wall [lindex $run_low 0] [expr {$x_wall_n + 0.08}] [lindex $run_high 1]
+osc::paint metal1 $wall [lindex $run_high 0] [expr {$x_foot_mid + 0.08}] [lindex $run_high 1]
+
+# DP: the same along the right wall
+set wall [expr {$x_wall_p + 0.08}]
+osc::paint metal1 [expr {$x_dp - 0.08}] [lindex $run_low 0] $wall [lindex $run_low 1]
+osc::paint metal1 [expr {$x_wall_p - 0.08}] [lindex $run_low 0] $wall [lindex $run_high 1]
+osc::paint metal1 [expr {$x_foot_right - 0.08}] [lindex $run_high 0] $wall [lindex $run_high 1]
+
+# DN and DP contacts under the rail, clear of the CLK columns. Each pad
+# runs up to the spine height, since a pad that met its crossing only at
+# the corner would leave a poly neck narrower than Gat.a.
+foreach {x_contact x_drain} [list $x_dn_contact $x_foot_mid $x_dp_contact $x_foot_right] {
+    osc::pcont $x_contact $pc_rail
+    set low  [expr {min($x_contact - 0.13, $x_drain - 0.08)}]
+    set high [expr {max($x_contact + 0.13, $x_drain + 0.08)}]
+    osc::paint metal1 $low [lindex $run_high 0] $high [expr {$pc_rail + 0.08}]
+    osc::poly [expr {$x_contact - 0.15}] [expr {$pc_rail - 0.15}] \
+        [expr {$x_contact + 0.15}] [lindex $spine 1]
+}
+
+# pin rows
+foreach shape [list $bar_a_n $bar_b_n $bar_clock $bar_b $bar_a] {
+    osc::paint metal1 {*}$shape
+}
+
+# ----------------------------------------------------------------------------
+# Top half: output inverters and keepers
+# ----------------------------------------------------------------------------
 
 osc::set_half top
-draw_half series
 
-# FOOT along the left edge and CLK beside it, both across the VDD rail
-set top $osc::cell_height
-osc::paint_global metal2 [lindex $strap 0] [expr {$via_foot - 0.10}] \
-    [lindex $strap 1] [expr {$top - $via_foot + 0.10}]
-osc::rail_strap $x_clock $via_clock
+# NMOS of both inverters, VSS shared
+osc::diff n [expr {$x_y - 0.15}] $n_bottom [expr {$x_y_n + 0.15}] $n_pull_top
+foreach x [list $x_y $x_vdd2 $x_y_n] {
+    osc::dcont n $x {*}$nc
+}
+
+# PMOS strip, the keepers at the ends, taller under the inverters
+osc::diff p [expr {$x_keep_n - 0.15}] $p_keep_bot [expr {$x_keep_p + 0.15}] $p_top
+osc::diff p [expr {[lindex $g_out1 0] - 0.23}] $p_out_bot [expr {[lindex $g_out4 1] + 0.23}] $p_top
+foreach x [list $x_keep_n $x_vdd1 $x_vdd2 $x_vdd3 $x_keep_p] {
+    osc::dcont p $x {*}$pc_top
+}
+foreach x [list $x_y $x_y_n] {
+    osc::dcont p $x {*}$pc_out
+}
+
+# output gates hang from the spines; o2 and o3 carry on into the NMOS
+osc::gate $g_out1 [expr {$t2 - 0.15}] [lindex $spine 1]
+osc::gate $g_out2 $gate_low [lindex $spine 1]
+osc::gate $g_out3 $gate_low [lindex $spine 1]
+osc::gate $g_out4 [expr {$t2 - 0.15}] [lindex $spine 1]
+osc::poly [lindex $g_out1 0] [lindex $spine 0] [lindex $g_out2 1] [lindex $spine 1]
+osc::poly [lindex $g_out3 0] [lindex $spine 0] [lindex $g_out4 1] [lindex $spine 1]
+
+# keeper gates
+foreach column [list $g_keep_n $g_keep_p] {
+    osc::gate $column [expr {$t4 - 0.15}] $cap_top
+    osc::pcont [osc::mid $column] $t4
+}
+
+# supplies
+osc::paint metal1 [expr {$x_vdd2 - 0.08}] 0.0 [expr {$x_vdd2 + 0.08}] [expr {[lindex $nc 1] + 0.05}]
+foreach x [list $x_vdd1 $x_vdd2 $x_vdd3] {
+    osc::paint metal1 [expr {$x - 0.08}] [lindex $pc_top 0] [expr {$x + 0.08}] 3.56
+}
+
+# outputs: drain column and bar to the keeper gate
+foreach x [list $x_y $x_y_n] {
+    osc::paint metal1 [expr {$x - 0.08}] [expr {[lindex $nc 0] - 0.05}] \
+        [expr {$x + 0.08}] [expr {[lindex $pc_top 1] + 0.05}]
+}
+osc::paint metal1 {*}$bar_y
+osc::paint metal1 {*}$bar_y_n
+
+# keeper drains fed from o1 and o4
+foreach {x_feed x_drain} [list $x_feed_n $x_keep_n $x_feed_p $x_keep_p] {
+    osc::pcont $x_feed $t2 y
+    osc::wire metal1 $x_feed $t2 $x_drain $t2
+    osc::wire metal1 $x_drain $t2 $x_drain [expr {[lindex $pc_top 1] - 0.03}]
+}
+
+# ----------------------------------------------------------------------------
+# Rail crossings of DN and DP
+# ----------------------------------------------------------------------------
+
+osc::rail_crossing $x_cross_n $crossing_width [lindex $spine 0]
+osc::rail_crossing $x_cross_p $crossing_width [lindex $spine 0]
 
 # ----------------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------------
 
+osc::set_half bottom
+osc::pin A     1 input  signal {*}$bar_a
+osc::pin B     3 input  signal {*}$bar_b
+
 osc::set_half top
-osc::pin A     1 input  signal {*}$pad_a
-osc::pin B     3 input  signal {*}$pad_input
-osc::pin Y_N   7 output signal {*}$bar_out
+osc::pin Y_N   7 output signal {*}$bar_y_n
 
 osc::set_half bottom
-osc::pin A_N   2 input  signal {*}$pad_input
-osc::pin B_N   4 input  signal {*}$pad_b_n
-osc::pin CLK   5 input  signal {*}$pad_clock
-osc::pin Y     6 output signal {*}$bar_out
+osc::pin A_N   2 input  signal {*}$bar_a_n
+osc::pin B_N   4 input  signal {*}$bar_b_n
+osc::pin CLK   5 input  signal {*}$bar_clock
+
+osc::set_half top
+osc::pin Y     6 output signal {*}$bar_y
 
 osc::supply_pins 8 9
 
