@@ -148,7 +148,7 @@ proc box {xs ys} {
 }
 
 set t4_bar    [list [expr {$t4 - $bar / 2.0}] [expr {$t4 + $bar / 2.0}]]
-set bar_a_n   [box {0.56 1.70} $row1]
+set bar_a_n   [box {0.56 3.76} $row1]
 set bar_b_n   [box {0.56 1.70} $row2]
 set bar_clock [box {0.56 2.08} $row3]
 set bar_b     [box {1.88 3.76} $row2]

@@ -17,10 +17,10 @@ module osc_footed_nand2_1 (A, A_N, B, B_N, CLK, Y, Y_N);
 
 	// Timing at 50.0 ps input slew and 10.0 fF
 	specify
-		(CLK => Y) = (0.106, 0.148);
-		(A_N => Y) = (0.101, 0.101);
+		(CLK => Y) = (0.105, 0.145);
+		(A_N => Y) = (0.102, 0.102);
 		(B_N => Y) = (0.102, 0.102);
-		(CLK => Y_N) = (0.119, 0.147);
+		(CLK => Y_N) = (0.117, 0.143);
 		(A => Y_N) = (0.110, 0.110);
 		(B => Y_N) = (0.113, 0.113);
 	endspecify

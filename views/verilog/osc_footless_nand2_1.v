@@ -20,7 +20,7 @@ module osc_footless_nand2_1 (A, A_N, B, B_N, P, Y, Y_N);
 		(A_N => Y) = (0.097, 0.219);
 		(B_N => Y) = (0.097, 0.229);
 		(A => Y_N) = (0.103, 0.227);
-		(B => Y_N) = (0.104, 0.208);
+		(B => Y_N) = (0.104, 0.205);
 	endspecify
 
 endmodule
