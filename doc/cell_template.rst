@@ -148,30 +148,48 @@ osc_separator_1 is drawn that way, with its Activ from 2.92 to 3.07 under the
 gate and from 2.77 to 3.07 under the contacts.
 
 
-2.2 P spines and strap
-~~~~~~~~~~~~~~~~~~~~~~
+2.2 P spines and rail crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 P drives the gates of every control inverter in both halves. In each half a
 poly spine 0.13 wide (half-local y 3.43 to 3.56) runs above the PMOS band
 from the first to the last control gate column, 0.07 (Gat.d) below the ntap
 Activ at 3.63. The control gates hang from the spine through the PMOS band and
 the NMOS band below it. All other gates end 0.18 (Gat.b) below the spine.
-Each half has one poly contact of P on track T4, at the first control gate.
-In the bottom half it lies on the P pin bar; in the top half it sits on a
-short Metal1 bar that a vertical Metal2 strap joins to the pin bar across the
-VDD rail (Section 3.2).
+The bottom half has the one poly contact of P, on track T4 under the P pin bar
+at the first control gate. Beside that contact a poly crossing 0.30 wide at
+x 0.57 to 0.87 joins the two spines across the VDD rail (Section 3.3).
+
+The resistance of this path is listed below as hand values, at the kit's
+typical sheet resistance of salicided poly (7.0 ohm a square, 6.02 to 7.98
+over the corners, from the kit's resistor corner library).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Path
+     - Squares
+     - Resistance (ohm)
+   * - rail crossing, 0.44 long between the spines, 0.30 wide
+     - 1.5
+     - 10
+   * - spine from the crossing to the far control gate (x 4.665), 0.13 wide
+     - 30.3
+     - 212
+
+The far control gate of the top half is therefore 31.8 squares from the P
+contact. With the Metal2 strap of the earlier drawing it was 30.3 squares from
+a contact of its own, and with the first drawing's poly bridge about 64
+(case T-1 of the design review). Extraction keeps all eight control gates on
+one P node, so none of this resistance is in the extracted netlist. The
+constraint benches add it (pending row ``plan:bench:p_spine_rc``).
 
 osc_separator_1 uses the same scheme for its two gate columns. Each half has
-a spine from its gate column to a P contact under a P bar on T4, and the two
-P bars are joined by a Metal2 strap, so P is a bar in both halves.
-
-An earlier drawing joined the two spines by a poly bridge through a gap in
-the ntap strip. Poly adds about 7 ohm a square, and extraction keeps all eight
-control gates on one node, so the delay of that path to the far control
-gates (about 1 ps at tt and up to 2 ps at ss, from a review simulation with a
-poly ladder) would have been missing from every bench, against constraint
-margins of a few picoseconds. The strap leaves each spine to feed only its
-own half.
+a spine from x 1.035 to its gate column, the bottom half has the P contact
+under the P bar on T4, and a crossing 0.30 wide at x 1.05 to 1.35 joins the
+two spines. The gate of the top half is 1.5 squares of crossing and 9.5
+squares of spine (1.235 long) from the contact, about 77 ohm.
 
 
 3 Routing
@@ -218,9 +236,10 @@ of the cell.
 3.2 Internal Metal2
 ~~~~~~~~~~~~~~~~~~~
 
-A net that has to cross the tracks does so on Metal2. osc_footless_nand2_1
-has two vertical Metal2 straps per half, 0.20 wide and joined to Metal1 by a
-Via1 at each end. They are listed below in global coordinates.
+A net that has to cross the tracks within one half does so on Metal2.
+osc_footless_nand2_1 has two vertical Metal2 straps per half, 0.20 wide and
+joined to Metal1 by a Via1 at each end. They are listed below in global
+coordinates.
 
 .. list-table::
    :header-rows: 1
@@ -246,26 +265,108 @@ Via1 at each end. They are listed below in global coordinates.
      - 3.80 to 4.00
      - 4.595 to 6.855
      - output NMOS drain to the output PMOS drain
-   * - P
-     - 1.00 to 1.20
-     - 2.36 to 5.20
-     - P pin bar in the bottom half to the P contact of the top half
 
 The LEF lists the DN and DP straps as Metal2 obstruction (OBS), so a router
-neither connects to them nor routes Metal2 over them. The Y, Y_N and P straps
-belong to their ports.
+neither connects to them nor routes Metal2 over them. The Y and Y_N straps
+belong to their ports. osc_separator_1 has no Metal2.
 
-osc_separator_1 has one internal Metal2 strap, for P, at x 0.65 to 0.85 and
-y 2.36 to 5.20. It joins the P bars of the two halves and belongs to the P
-port.
+osc_footed_nand2_1 has one Metal2 strap, for the foot node FOOT, at x 0.57
+to 2.81 and y 0.845 to 1.045 in the bottom half. It joins the drains of the
+two foot fingers and the sources of both pull-down networks over the NMOS
+contacts, and the LEF lists it as OBS.
 
-osc_footed_nand2_1 has two. A strap for CLK at x 0.80 to 1.00 and y 2.805 to
-4.755 joins the CLK pads of the two halves and belongs to the CLK port. A
-strap for FOOT at x 0.15 to 0.35 and y 0.95 to 6.81, with a short jog to the
-right in the top half, joins the foot fingers of the two halves and is listed
-as OBS. It is the only Metal2 of the library that lies nearer than 0.5 to a
-side edge, which costs the router the Metal2 track nearest the left edge over
-that height.
+
+3.3 Supply via bands
+~~~~~~~~~~~~~~~~~~~~
+
+The platform's power grid (``pdn.tcl`` of the ORFS ihp-sg13g2 platform) puts
+a via stack from each Metal1 rail up to each TopMetal1 stripe that crosses
+it, with landing pads on Metal2 to Metal5. The stacks are placed before any
+cell and the stripes run at a pitch of 75.6, so a stack can land at any x of
+any rail of a cell. The pads of a stack, read from the grid of the routed
+core, reach the heights below from the centre line of its rail. No cell
+metal of these layers may lie within the pad height plus the layer's
+spacing of the centre line of any of the three rails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 16 46
+
+   * - Layer
+     - Pad, from the rail centre
+     - Spacing
+     - Band kept free of cell metal, global y
+   * - Metal2
+     - 0.145
+     - 0.21 (Mn.b)
+     - below 0.355, 3.425 to 4.135, above 7.205
+   * - Metal3
+     - 0.100
+     - 0.21 (Mn.b)
+     - below 0.31, 3.47 to 4.09, above 7.25
+   * - Metal4
+     - 0.145
+     - 0.21 (Mn.b)
+     - below 0.355, 3.425 to 4.135, above 7.205
+   * - Metal5
+     - 0.310
+     - 0.24 (Mn.e, since the pad is 0.62 wide)
+     - below 0.55, 3.23 to 4.33, above 7.01
+
+The cells draw no metal above Metal2, and their Metal2 lies within each half.
+A net that has to reach the other half is a gate net and crosses the VDD
+rail in GatPoly. The crossings of the library are listed below, each 0.30
+wide and running from global y 3.43 to 4.13. The resistance is a hand value
+from the poly contact to the far gate that the crossing feeds, at 7.0 ohm a
+square.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 18 44
+
+   * - Cell
+     - Net
+     - Poly x
+     - Path and resistance
+   * - osc_footless_nand2_1
+     - P
+     - 0.57 to 0.87
+     - bottom spine to top spine, 1.5 squares, 10 ohm (Section 2.2)
+   * - osc_separator_1
+     - P
+     - 1.05 to 1.35
+     - bottom spine to top spine, 1.5 squares, 10 ohm (Section 2.2)
+   * - osc_footed_nand2_1
+     - DN
+     - 1.53 to 1.83
+     - contact below the rail to the far output gate of the top half,
+       2.6 squares, 18 ohm
+   * - osc_footed_nand2_1
+     - DP
+     - 2.49 to 2.79
+     - contact below the rail to the far output gate of the top half,
+       3.0 squares, 21 ohm
+
+Extraction keeps each of these nets as one node, so none of the resistance
+is in the extracted netlists. The footed crossings feed only output inverter
+and keeper gates, so their 18 and 21 ohm against about 3 fF of gate add a
+delay of the order of 0.1 ps (a hand estimate). The ntap strip opens under the crossing, 0.07 (Gat.d) each
+side of the poly, and loses the one tap contact at that site, while the
+rail Metal1 runs on unbroken above the poly. The procedure
+``osc::rail_crossing`` of the template draws a crossing at a site centre,
+between 0.13 and 0.52 wide, so that the neighbouring tap contacts keep their
+0.07 Activ enclosure. No diffusion net crosses a rail.
+
+``make rail-bands`` runs ``tech/rail_bands.py`` over the GDS of every cell.
+It fails on any shape of Metal2 to Metal5 or of the vias between them that
+reaches into the band of its layer (a via takes the wider band of its two
+metals), on any TopMetal or TopVia shape, and on a cell whose outline is not
+0 to 7.56 tall.
+
+An earlier drawing carried P and CLK, and the footed cell's foot node, on
+Metal2 straps across the VDD rail. Stacks landed on the straps, and the die
+core routed only after a flow step had taken out 37 of 468 stacks (case G-1
+of the design review).
 
 
 4 Pins
@@ -423,24 +524,35 @@ Every pin of the separator reaches two landing points at every offset. Its
 bars all start 0.50 from the left edge and run right to their device columns.
 A first drawing 2.88 wide left the P bars 0.95 long, one landing point at
 some offsets, because the input column that crosses T4 limits them. The
-script counts one track once even where it crosses both P bars, so the cell
-was widened to 3.36 and the P bars are now 1.43 long.
+script counted one track once even where it crossed both P bars of that
+drawing, so the cell was widened to 3.36 and the P bars made 1.43 long. The
+P bar of the bottom half is now the only one, since P reaches the top half in
+poly, and alone it still meets two tracks at every offset.
 
-The figures of osc_footed_nand2_1 from its committed LEF are listed below.
-Its A_N, B and CLK pins are pads 0.70 wide over the left columns, B_N is a
-0.51 tall pad on L1, A is a pad over the internal node of the series pair,
-and Y and Y_N are bars on T4.
+The figures of osc_footed_nand2_1 from its committed LEF are listed below. All
+five inputs lie in the bottom half, which holds the gates they drive. That
+half therefore has three rows of 0.21 pin bars between the NMOS and the PMOS,
+at half-local y 1.33 to 1.54 (L1), 1.72 to 1.93 and 2.11 to 2.32, in place of
+the tracks T2 to T4, and its dynamic nodes run round them along the side
+walls. A_N has the first row to itself and runs across the cell, B_N and B
+share the second, and CLK and A share the third. Y and Y_N are bars on T4 of
+the top half. A first drawing gave A_N only the left part of its row, under
+the bars of B_N and CLK, so that it could be reached on two tracks that also
+had to serve those pins, and Metal2 could not reach it from below past the
+FOOT strap. The router of the core then needed 702 s on six threads, most of
+it on ten spacing faults at footed inputs, against 191 s on eight threads
+once A_N ran across the cell, at 0.6 fF more pin capacitance.
 
 ======  =======================  ======================  ============================
 Pin     least landing points     most landing points     side-edge distance (um)
 ======  =======================  ======================  ============================
-A       3                        4                       1.440
-A_N     2                        4                       0.560
-B       2                        4                       0.560
-B_N     2                        3                       1.170
-CLK     2                        4                       0.560
-Y       3                        4                       0.830
-Y_N     3                        4                       0.830
+A       2                        3                       0.560
+A_N     7                        7                       0.560
+B       3                        4                       0.560
+B_N     2                        2                       0.560
+CLK     3                        3                       0.560
+Y       2                        3                       0.570
+Y_N     2                        3                       0.570
 ======  =======================  ======================  ============================
 
 Every pin of the footed cell reaches two landing points at every offset.

@@ -703,7 +703,7 @@ listed below.
      - 0.96/0.13
      - As in osc_footless_nand2_1.
    * - Foot
-     - 1 NMOS, gate on CLK, drawn as two fingers of 0.96, one per half
+     - 1 NMOS, gate on CLK, drawn as two fingers of 0.96 side by side
      - 1.92/0.13
      - Twice the series width, the usual choice for a foot that closes a
        stack of three in the DP network.
@@ -723,22 +723,27 @@ so the two styles differ only in how they precharge and in the foot.
 3.5 Layout
 ~~~~~~~~~~
 
-Each half holds one foot finger next to its pull-down network, and the
-precharge PMOS above it. The gate of the foot finger and that of the
-precharge PMOS are one poly shape with a single CLK contact, so about 12
-squares of poly (roughly 85 ohm) lie between the contact and the middle of
-each foot finger. Extraction keeps capacitance only, so that resistance is in
-no simulation. Against about 1.5 fF of gate on each poly shape it adds a
-delay of the order of 0.1 ps (a hand estimate), small beside the gate delay. A Metal2 strap at x
-0.80 to 1.00 joins the CLK pads of the two halves across the VDD rail.
+The bottom half holds the foot, both pull-down networks and the two
+precharge PMOS, so the foot node FOOT and the inner node SN of the series
+pair stay within it. Its NMOS row reads FOOT, A_N, DN, B_N, FOOT, CLK, VSS,
+CLK, FOOT, B, SN, A, DP, and each foot finger lies under one precharge PMOS
+on the same CLK poly, so CLK needs no wire to the other half. A Metal2 strap
+over the NMOS contacts joins the three FOOT diffusions. DN and DP leave their
+pull-down drains below the NMOS and rise along the side walls to the
+precharge drains, round the three rows of input pins.
 
-The node FOOT of the two halves is joined by a Metal2 strap that runs along
-the left edge (x 0.15 to 0.35, y 0.95 to 6.81). The LEF lists it as Metal2
-obstruction, so the router loses the Metal2 track nearest the left edge over
-most of the cell height. In the top half the diffusion of the internal node
-SN of the series pair is 0.30 longer than the least spacing, with its middle
-narrowed to 0.30, to make room for the A pad above it. That adds some
-capacitance to SN, which was not simulated apart from the logic check.
+The top half holds both output inverters and both keepers. DN and DP reach it
+as gate nets, each in a poly crossing of the VDD rail from a poly contact just
+below the rail into the spine of its output gates (*oscchain cell template*,
+Section 3.3). A poly contact low on the outer output gate feeds each keeper
+drain. No diffusion net crosses the rail, and the cell has no Metal2 near a
+rail, so it routes with the platform's power grid unchanged.
+
+Extraction keeps capacitance only, so the poly resistance of CLK (one contact
+for both foot fingers and both precharge gates) and of the crossings (18 and
+21 ohm, hand values) is in no simulation. Against a few femtofarads of gate
+each adds a delay of the order of 0.1 ps (a hand estimate), small beside the
+gate delay.
 
 
 3.6 Area
@@ -758,7 +763,9 @@ load of 10 fF are listed below, read from the committed Liberty files by
 ``tclsh char/datasheet.tcl`` and, for sg13g2_nand2_1, from the kit's
 ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``
 at the same point. The Liberty files are those of the characterisation run
-described in *oscchain characterisation* on the cells of this release. A
+described in *oscchain characterisation* on the cells of this release, as
+redrawn to cross the VDD rail in poly only (*oscchain cell template*, Section
+3.3). A
 rising footless arc is an evaluation delay and a falling one the precharge
 delay from the last rail of the tree.
 
@@ -778,70 +785,70 @@ delay from the last rail of the tree.
      - ``!P & !B_N``
      - 96.9
      - 55.3
-     - 143.0
+     - 142.9
      - 85.9
    * - osc_footless_nand2_1
      - A_N to Y fall
      - ``P & !B_N``
-     - 218.8
+     - 218.6
      - 67.2
-     - 343.1
-     - 107.6
+     - 342.8
+     - 107.7
    * - osc_footless_nand2_1
      - B_N to Y rise
      - ``!P & !A_N``
      - 97.3
      - 55.3
      - 143.7
-     - 86.0
+     - 85.9
    * - osc_footless_nand2_1
      - B_N to Y fall
      - ``P & !A_N``
-     - 229.2
-     - 67.2
-     - 360.2
+     - 229.1
+     - 67.1
+     - 360.0
      - 107.7
    * - osc_footless_nand2_1
      - A to Y_N rise
      - ``!P & B``
      - 103.2
      - 57.1
-     - 154.2
-     - 88.7
+     - 154.1
+     - 88.6
    * - osc_footless_nand2_1
      - A to Y_N fall
      - ``P & !B``
-     - 227.2
-     - 64.2
-     - 352.6
+     - 227.0
+     - 64.1
+     - 352.4
      - 102.9
    * - osc_footless_nand2_1
      - B to Y_N rise
      - ``!P & A``
      - 103.8
      - 57.1
-     - 156.5
-     - 88.7
+     - 156.4
+     - 88.6
    * - osc_footless_nand2_1
      - B to Y_N fall
      - ``P & !A``
-     - 208.3
-     - 64.0
-     - 323.1
-     - 102.5
+     - 205.3
+     - 63.9
+     - 318.2
+     - 102.4
    * - osc_separator_1
      - A to X rise
      - ``!P``
-     - 189.3
-     - 218.9
-     - 326.6
+     - 189.2
+     - 218.8
+     - 326.5
      - 394.7
    * - osc_separator_1
      - P to X rise
      - ``A``
      - 190.1
      - 219.0
-     - 331.6
+     - 331.5
      - 394.7
    * - osc_separator_1
      - P to X fall
@@ -849,84 +856,84 @@ delay from the last rail of the tree.
      - 44.0
      - 29.8
      - 58.6
-     - 44.4
+     - 44.3
    * - osc_separator_1
      - A_N to X_N rise
      - ``!P``
-     - 189.3
+     - 189.2
      - 218.9
-     - 326.6
-     - 394.7
+     - 326.5
+     - 394.5
    * - osc_separator_1
      - P to X_N rise
      - ``A_N``
      - 190.1
-     - 219.0
-     - 331.6
-     - 394.7
+     - 218.7
+     - 331.4
+     - 394.5
    * - osc_separator_1
      - P to X_N fall
      - ``A_N``
-     - 44.0
+     - 43.9
      - 29.8
      - 58.6
      - 44.4
    * - osc_footed_nand2_1
      - CLK to Y rise
      - ``A_N | B_N``
-     - 106.4
-     - 56.6
-     - 161.6
-     - 88.0
+     - 105.2
+     - 55.3
+     - 160.6
+     - 86.0
    * - osc_footed_nand2_1
      - CLK to Y fall
      - ``A_N | B_N``
-     - 148.5
-     - 55.7
-     - 224.3
-     - 89.7
+     - 145.0
+     - 53.9
+     - 218.9
+     - 86.8
    * - osc_footed_nand2_1
      - A_N to Y rise
      - ``CLK & !B_N``
-     - 101.1
-     - 56.7
-     - 149.6
-     - 88.0
+     - 102.1
+     - 55.3
+     - 151.5
+     - 86.0
    * - osc_footed_nand2_1
      - B_N to Y rise
      - ``CLK & !A_N``
      - 101.8
-     - 56.6
-     - 150.8
-     - 88.0
+     - 55.4
+     - 150.9
+     - 86.0
    * - osc_footed_nand2_1
      - CLK to Y_N rise
      - ``A & B``
-     - 118.6
-     - 58.7
-     - 182.3
-     - 91.3
+     - 116.5
+     - 57.6
+     - 179.6
+     - 89.5
    * - osc_footed_nand2_1
      - CLK to Y_N fall
      - ``A & B``
-     - 146.8
-     - 55.4
-     - 221.7
-     - 89.2
+     - 142.5
+     - 53.8
+     - 214.7
+     - 86.6
    * - osc_footed_nand2_1
      - A to Y_N rise
      - ``CLK & B``
      - 110.2
-     - 58.6
-     - 165.8
-     - 91.3
+     - 57.6
+     - 166.0
+     - 89.6
    * - osc_footed_nand2_1
      - B to Y_N rise
      - ``CLK & A``
      - 113.0
-     - 58.7
-     - 171.4
-     - 91.2
+     - 57.6
+     - 171.6
+     - 89.5
    * - sg13g2_nand2_1
      - A to Y rise
      - ``any``
@@ -957,7 +964,7 @@ delay from the last rail of the tree.
      - 112.7
 
 At tt the footless gate evaluates in 97 to 104 ps at this point, against 60
-to 84 ps for sg13g2_nand2_1, and the footed gate in 101 to 119 ps. The
+to 84 ps for sg13g2_nand2_1, and the footed gate in 102 to 116 ps. The
 separator passes a rising rail in 189 ps through its 0.15 um PMOS, which
 constraint 1 keeps narrow, and a rail driven by it rises with a 219 ps slew
 at 10 fF.

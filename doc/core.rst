@@ -60,8 +60,8 @@ clk_footed.
 One gate a side separator is a choice of this core. The separator raises its
 output through a pass PMOS, which constraint 1 keeps no wider than the control
 PMOS of the gates, so its max_capacitance is set by its rising edge, 29.85 fF
-at tt and 15.71 fF at ss. With one gate, B carries 3.8 fF of pin and B_N
-5.9 fF, plus at most 2.8 fF of wire. With two gates B_N would carry 11.7 fF
+at tt and 15.71 fF at ss. With one gate, B carries 3.6 fF of pin and B_N
+5.9 fF, plus at most 2.4 fF of wire in the run of Section 8. With two gates B_N would carry 11.7 fF
 of pins and up to 3.7 fF of wire, within 0.4 fF of the ss limit.
 
 
@@ -118,11 +118,11 @@ below. The flow adds only fill and decap cells.
    * - sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4, sg13g2_decap_8
      - 0
      - 0
-     - 580, 542, 492, 3483
+     - 597, 575, 501, 3466
    * - total
      - 1838
      - 1838
-     - 6935
+     - 6977
 
 A deliberate test bug (``tests/faults/core_drop_load.patch``) drops one load
 gate from a copy of the generator, and the check fails on it.
@@ -172,25 +172,22 @@ is shown below (ORFS's placement picture of the run of Section 8).
 
 The power grid is the platform's: Metal1 rails on every row boundary,
 TopMetal1 and TopMetal2 stripes and a ring, and a via stack from each rail to
-each TopMetal1 stripe above it. The grid is built before placement. The
-footless cell, the separator and the footed cell carry a Metal2 strap of P or
-CLK across their middle VDD rail, so a stack can land on such a strap, which
-shorts P or CLK to VDD, or beside it, which breaks M2.b. The flow therefore
-takes out, just before detailed routing, every stack whose Metal2 comes within
-the Metal2 spacing of any cell's Metal2 (``die/pdn_clear.tcl``). The step runs
-after the last placement change, because the legaliser of the clock step
-turns cells that the mirroring pass had flipped. In the run of Section 8 it
-took out 37 of 468 stacks, and each rail keeps its other stacks and the ring.
+each TopMetal1 stripe above it, built by ``pdn.tcl`` before placement and
+left as it is. The stacks land with pads on Metal2 to Metal5 wherever a
+stripe crosses a rail, so the oscchain cells keep their metal out of those
+bands and cross their middle VDD rail in poly only (*oscchain cell template*,
+Section 3.3). In the run of Section 8 the grid held 468 rail-to-stripe stacks
+after floorplan and the same 468 in the final database.
 
 
 4 Routing
 ---------
 
 The router uses Metal2 to Metal5. The run of Section 8 ended with no
-violation in the router's own check, 28,178 um of wire (16,201 um on Metal2,
-11,767 um on Metal3, 209 um on Metal4) and 9,018 vias. Sign-off's routed
+violation in the router's own check, 29,529 um of wire (17,118 um on Metal2,
+12,005 um on Metal3, 387 um on Metal4, 18 um on Metal5) and 9,500 vias. Sign-off's routed
 check then found every library cell used as now drawn, no violation in the
-kit's KLayout DRC deck, and 21,782 devices matching in LVS.
+kit's KLayout DRC deck, and 21,766 devices matching in LVS.
 
 The router reached every pin of the oscchain cells. The three pins of
 osc_footless_nand2_1 with fewer landing points than the cell template asks
@@ -214,7 +211,7 @@ anywhere else.
 B_N of every footless gate comes from a side separator whose A_N is tied
 low, so it is 0 at all times. OpenSTA holds these 240 pins at 0 from the tie
 cells' functions and times no path through them, yet it still computes a slew
-there and checks it (up to 340.3 ps at ss on a rising edge that never
+there and checks it (up to 323.3 ps at ss on a rising edge that never
 occurs). The check therefore lists the pins that OpenSTA holds constant, sets
 their slews apart and still judges the load of their nets. It fails on a
 constant anywhere else than B_N at 0, and on any footless input that has no
@@ -233,24 +230,24 @@ violates.
      - Least load slack (fF)
    * - tt
      - footless_fo4
-     - 163.5 (A)
-     - 130.0 (A)
-     - 21.17 (B_N net, 8.69 of 29.85)
+     - 168.4 (A)
+     - 132.7 (A)
+     - 21.86 (B_N net, 8.03 of 29.88)
    * - tt
      - footless_fo8
-     - 271.0 (A)
-     - 220.6 (A)
-     - 14.87 (stage 20, 65.13 of 80)
+     - 270.4 (A)
+     - 220.4 (A)
+     - 14.81 (stage 20, 65.19 of 80)
    * - ss
      - footless_fo4
-     - 292.9 (A)
-     - 211.4 (A)
-     - 7.07 (B_N net, 8.64 of 15.71)
+     - 301.8 (A)
+     - 215.0 (A)
+     - 7.74 (B_N net, 7.97 of 15.71)
    * - ss
      - footless_fo8
-     - 418.4 (A)
-     - 361.1 (A)
-     - 7.77 (B_N net, 7.94 of 15.71)
+     - 418.0 (A)
+     - 360.0 (A)
+     - 7.58 (B_N net, 8.13 of 15.71)
 
 The worst rising slews at FO4 fall on A of stage 1, which the data separator
 raises through its pass PMOS, and at FO8 on A of a load gate of stage 20. The
@@ -281,47 +278,47 @@ stage-to-stage nets (y01 to y19 and their complements) of the run of Section
    * - footless
      - 4
      - 38
-     - 5.23
-     - 2.77
-     - 7.50
+     - 5.77
+     - 3.46
+     - 11.04
      - 3
    * - footless
      - 8
      - 38
-     - 10.97
-     - 7.33
-     - 13.81
+     - 11.10
+     - 8.31
+     - 14.94
      - 5
    * - footed
      - 4
      - 38
-     - 3.91
-     - 2.20
-     - 6.69
+     - 4.90
+     - 3.04
+     - 8.32
      - 3
    * - footed
      - 8
      - 38
-     - 7.84
-     - 4.97
-     - 12.43
+     - 9.45
+     - 7.58
+     - 12.52
      - 5
    * - static
      - 4
      - 19
-     - 1.61
-     - 1.04
-     - 2.49
+     - 2.16
+     - 1.01
+     - 6.51
      - 3
    * - static
      - 8
      - 19
-     - 3.70
-     - 2.85
-     - 7.11
+     - 3.71
+     - 3.17
+     - 5.51
      - 5
 
-The domino nets carry 1.3 to 2.2 times the stated figure, because each
+The domino nets carry 1.6 to 2.2 times the stated figure, because each
 domino cell is two rows tall and 3.4 to 5.3 um wide, so its load gates lie
 farther apart than those of the 1.92 um sg13g2_nand2_1.
 
@@ -338,37 +335,37 @@ of the SDC comes on top.
      - Mean (least to greatest)
    * - footless data separator to stage 1, FO4 and FO8
      - 2, 2
-     - 1.05 (0.81 to 1.29), 1.03 (0.85 to 1.20)
+     - 1.32 (1.07 to 1.56), 0.66 (0.45 to 0.87)
    * - stage 20 output, footless FO4 and FO8
      - 2, 2
-     - 6.82 (6.10 to 7.54), 11.81 (10.50 to 13.12)
+     - 5.30 (5.00 to 5.60), 12.22 (11.24 to 13.20)
    * - stage 20 output, footed FO4 and FO8
      - 2, 2
-     - 6.32 (6.03 to 6.61), 9.03 (8.59 to 9.46)
+     - 5.56 (5.44 to 5.68), 11.20 (10.94 to 11.46)
    * - stage 20 output, static FO4 and FO8
      - 1, 1
-     - 2.71, 4.99
+     - 3.11, 5.62
    * - side separator outputs, FO4 and FO8
      - 160, 320
-     - 1.19 (0.46 to 2.84), 1.09 (0.45 to 2.24)
+     - 1.15 (0.47 to 2.17), 1.14 (0.41 to 2.33)
    * - P leaves, FO4 and FO8
      - 80, 160
-     - 1.40 (0.69 to 3.33), 1.29 (0.72 to 2.66)
+     - 1.50 (0.65 to 3.21), 1.57 (0.61 to 3.19)
    * - CLK leaves, FO4 and FO8
      - 10, 20
-     - 6.43 (4.66 to 8.69), 6.62 (4.95 to 9.14)
+     - 9.29 (7.81 to 10.89), 9.00 (7.10 to 10.55)
 
 The figure is compared with a second calculation, the routed length on each
 layer times the unit capacitance of the kit's technology LEF (CPERSQDIST x
 WIDTH + 2 x EDGECAPACITANCE, 0.093 fF/um on Metal2 and 0.092 fF/um on Metal3).
 That figure has no neighbour, so it is compared with each net's ground part,
 and the mean total of each group is compared with the group's mean LEF figure.
-In the run of Section 8 the ground parts of all 954 nets lie at 0.64 to 1.36
-times the LEF figure and the group totals at 0.99 to 1.56 times, inside the
+In the run of Section 8 the ground parts of all 954 nets lie at 0.61 to 1.38
+times the LEF figure and the group totals at 1.01 to 1.84 times, inside the
 window of 0.5 to 2 that catches a factor of 2. Every rail pair of the stage,
 data and output nets carries coupling capacitance. A side separator's pair
 feeds one gate over a few um and may have no neighbour, so those pairs are
-judged as a group, which must carry some (21 of the 240 pairs had none in
+judged as a group, which must carry some (17 of the 240 pairs had none in
 this run). A SPEF without coupling fails the check.
 
 
@@ -380,7 +377,7 @@ the chain benches, times each chain from its input port to its output port
 with 1 ns at each port. The longest path at tt is the precharge ripple of the
 footless FO8 chain, from p_footless through its separators and the falling
 arcs of its 20 stages, at about 0.38 ns a stage. Its slack in ORFS's final
-report of the run of Section 8 is 9.73 ns.
+report of the run of Section 8 is 9.75 ns.
 
 
 8 Runs

@@ -6,7 +6,9 @@ worked concrete cases with the kit's models and kept ten faults (DR-1 to DR-10,
 described in *Design review of the first plan*). A second review added five
 cases (R2-1 to R2-5) that were reasoned from the plan, and a review of their
 fixes kept four more (A-1 to A-4). The routed core added B-1 to B-5 and the
-review of its step RC-1 to RC-7. Each finding is kept
+review of its step RC-1 to RC-7, and the repair of the template for the
+platform's power grid G-1 and case V-3 of the plan's third review. Each
+finding is kept
 here with its failing case, its severity, the fix or the reason why none is
 made, and the test or run that covers it. Where that cover is not built yet,
 the entry names the step of the order of work (*oscchain architecture*,
@@ -302,7 +304,10 @@ the built cell. Three cases survived; they are listed below.
        strap across the VDD rail, and the poly bridge and ntap gap are
        removed. The reviewer's simulation of that fix left a worst shift of
        0.5 ps, from the spine within each half, which extraction still
-       leaves out.
+       leaves out. The strap was later replaced by a short poly crossing
+       beside the one P contact (G-1 in Section 10), which puts the far
+       control gate of the top half 31.8 squares from the contact against
+       30.3 with the strap and about 64 with the first bridge.
      - The layout of osc_footless_nand2_1, with sign-off's drc, lvs and
        abutment. The remaining spine delay stays open as
        ``plan:bench:p_spine_rc`` until the constraint benches (step 7)
@@ -583,10 +588,12 @@ made on the core as it stood before each fix. Those runs are not kept.
        the router reported no violation, since it does not judge two
        fixed shapes.
      - critical, because P or CLK leaves were shorted to VDD
-     - ``die/pdn_clear.tcl`` takes out every stack whose Metal2 comes
-       within the Metal2 spacing of a cell's Metal2, whole, just before
-       detailed routing (RC-1 below).
-     - ``tests/test_core_pdn.tcl`` and the routed check's DRC and LVS.
+     - At first ``die/pdn_clear.tcl`` took out every stack whose Metal2
+       came within the Metal2 spacing of a cell's Metal2, whole, just before
+       detailed routing (RC-1 below). The cells have since been redrawn
+       without Metal2 near a rail and the step is removed (G-1 in Section
+       10).
+     - The routed check's DRC and LVS, and ``make rail-bands``.
 
 
 9 Review of the routed core
@@ -621,8 +628,9 @@ separator. The findings are listed below.
        placement change. It takes only the vias of each stack at its own
        point and the patches centred on it, so a stripe-to-stripe via or a
        neighbouring stack is kept.
-     - The routed check's DRC and LVS (21,782 devices match in the run of
-       *oscchain die core*, Section 8) and ``tests/test_core_pdn.tcl``.
+     - The routed check's DRC and LVS (21,782 devices matched in the run
+       of that time). The clearing step and its tests were removed with
+       G-1 (Section 10).
    * - RC-2
      - The count check compares counts and names with the generator, so a
        generator that keeps the counts but changes the wiring passes: a
@@ -688,3 +696,52 @@ separator. The findings are listed below.
      - none
      - None needed. It confirms the history step of B-1.
      - The reviewer's deck, not kept.
+
+
+10 Findings of the power-grid repair
+------------------------------------
+
+The cells were redrawn so that the core routes with the platform's power grid
+unchanged (*oscchain cell template*, Section 3.3). The case that led to the
+repair and the plan review's case on the footed cell's foot are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G-1
+     - The footless cell and the separator carried P, and the footed cell
+       CLK and its foot node, on Metal2 straps across the middle VDD rail,
+       where the grid's rail-to-stripe via stacks land with pads on Metal2
+       to Metal5. The core routed only after a flow step had taken out 37 of
+       468 stacks in its last run, and any other block built from these
+       cells would have needed the same step and a weaker grid.
+     - major, because the library did not route with the platform's own
+       grid
+     - No cell metal from Metal2 up lies within a stack pad plus the
+       layer's spacing of any rail. Only gate nets cross the VDD rail, in
+       GatPoly through an opening of the ntap strip: P in the footless cell
+       and the separator, DN and DP on their way to the output inverters in
+       the footed cell. The clearing step is removed.
+     - ``make rail-bands`` on every cell (``tests/test_rail_bands.tcl``),
+       the routed check's DRC and LVS of the core built with the platform's
+       ``pdn.tcl`` unchanged (*oscchain die core*, Section 8), and
+       ``tests/test_build.tcl`` for the crossing procedure.
+   * - V-3
+     - A foot in each half of the footed cell would add a second 1.92 um
+       gate to CLK, about 3.2 fF or 47 % at tt, and 4.7 fJ a gate a cycle in
+       the evaluation window, while a halved foot would slow the reference.
+       Either would flatter the footless gate.
+     - major
+     - One shared foot of 1.92 um, drawn as two fingers side by side in the
+       bottom half with both pull-down networks, so that only gate nets
+       cross the rail. CLK reads 5.49 fF at tt and 5.26 fF at ss in the
+       Liberty, against 6.88 and 6.67 fF with the Metal2 straps, which
+       carried about 1.4 fF of wire.
+     - LVS against the 13-device schematic (sign-off's lvs and ``make
+       lvs-klayout``), and the CLK capacitance of the Liberty.
