@@ -421,7 +421,7 @@ their Metal1 label boxes in the layout script.
      - 4.95 to 5.16
 
 Magic's ``lef write`` gives each LEF port the whole Metal1 of its net, and for
-Y, Y_N and P the Metal2 strap, so a port is larger than its label box. The
+Y and Y_N the Metal2 strap, so a port is larger than its label box. The
 ``-pinonly`` option is not used, because it wrote tile fragments of the bars
 as ports. Magic also writes the poly of each net into its port and the
 remaining poly into OBS. ``tech/lef_poly.tcl`` drops that poly before the view
@@ -539,9 +539,10 @@ share the second, and CLK and A share the third. Y and Y_N are bars on T4 of
 the top half. A first drawing gave A_N only the left part of its row, under
 the bars of B_N and CLK, so that it could be reached on two tracks that also
 had to serve those pins, and Metal2 could not reach it from below past the
-FOOT strap. The router of the core then needed 702 s on six threads, most of
-it on ten spacing faults at footed inputs, against 191 s on eight threads
-once A_N ran across the cell, at 0.6 fF more pin capacitance.
+FOOT strap. ORFS then took 702 s on six threads for the core (sources of
+commit fa71012), most of it in detailed routing on ten spacing faults at
+footed inputs, against 191 s on eight threads once A_N ran across the cell
+(commit 76c4e40), at 0.6 fF more pin capacitance on A_N.
 
 ======  =======================  ======================  ============================
 Pin     least landing points     most landing points     side-edge distance (um)

@@ -1045,3 +1045,13 @@ and spec checks (``--only``) gave the results of the table above.
 
 The sign-off figures of area are 39.917 um2 (osc_footless_nand2_1), 25.402
 um2 (osc_separator_1) and 32.659 um2 (osc_footed_nand2_1).
+
+The three cells were then redrawn so that no net crosses the VDD rail on
+Metal2 (*oscchain cell template*, Section 3.3), at unchanged widths. On the
+sources of commit 76c4e40, ``make test`` on the development machine passed
+573 unit tests, matched all three cells in ``make lvs-klayout``, found no
+cell metal in the supply via bands (``make rail-bands``), and ended sign-off
+with SIGNOFF OPEN: lock, drc, abutment, lvs, pex, lef, original, logic,
+rebuilt and routed passed, and liberty, arcs and spec stayed open under the
+same pending rows as before. The delays of Section 4 are from that run's
+Liberty.

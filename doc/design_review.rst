@@ -7,7 +7,7 @@ described in *Design review of the first plan*). A second review added five
 cases (R2-1 to R2-5) that were reasoned from the plan, and a review of their
 fixes kept four more (A-1 to A-4). The routed core added B-1 to B-5 and the
 review of its step RC-1 to RC-7, and the repair of the template for the
-platform's power grid G-1 and case V-3 of the plan's third review. Each
+platform's power grid G-1 and G-2, and case V-3 of the plan's third review. Each
 finding is kept
 here with its failing case, its severity, the fix or the reason why none is
 made, and the test or run that covers it. Where that cover is not built yet,
@@ -732,6 +732,19 @@ repair and the plan review's case on the footed cell's foot are listed below.
        the routed check's DRC and LVS of the core built with the platform's
        ``pdn.tcl`` unchanged (*oscchain die core*, Section 8), and
        ``tests/test_build.tcl`` for the crossing procedure.
+   * - G-2
+     - The first redraw of the footed cell put its five inputs on three
+       rows of one half, with A_N under the bars of B_N and CLK and the
+       FOOT strap on Metal2 below it. ORFS took 702 s on six threads for
+       the core (sources of commit fa71012), most of it in detailed routing
+       on ten spacing faults at footed inputs, against 182 s on six
+       threads for the cells before the repair (commit 8319a64).
+     - major, because CI runs the flow on two threads
+     - The A_N bar runs across the cell, so the router reaches it on tracks
+       that no other pin needs, at 0.6 fF more pin capacitance. ORFS then
+       took 191 s on eight threads with no violation left (commit 76c4e40).
+     - The core's run in CI and its routed check (*oscchain die core*,
+       Section 8).
    * - V-3
      - A foot in each half of the footed cell would add a second 1.92 um
        gate to CLK, about 3.2 fF or 47 % at tt, and 4.7 fJ a gate a cycle in
