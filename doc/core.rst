@@ -177,7 +177,8 @@ left as it is. The stacks land with pads on Metal2 to Metal5 wherever a
 stripe crosses a rail, so the oscchain cells keep their metal out of those
 bands and cross their middle VDD rail in poly only (*oscchain cell template*,
 Section 3.3). In the run of Section 8 the grid held 468 rail-to-stripe stacks
-after floorplan and the same 468 in the final database.
+(Via1 arrays on supply nets) after floorplan and the same 468 in the final
+database, counted by a one-off OpenROAD script that is not kept.
 
 
 4 Routing
@@ -384,12 +385,15 @@ report of the run of Section 8 is 9.75 ns.
 ------
 
 The figures of this document come from one ORFS run of the core by ``make
-core`` on the eight threads of the development machine (``CORES`` is the
-machine's thread count by default), on the sources of commit df74553, which
-took 155 s, and from ``make core-checks`` and sign-off's routed check on its
-result. The CI run of commit 003ed33 on a fresh clone, on two cores, ran the
-same flow on two threads in 296 s and printed the same instance counts,
-stack count, wire length, via count, slews, loads and wire figures. Its whole
-``.ci/run`` took 22 min 29 s, of which ``make test`` took 1,348 s, with the
-characterisation at 364 s, and sign-off reported 453 s for its routed
-check.
+core`` on eight threads of the development machine (``CORES`` is the machine's
+thread count by default), on the sources of commit 76c4e40, which took 191 s,
+and from ``make core-checks`` and sign-off's routed check on its result. The
+cells of that run cross their VDD rail in poly only, and the core uses the
+platform's power grid unchanged. The CI run of commit 3d64e7d (the same cell,
+flow and view sources) on a fresh clone, on two cores (``taskset -c 0,1``),
+ran the same flow on two threads in 454 s and printed the same instance
+counts, wire length, via count, slews, loads and wire figures. Its whole
+``.ci/run`` took 26 min 38 s, of which ``make test`` took 1,597 s, with the
+characterisation at 406 s, and sign-off reported 484 s for its routed check.
+That clone had no copy of the shared lock files beside it, so sign-off's lock
+check read N/A there; ``signoff lock`` passed in the development tree.
