@@ -21,6 +21,7 @@ namespace eval osc {
     variable via          0.19
     variable half         bottom
     variable width        0.0
+    variable crossings    {}
 }
 
 # ----------------------------------------------------------------------------
@@ -73,12 +74,14 @@ proc osc::paint {layer x1 y1 x2 y2} {
 
 proc osc::begin {cell cell_width} {
     variable width
+    variable crossings
     variable site_width
     set sites [expr {$cell_width / $site_width}]
     if {abs($sites - round($sites)) > 1e-6} {
         error "cell width $cell_width is not a multiple of $site_width"
     }
     set width $cell_width
+    set crossings {}
     load $cell -silent
     select top cell
     erase *
@@ -200,6 +203,7 @@ proc osc::via1x {x y} {
 # The ntap strip opens under it and loses the one tap contact at x; the rail
 # Metal1 stays whole over the poly.
 proc osc::rail_crossing {x width low} {
+    variable crossings
     variable row_height
     variable cell_height
     variable site_width
@@ -221,6 +225,18 @@ proc osc::rail_crossing {x width low} {
     if {$low >= $row_height - $rail_width / 2.0} {
         error "rail crossing must start below the rail, not at $low"
     }
+
+    # an opening at the cell edge or on the next site to another leaves an
+    # Activ sliver narrower than Act.a
+    if {$x < $site_width || $x > $osc::width - $site_width} {
+        error "rail crossing at $x is on the first or last site of the cell"
+    }
+    foreach other $crossings {
+        if {abs($x - $other) < 2 * $tap_pitch - 1e-6} {
+            error "rail crossing at $x is on the site next to the crossing at $other"
+        }
+    }
+    lappend crossings $x
 
     set strip_low  [expr {$row_height - $tap_height / 2.0}]
     set strip_high [expr {$row_height + $tap_height / 2.0}]

@@ -372,20 +372,36 @@ if {![info exists env(PDK_ROOT)]} {
 
     # rail crossings of the template at and just past each limit
     set crossing [list OSC_SCRIPT [file join $cases magic_rail_crossing.tcl]]
-    check rail_crossing_nominal $magic 0 {crossing drawn, 2 tap contacts left of 3} \
-        $folder [list {*}$crossing OSC_CROSSING {0.72 0.30 3.43}]
-    check rail_crossing_widest $magic 0 {crossing drawn, 2 tap contacts left of 3} \
-        $folder [list {*}$crossing OSC_CROSSING {0.72 0.52 3.43}]
-    check rail_crossing_too_wide $magic 1 {rail crossing width 0.53 is outside 0.13 to 0.52} \
-        $folder [list {*}$crossing OSC_CROSSING {0.72 0.53 3.43}]
-    check rail_crossing_narrowest $magic 0 {crossing drawn, 2 tap contacts left of 3} \
-        $folder [list {*}$crossing OSC_CROSSING {0.72 0.13 3.43}]
-    check rail_crossing_too_narrow $magic 1 {rail crossing width 0.12 is outside 0.13 to 0.52} \
-        $folder [list {*}$crossing OSC_CROSSING {0.72 0.12 3.43}]
-    check rail_crossing_off_site $magic 1 {rail crossing at 0.73 is not on a site centre} \
-        $folder [list {*}$crossing OSC_CROSSING {0.73 0.30 3.43}]
-    check rail_crossing_at_rail $magic 1 {rail crossing must start below the rail, not at 3.56} \
-        $folder [list {*}$crossing OSC_CROSSING {0.72 0.30 3.56}]
+    foreach {name status pattern places} {
+        rail_crossing_nominal             0 {crossing drawn, 5 tap contacts left of 6}
+            {0.72 0.30 3.43}
+        rail_crossing_widest              0 {crossing drawn, 5 tap contacts left of 6}
+            {0.72 0.52 3.43}
+        rail_crossing_too_wide            1 {rail crossing width 0.53 is outside 0.13 to 0.52}
+            {0.72 0.53 3.43}
+        rail_crossing_narrowest           0 {crossing drawn, 5 tap contacts left of 6}
+            {0.72 0.13 3.43}
+        rail_crossing_too_narrow          1 {rail crossing width 0.12 is outside 0.13 to 0.52}
+            {0.72 0.12 3.43}
+        rail_crossing_off_site            1 {rail crossing at 0.73 is not on a site centre}
+            {0.73 0.30 3.43}
+        rail_crossing_at_rail             1 {rail crossing must start below the rail, not at 3.56}
+            {0.72 0.30 3.56}
+        rail_crossing_first_site          1 {rail crossing at 0.24 is on the first or last site of the cell}
+            {0.24 0.30 3.43}
+        rail_crossing_last_site           1 {rail crossing at 2.64 is on the first or last site of the cell}
+            {2.64 0.30 3.43}
+        rail_crossing_second_last         0 {crossing drawn, 5 tap contacts left of 6}
+            {2.16 0.30 3.43}
+        rail_crossing_two_apart           0 {crossing drawn, 4 tap contacts left of 6}
+            {0.72 0.30 3.43 1.68 0.30 3.43}
+        rail_crossing_neighbours          1 {rail crossing at 1.20 is on the site next to the crossing at 0.72}
+            {0.72 0.30 3.43 1.20 0.30 3.43}
+        rail_crossing_neighbours_reversed 1 {rail crossing at 0.72 is on the site next to the crossing at 1.20}
+            {1.20 0.30 3.43 0.72 0.30 3.43}
+    } {
+        check $name $magic $status $pattern $folder [list {*}$crossing OSC_CROSSING $places]
+    }
 }
 
 # ----------------------------------------------------------------------------

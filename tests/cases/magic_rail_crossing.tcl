@@ -2,18 +2,21 @@
 # magic_rail_crossing.tcl    one rail crossing on a bare frame
 # ============================================================================
 
-# x, width and low of the crossing come from OSC_CROSSING
+# x, width and low of each crossing come from OSC_CROSSING
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tech template.tcl]
 
-osc::begin rail_crossing_case 1.44
+osc::begin rail_crossing_case 2.88
 osc::frame
-osc::rail_crossing {*}$env(OSC_CROSSING)
+foreach {x width low} $env(OSC_CROSSING) {
+    osc::rail_crossing $x $width $low
+}
 
-# the contact at the crossing is gone and its neighbours stay
+# tap contacts left at the six site centres
 select top cell
 set taps 0
-foreach x {0.24 0.72 1.20} {
+for {set site 0} {$site < 6} {incr site} {
+    set x [expr {0.24 + 0.48 * $site}]
     box [osc::um [expr {$x - 0.02}]] 3.76um [osc::um [expr {$x + 0.02}]] 3.80um
     select clear
     select area nsc
@@ -21,4 +24,4 @@ foreach x {0.24 0.72 1.20} {
         incr taps
     }
 }
-puts "crossing drawn, $taps tap contacts left of 3"
+puts "crossing drawn, $taps tap contacts left of 6"
