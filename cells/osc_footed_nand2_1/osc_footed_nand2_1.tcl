@@ -55,11 +55,12 @@ set g_a          {3.21 3.34}
 set x_wall_n     0.30
 set x_wall_p     4.02
 
-# poly contacts off the column centre, clear of the next column
-set x_b_contact  2.88
-set x_a_contact  3.36
-set x_dn_contact 1.55
-set x_dp_contact 2.85
+# poly contacts off the column centre, clear of the next column or Activ
+set x_b_n_contact 1.40
+set x_b_contact   2.88
+set x_a_contact   3.36
+set x_dn_contact  1.55
+set x_dp_contact  2.85
 
 # ----------------------------------------------------------------------------
 # Columns of the top half (x, um)
@@ -148,8 +149,8 @@ proc box {xs ys} {
 }
 
 set t4_bar    [list [expr {$t4 - $bar / 2.0}] [expr {$t4 + $bar / 2.0}]]
-set bar_a_n   [box {0.56 3.76} $row1]
-set bar_b_n   [box {0.56 1.70} $row2]
+set bar_a_n   [box {0.56 1.70} $row2]
+set bar_b_n   [box {0.56 3.76} $row1]
 set bar_clock [box {0.56 2.08} $row3]
 set bar_b     [box {1.88 3.76} $row2]
 set bar_a     [box {2.26 3.76} $row3]
@@ -191,10 +192,10 @@ osc::poly [lindex $g_clock1 0] [expr {$pc_row3 - 0.15}] [lindex $g_clock2 1] [ex
 osc::pcont [osc::mid $g_clock1] $pc_row3
 
 # input gates
-osc::gate $g_a_n $gate_low $pc_row1
-osc::pcont [osc::mid $g_a_n] $pc_row1
-osc::gate $g_b_n $gate_low $pc_row2
-osc::pcont [osc::mid $g_b_n] $pc_row2
+osc::gate $g_a_n $gate_low $pc_row2
+osc::pcont [osc::mid $g_a_n] $pc_row2
+osc::gate $g_b_n $gate_low $pc_row1
+osc::pcont $x_b_n_contact $pc_row1
 osc::gate $g_b $gate_low $pc_row2
 osc::pcont $x_b_contact $pc_row2
 osc::gate $g_a $gate_low $pc_row3
