@@ -160,36 +160,49 @@ The bottom half has the one poly contact of P, on track T4 under the P pin bar
 at the first control gate. Beside that contact a poly crossing 0.30 wide at
 x 0.57 to 0.87 joins the two spines across the VDD rail (Section 3.3).
 
-The resistance of this path is listed below as hand values, at the kit's
-typical sheet resistance of salicided poly (7.0 ohm a square, 6.02 to 7.98
-over the corners, from the kit's resistor corner library).
+The resistance of the path from the P contact to the far control gate of
+the top half is listed below as hand values, at the kit's typical sheet
+resistance of salicided poly (7.0 ohm a square, 6.02 to 7.98 over the
+corners, from the kit's resistor corner library).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 46 16 18
 
    * - Path
      - Squares
      - Resistance (ohm)
+   * - first control gate column from the contact pad (half-local 2.655)
+       up to the spine, 0.775 long and 0.13 wide
+     - 6.0
+     - 42
    * - rail crossing, 0.44 long between the spines, 0.30 wide
      - 1.5
      - 10
-   * - spine from the crossing to the far control gate (x 4.665), 0.13 wide
+   * - top spine from the crossing to the far control gate (x 4.665),
+       0.13 wide
      - 30.3
      - 212
+   * - total
+     - 37.8
+     - 265
 
-The far control gate of the top half is therefore 31.8 squares from the P
-contact. With the Metal2 strap of the earlier drawing it was 30.3 squares from
-a contact of its own, and with the first drawing's poly bridge about 64
-(case T-1 of the design review). Extraction keeps all eight control gates on
-one P node, so none of this resistance is in the extracted netlist. The
-constraint benches add it (pending row ``plan:bench:p_spine_rc``).
+The far control gate of the bottom half is 37.6 squares from the contact
+(6.0 up the first column and 31.6 along the spine). With the Metal2 strap of
+the earlier drawing each half had a contact of its own, and its far gate was
+the same 37.6 squares away, so the crossing adds 0.2 squares to the top half.
+The first drawing's poly bridge put the far gates about 64 squares away (case
+T-1 of the design review). Extraction keeps all eight control gates on one P
+node, so none of this resistance is in the extracted netlist. The constraint
+benches add it (pending row ``plan:bench:p_spine_rc``).
 
 osc_separator_1 uses the same scheme for its two gate columns. Each half has
 a spine from x 1.035 to its gate column, the bottom half has the P contact
-under the P bar on T4, and a crossing 0.30 wide at x 1.05 to 1.35 joins the
-two spines. The gate of the top half is 1.5 squares of crossing and 9.5
-squares of spine (1.235 long) from the contact, about 77 ohm.
+under the P bar on T4 with a 0.13 wide riser to the spine, and a crossing
+0.30 wide at x 1.05 to 1.35 joins the two spines. The gate of the bottom
+half is 16.6 squares from the contact (6.0 of riser and 10.6 of spine, about
+116 ohm) and the gate of the top half 17.3 squares (6.0 of riser, 1.5 of
+crossing and 9.8 of spine, about 121 ohm).
 
 
 3 Routing
@@ -331,11 +344,13 @@ square.
    * - osc_footless_nand2_1
      - P
      - 0.57 to 0.87
-     - bottom spine to top spine, 1.5 squares, 10 ohm (Section 2.2)
+     - contact to the far control gate of the top half, 37.8 squares,
+       265 ohm, of which the crossing is 1.5 squares (Section 2.2)
    * - osc_separator_1
      - P
      - 1.05 to 1.35
-     - bottom spine to top spine, 1.5 squares, 10 ohm (Section 2.2)
+     - contact to the gate of the top half, 17.3 squares, 121 ohm, of which
+       the crossing is 1.5 squares (Section 2.2)
    * - osc_footed_nand2_1
      - DN
      - 1.53 to 1.83
@@ -348,14 +363,23 @@ square.
        3.0 squares, 21 ohm
 
 Extraction keeps each of these nets as one node, so none of the resistance
-is in the extracted netlists. The footed crossings feed only output inverter
-and keeper gates, so their 18 and 21 ohm against about 3 fF of gate add a
-delay of the order of 0.1 ps (a hand estimate). The ntap strip opens under the crossing, 0.07 (Gat.d) each
+is in the extracted netlists. The footed crossings feed the output inverter
+gates, and their 18 and 21 ohm against about 3 fF of gate add a delay of the
+order of 0.1 ps (a hand estimate). They also feed the keeper drains of the
+top half, each through a poly contact low on the outer output gate, about 15
+squares (110 ohm) from the DN or DP contact below the rail. So DN and DP are diffusion nets in both
+halves, and this is the one place where current of a diffusion net passes
+the rail in poly. The keeper is a 0.3/0.5 PMOS whose on resistance is tens
+of kilohms, so the poly adds well under one percent to the path that holds
+the node. The ntap strip opens under the crossing, 0.07 (Gat.d) each
 side of the poly, and loses the one tap contact at that site, while the
 rail Metal1 runs on unbroken above the poly. The procedure
 ``osc::rail_crossing`` of the template draws a crossing at a site centre,
 between 0.13 and 0.52 wide, so that the neighbouring tap contacts keep their
-0.07 Activ enclosure. No diffusion net crosses a rail.
+0.07 Activ enclosure, and refuses a crossing on the first or last site of
+the cell or on the site next to another crossing, either of which would
+leave an ntap Activ sliver narrower than Act.a. Apart from the keeper feeds
+of the footed cell, no diffusion net crosses a rail.
 
 ``make rail-bands`` runs ``tech/rail_bands.py`` over the GDS of every cell.
 It fails on any shape of Metal2 to Metal5 or of the vias between them that
@@ -534,23 +558,25 @@ five inputs lie in the bottom half, which holds the gates they drive. That
 half therefore has three rows of 0.21 pin bars between the NMOS and the PMOS,
 at half-local y 1.33 to 1.54 (L1), 1.72 to 1.93 and 2.11 to 2.32, in place of
 the tracks T2 to T4, and its dynamic nodes run round them along the side
-walls. A_N has the first row to itself and runs across the cell, B_N and B
+walls. B_N has the first row to itself and runs across the cell, A_N and B
 share the second, and CLK and A share the third. Y and Y_N are bars on T4 of
-the top half. A first drawing gave A_N only the left part of its row, under
-the bars of B_N and CLK, so that it could be reached on two tracks that also
-had to serve those pins, and Metal2 could not reach it from below past the
-FOOT strap. ORFS then took 702 s on six threads for the core (sources of
-commit fa71012), most of it in detailed routing on ten spacing faults at
-footed inputs, against 191 s on eight threads once A_N ran across the cell
-(commit 76c4e40), at 0.6 fF more pin capacitance on A_N.
+the top half. A first drawing gave the first row only a short bar under the
+bars of the two rows above, so that its pin and the pin above it had the same
+two tracks, and Metal2 could not reach it from below past the FOOT strap. ORFS
+then took 702 s on six threads for the core (sources of commit fa71012), most
+of it in detailed routing on ten spacing faults at footed inputs. A second
+drawing ran A_N across the first row, which routed in 191 s on eight threads
+(commit 76c4e40) but added 0.6 fF to A_N, a data input of every chain stage
+(review case GR-1). B_N now has the long bar, since in the chains of the die
+it is held constant.
 
 ======  =======================  ======================  ============================
 Pin     least landing points     most landing points     side-edge distance (um)
 ======  =======================  ======================  ============================
 A       2                        3                       0.560
-A_N     7                        7                       0.560
+A_N     2                        2                       0.560
 B       3                        4                       0.560
-B_N     2                        2                       0.560
+B_N     7                        7                       0.560
 CLK     3                        3                       0.560
 Y       2                        3                       0.570
 Y_N     2                        3                       0.570

@@ -736,8 +736,10 @@ The top half holds both output inverters and both keepers. DN and DP reach it
 as gate nets, each in a poly crossing of the VDD rail from a poly contact just
 below the rail into the spine of its output gates (*oscchain cell template*,
 Section 3.3). A poly contact low on the outer output gate feeds each keeper
-drain. No diffusion net crosses the rail, and the cell has no Metal2 near a
-rail, so it routes with the platform's power grid unchanged.
+drain, so the keeper holds its node through about 110 ohm of poly, small
+beside its own on resistance. FOOT and SN stay in the bottom half, and the
+cell has no Metal2 near a rail, so it routes with the platform's power grid
+unchanged.
 
 Extraction keeps capacitance only, so the poly resistance of CLK (one contact
 for both foot fingers and both precharge gates) and of the crossings (18 and
@@ -891,21 +893,21 @@ delay from the last rail of the tree.
      - 145.0
      - 53.9
      - 218.9
-     - 86.8
+     - 86.7
    * - osc_footed_nand2_1
      - A_N to Y rise
      - ``CLK & !B_N``
-     - 102.1
+     - 101.8
      - 55.3
-     - 151.5
-     - 86.0
+     - 151.0
+     - 85.9
    * - osc_footed_nand2_1
      - B_N to Y rise
      - ``CLK & !A_N``
-     - 101.8
-     - 55.4
-     - 150.9
-     - 86.0
+     - 102.1
+     - 55.3
+     - 151.5
+     - 85.9
    * - osc_footed_nand2_1
      - CLK to Y_N rise
      - ``A & B``
@@ -918,7 +920,7 @@ delay from the last rail of the tree.
      - ``A & B``
      - 142.5
      - 53.8
-     - 214.7
+     - 214.6
      - 86.6
    * - osc_footed_nand2_1
      - A to Y_N rise
@@ -1048,10 +1050,14 @@ um2 (osc_separator_1) and 32.659 um2 (osc_footed_nand2_1).
 
 The three cells were then redrawn so that no net crosses the VDD rail on
 Metal2 (*oscchain cell template*, Section 3.3), at unchanged widths. On the
-sources of commit 76c4e40, ``make test`` on the development machine passed
-573 unit tests, matched all three cells in ``make lvs-klayout``, found no
-cell metal in the supply via bands (``make rail-bands``), and ended sign-off
-with SIGNOFF OPEN: lock, drc, abutment, lvs, pex, lef, original, logic,
+sources of commit 528671e, ``make test`` on the development machine passed
+579 unit tests, matched all three cells in ``make lvs-klayout``, found
+no cell metal in the supply via bands (``make rail-bands``), and ended sign-
+off with SIGNOFF OPEN: lock, drc, abutment, lvs, pex, lef, original, logic,
 rebuilt and routed passed, and liberty, arcs and spec stayed open under the
-same pending rows as before. The delays of Section 4 are from that run's
-Liberty.
+same pending rows as before. The delays of Section 4 are from the Liberty of
+that build. Its input capacitances of osc_footed_nand2_1 at tt are 1.51 fF on
+A, 2.13 fF on A_N, 2.72 fF on B, 2.28 fF on B_N and 5.49 fF on CLK, against
+1.62, 2.13, 2.23, 1.68 and 6.88 fF before the redraw. The data inputs A and
+A_N of the chains are as before. B and B_N, which the chains hold constant,
+carry the longer pin bars, and CLK lost the wire of its Metal2 strap.

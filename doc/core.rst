@@ -61,7 +61,7 @@ One gate a side separator is a choice of this core. The separator raises its
 output through a pass PMOS, which constraint 1 keeps no wider than the control
 PMOS of the gates, so its max_capacitance is set by its rising edge, 29.85 fF
 at tt and 15.71 fF at ss. With one gate, B carries 3.6 fF of pin and B_N
-5.9 fF, plus at most 2.4 fF of wire in the run of Section 8. With two gates B_N would carry 11.7 fF
+5.9 fF, plus at most 2.5 fF of wire in the run of Section 8. With two gates B_N would carry 11.7 fF
 of pins and up to 3.7 fF of wire, within 0.4 fF of the ss limit.
 
 
@@ -118,11 +118,11 @@ below. The flow adds only fill and decap cells.
    * - sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4, sg13g2_decap_8
      - 0
      - 0
-     - 597, 575, 501, 3466
+     - 590, 532, 463, 3501
    * - total
      - 1838
      - 1838
-     - 6977
+     - 6924
 
 A deliberate test bug (``tests/faults/core_drop_load.patch``) drops one load
 gate from a copy of the generator, and the check fails on it.
@@ -172,23 +172,28 @@ is shown below (ORFS's placement picture of the run of Section 8).
 
 The power grid is the platform's: Metal1 rails on every row boundary,
 TopMetal1 and TopMetal2 stripes and a ring, and a via stack from each rail to
-each TopMetal1 stripe above it, built by ``pdn.tcl`` before placement and
-left as it is. The stacks land with pads on Metal2 to Metal5 wherever a
-stripe crosses a rail, so the oscchain cells keep their metal out of those
-bands and cross their middle VDD rail in poly only (*oscchain cell template*,
-Section 3.3). In the run of Section 8 the grid held 468 rail-to-stripe stacks
-(Via1 arrays on supply nets) after floorplan and the same 468 in the final
-database, counted by a one-off OpenROAD script that is not kept.
+each TopMetal1 stripe above it, built by ``pdn.tcl`` before placement and left
+as it is. The stacks land with pads on Metal2 to Metal5 wherever a stripe
+crosses a rail, so the oscchain cells keep their metal out of those bands and
+cross their middle VDD rail in poly only (*oscchain cell template*, Section
+3.3). In the run of Section 8 the grid held 468 rail-to-stripe stacks (Via1
+arrays on supply nets) after floorplan and the same 468 in the final database,
+counted by a one-off OpenROAD script that is not kept. The ports of the core
+lie on its top and bottom edges on Metal2. On the side edges a Metal3 port can
+fall on a rail line beside the ring's supply via stacks, and in the runs of
+commits 76c4e40 and 01091c2 the router cleared such a spacing fault only after
+more than twenty iterations of detailed routing (case GR-2 of the design
+review).
 
 
 4 Routing
 ---------
 
 The router uses Metal2 to Metal5. The run of Section 8 ended with no
-violation in the router's own check, 29,529 um of wire (17,118 um on Metal2,
-12,005 um on Metal3, 387 um on Metal4, 18 um on Metal5) and 9,500 vias. Sign-off's routed
+violation in the router's own check, 29,293 um of wire (17,645 um on Metal2,
+11,314 um on Metal3, 330 um on Metal4, 2 um on Metal5) and 9,503 vias. Sign-off's routed
 check then found every library cell used as now drawn, no violation in the
-kit's KLayout DRC deck, and 21,766 devices matching in LVS.
+kit's KLayout DRC deck, and 21,760 devices matching in LVS.
 
 The router reached every pin of the oscchain cells. The three pins of
 osc_footless_nand2_1 with fewer landing points than the cell template asks
@@ -212,7 +217,7 @@ anywhere else.
 B_N of every footless gate comes from a side separator whose A_N is tied
 low, so it is 0 at all times. OpenSTA holds these 240 pins at 0 from the tie
 cells' functions and times no path through them, yet it still computes a slew
-there and checks it (up to 323.3 ps at ss on a rising edge that never
+there and checks it (up to 328.1 ps at ss on a rising edge that never
 occurs). The check therefore lists the pins that OpenSTA holds constant, sets
 their slews apart and still judges the load of their nets. It fails on a
 constant anywhere else than B_N at 0, and on any footless input that has no
@@ -231,24 +236,24 @@ violates.
      - Least load slack (fF)
    * - tt
      - footless_fo4
-     - 168.4 (A)
-     - 132.7 (A)
-     - 21.86 (B_N net, 8.03 of 29.88)
+     - 165.0 (A)
+     - 130.0 (A)
+     - 21.55 (B_N net, 8.33 of 29.88)
    * - tt
      - footless_fo8
-     - 270.4 (A)
-     - 220.4 (A)
-     - 14.81 (stage 20, 65.19 of 80)
+     - 265.5 (A)
+     - 217.0 (A)
+     - 16.13 (stage 20, 63.87 of 80)
    * - ss
      - footless_fo4
-     - 301.8 (A)
-     - 215.0 (A)
-     - 7.74 (B_N net, 7.97 of 15.71)
+     - 295.6 (A)
+     - 211.0 (A)
+     - 7.44 (B_N net, 8.28 of 15.71)
    * - ss
      - footless_fo8
-     - 418.0 (A)
-     - 360.0 (A)
-     - 7.58 (B_N net, 8.13 of 15.71)
+     - 410.4 (A)
+     - 354.1 (A)
+     - 7.85 (B_N net, 7.86 of 15.71)
 
 The worst rising slews at FO4 fall on A of stage 1, which the data separator
 raises through its pass PMOS, and at FO8 on A of a load gate of stage 20. The
@@ -279,47 +284,47 @@ stage-to-stage nets (y01 to y19 and their complements) of the run of Section
    * - footless
      - 4
      - 38
-     - 5.77
-     - 3.46
-     - 11.04
+     - 5.61
+     - 3.45
+     - 8.95
      - 3
    * - footless
      - 8
      - 38
-     - 11.10
-     - 8.31
-     - 14.94
+     - 10.36
+     - 8.28
+     - 12.79
      - 5
    * - footed
      - 4
      - 38
      - 4.90
-     - 3.04
-     - 8.32
+     - 2.65
+     - 8.19
      - 3
    * - footed
      - 8
      - 38
-     - 9.45
-     - 7.58
-     - 12.52
+     - 9.43
+     - 6.77
+     - 12.56
      - 5
    * - static
      - 4
      - 19
-     - 2.16
-     - 1.01
-     - 6.51
+     - 2.09
+     - 1.03
+     - 6.74
      - 3
    * - static
      - 8
      - 19
-     - 3.71
-     - 3.17
-     - 5.51
+     - 3.63
+     - 2.52
+     - 7.67
      - 5
 
-The domino nets carry 1.6 to 2.2 times the stated figure, because each
+The domino nets carry 1.6 to 2.1 times the stated figure, because each
 domino cell is two rows tall and 3.4 to 5.3 um wide, so its load gates lie
 farther apart than those of the 1.92 um sg13g2_nand2_1.
 
@@ -336,33 +341,33 @@ of the SDC comes on top.
      - Mean (least to greatest)
    * - footless data separator to stage 1, FO4 and FO8
      - 2, 2
-     - 1.32 (1.07 to 1.56), 0.66 (0.45 to 0.87)
+     - 1.16 (0.95 to 1.37), 1.75 (1.59 to 1.92)
    * - stage 20 output, footless FO4 and FO8
      - 2, 2
-     - 5.30 (5.00 to 5.60), 12.22 (11.24 to 13.20)
+     - 6.44 (6.08 to 6.80), 11.50 (11.12 to 11.88)
    * - stage 20 output, footed FO4 and FO8
      - 2, 2
-     - 5.56 (5.44 to 5.68), 11.20 (10.94 to 11.46)
+     - 5.74 (5.24 to 6.24), 10.09 (10.09 to 10.10)
    * - stage 20 output, static FO4 and FO8
      - 1, 1
-     - 3.11, 5.62
+     - 3.19, 4.69
    * - side separator outputs, FO4 and FO8
      - 160, 320
-     - 1.15 (0.47 to 2.17), 1.14 (0.41 to 2.33)
+     - 1.24 (0.55 to 2.47), 1.12 (0.43 to 2.06)
    * - P leaves, FO4 and FO8
      - 80, 160
-     - 1.50 (0.65 to 3.21), 1.57 (0.61 to 3.19)
+     - 1.75 (0.67 to 3.21), 1.60 (0.71 to 3.66)
    * - CLK leaves, FO4 and FO8
      - 10, 20
-     - 9.29 (7.81 to 10.89), 9.00 (7.10 to 10.55)
+     - 8.65 (7.57 to 10.53), 8.69 (7.29 to 10.18)
 
 The figure is compared with a second calculation, the routed length on each
 layer times the unit capacitance of the kit's technology LEF (CPERSQDIST x
 WIDTH + 2 x EDGECAPACITANCE, 0.093 fF/um on Metal2 and 0.092 fF/um on Metal3).
 That figure has no neighbour, so it is compared with each net's ground part,
 and the mean total of each group is compared with the group's mean LEF figure.
-In the run of Section 8 the ground parts of all 954 nets lie at 0.61 to 1.38
-times the LEF figure and the group totals at 1.01 to 1.84 times, inside the
+In the run of Section 8 the ground parts of all 954 nets lie at 0.59 to 1.47
+times the LEF figure and the group totals at 1.09 to 1.77 times, inside the
 window of 0.5 to 2 that catches a factor of 2. Every rail pair of the stage,
 data and output nets carries coupling capacitance. A side separator's pair
 feeds one gate over a few um and may have no neighbour, so those pairs are
@@ -378,7 +383,7 @@ the chain benches, times each chain from its input port to its output port
 with 1 ns at each port. The longest path at tt is the precharge ripple of the
 footless FO8 chain, from p_footless through its separators and the falling
 arcs of its 20 stages, at about 0.38 ns a stage. Its slack in ORFS's final
-report of the run of Section 8 is 9.75 ns.
+report of the run of Section 8 is 9.82 ns.
 
 
 8 Runs
@@ -386,14 +391,9 @@ report of the run of Section 8 is 9.75 ns.
 
 The figures of this document come from one ORFS run of the core by ``make
 core`` on eight threads of the development machine (``CORES`` is the machine's
-thread count by default), on the sources of commit 76c4e40, which took 191 s,
-and from ``make core-checks`` and sign-off's routed check on its result. The
-cells of that run cross their VDD rail in poly only, and the core uses the
-platform's power grid unchanged. The CI run of commit 3d64e7d (the same cell,
-flow and view sources) on a fresh clone, on two cores (``taskset -c 0,1``),
-ran the same flow on two threads in 454 s and printed the same instance
-counts, wire length, via count, slews, loads and wire figures. Its whole
-``.ci/run`` took 26 min 38 s, of which ``make test`` took 1,597 s, with the
-characterisation at 406 s, and sign-off reported 484 s for its routed check.
-That clone had no copy of the shared lock files beside it, so sign-off's lock
-check read N/A there; ``signoff lock`` passed in the development tree.
+thread count by default), on the sources of commit 528671e, which took 172 s,
+and from ``make core-checks`` and sign-off's routed check on its result in
+``make test``. The cells of that run cross their VDD rail in poly only, the
+core uses the platform's power grid unchanged, and its ports lie on the top
+and bottom edges. The earlier runs named in Section 3 and in the design review
+had the same flow with the ports on all four edges.

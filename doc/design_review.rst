@@ -7,7 +7,8 @@ described in *Design review of the first plan*). A second review added five
 cases (R2-1 to R2-5) that were reasoned from the plan, and a review of their
 fixes kept four more (A-1 to A-4). The routed core added B-1 to B-5 and the
 review of its step RC-1 to RC-7, and the repair of the template for the
-platform's power grid G-1 and G-2, and case V-3 of the plan's third review. Each
+platform's power grid G-1 and G-2 with its review GR-1 to GR-6, and case
+V-3 of the plan's third review. Each
 finding is kept
 here with its failing case, its severity, the fix or the reason why none is
 made, and the test or run that covers it. Where that cover is not built yet,
@@ -740,9 +741,10 @@ repair and the plan review's case on the footed cell's foot are listed below.
        on ten spacing faults at footed inputs, against 182 s on six
        threads for the cells before the repair (commit 8319a64).
      - major, because CI runs the flow on two threads
-     - The A_N bar runs across the cell, so the router reaches it on tracks
-       that no other pin needs, at 0.6 fF more pin capacitance. ORFS then
-       took 191 s on eight threads with no violation left (commit 76c4e40).
+     - The pin of the first row runs across the cell, so the router
+       reaches it on tracks that no other pin needs. ORFS then took 191 s on
+       eight threads with no violation left (commit 76c4e40, A_N across).
+       B_N took that row in place of A_N after case GR-1 (Section 11).
      - The core's run in CI and its routed check (*oscchain die core*,
        Section 8).
    * - V-3
@@ -753,8 +755,96 @@ repair and the plan review's case on the footed cell's foot are listed below.
      - major
      - One shared foot of 1.92 um, drawn as two fingers side by side in the
        bottom half with both pull-down networks, so that only gate nets
-       cross the rail. CLK reads 5.49 fF at tt and 5.26 fF at ss in the
+       cross the rail. CLK reads 5.49 fF at tt and 5.27 fF at ss in the
        Liberty, against 6.88 and 6.67 fF with the Metal2 straps, which
        carried about 1.4 fF of wire.
      - LVS against the 13-device schematic (sign-off's lvs and ``make
        lvs-klayout``), and the CLK capacitance of the Liberty.
+
+
+11 Review of the power-grid repair
+----------------------------------
+
+The repair was reviewed by one helper who had no part in it and saw the
+requirements of the step, the plan, and what was built on the sources of
+commit 76c4e40. The reviewer read the routed core's database and logs, ran
+the kit's KLayout DRC, Magic and OpenROAD on its own cases and read the
+Liberty, and ran no ngspice deck and no flow. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - GR-1
+     - With A_N run across the footed cell (G-2), its pin capacitance rose
+       from 2.125 to 2.721 fF at tt, 1.79 times that of A. Each chain stage
+       output Y_N drives N A_N pins, and an interpolation of the tt Liberty
+       put a pair of footed stages 2.5 % slower at FO4 and 3.8 % at FO8,
+       which slows the reference for reasons of routing and flatters the
+       footless gate.
+     - major
+     - B_N takes the long bar of the first row and A_N the short bar of
+       the second, beside B. In the chains B_N is held constant, so its
+       extra capacitance loads only a tie cell.
+     - The footed pin capacitances of the Liberty (*oscchain cell
+       datasheet*, Section 5), and the chain benches (step 6).
+   * - GR-2
+     - The output port footless_fo4_y_n was placed on Metal3 on a VDD rail
+       line, 0.44 um from the ring stack's Metal3 pad. One spacing fault to
+       VDD lasted from detailed-route iteration 3 to 26 and cleared at 27,
+       26 s of the route on eight threads. A run that never cleared it
+       would end with a routing DRC fault.
+     - minor
+     - The ports go on the top and bottom edges of the core
+       (``PLACE_PINS_ARGS`` in ``die/config.mk``). The run of commit 01091c2,
+       with ports on all edges, again cleared two such faults only in its
+       last route iterations, and the run of commit 528671e with the ports
+       moved cleared its last fault at the third iteration.
+     - The router's own check and the routed check's DRC in every run.
+   * - GR-3
+     - The documents said that no diffusion net crosses a rail, yet DN and
+       DP of the footed cell feed the keeper drains in the top half through
+       a poly contact, about 15 squares (110 ohm) from the crossing's
+       contact.
+     - minor
+     - The cell template and the datasheet state the exception and its
+       resistance. It is harmless, since the keeper's on resistance is tens
+       of kilohms.
+     - Sign-off's lvs and ``make lvs-klayout`` (the keepers sit on DN and
+       DP).
+   * - GR-4
+     - The hand resistance of P left out the first control gate column
+       from the contact up to the spine, 6 squares (42 ohm), and the pending
+       row gave no figure for the separator.
+     - minor
+     - The cell template gives 37.8 squares (265 ohm) to the far control
+       gate of the footless cell and 17.3 squares (121 ohm) to the top gate
+       of the separator, and the pending row names both.
+     - ``plan:bench:p_spine_rc`` (step 7).
+   * - GR-5
+     - ``osc::rail_crossing`` accepted crossings on adjacent sites and on
+       the first or last site. A case with crossings at x 0.72 and 1.20
+       left an ntap Activ sliver of 0.04 um that the kit's deck flagged
+       (Act.a, Act.d, pSD.g).
+     - minor, because no cell drew such a crossing
+     - The procedure refuses a crossing on the first or last site and on
+       the site next to another crossing.
+     - ``tests/test_build.tcl``, cases ``rail_crossing_first_site``,
+       ``rail_crossing_last_site``, ``rail_crossing_neighbours`` in both
+       orders, and ``rail_crossing_two_apart``.
+   * - GR-6
+     - No kept check shows that the grid is still the platform's. A removed
+       stack leaves no DRC fault, and LVS takes the VSS pieces as joined
+       by the level above. The band reaches of ``tech/rail_bands.py`` are
+       constants read once from the stacks of the core.
+     - minor
+     - None in this step. The flow has no hook that touches the grid, and
+       the stack count of the run (468 after floorplan and in the final
+       database) is written in *oscchain die core*, Section 3.
+     - Not covered by a kept check. It is listed as a weakness of the
+       step.
