@@ -362,24 +362,26 @@ square.
      - contact below the rail to the far output gate of the top half,
        3.0 squares, 21 ohm
 
-Extraction keeps each of these nets as one node, so none of the resistance
-is in the extracted netlists. The footed crossings feed the output inverter
+Extraction keeps each of these nets as one node, so none of the resistance is
+in the extracted netlists. The footed crossings feed the output inverter
 gates, and their 18 and 21 ohm against about 3 fF of gate add a delay of the
-order of 0.1 ps (a hand estimate). They also feed the keeper drains of the
-top half, each through a poly contact low on the outer output gate, about 15
-squares (110 ohm) from the DN or DP contact below the rail. So DN and DP are diffusion nets in both
-halves, and this is the one place where current of a diffusion net passes
-the rail in poly. The keeper is a 0.3/0.5 PMOS whose on resistance is tens
-of kilohms, so the poly adds well under one percent to the path that holds
-the node. The ntap strip opens under the crossing, 0.07 (Gat.d) each
-side of the poly, and loses the one tap contact at that site, while the
-rail Metal1 runs on unbroken above the poly. The procedure
-``osc::rail_crossing`` of the template draws a crossing at a site centre,
-between 0.13 and 0.52 wide, so that the neighbouring tap contacts keep their
-0.07 Activ enclosure, and refuses a crossing on the first or last site of
-the cell or on the site next to another crossing, either of which would
-leave an ntap Activ sliver narrower than Act.a. Apart from the keeper feeds
-of the footed cell, no diffusion net crosses a rail.
+order of 0.1 ps (a hand estimate). They also feed the keeper drains of the top
+half, each through a poly contact low on the outer output gate, about 15
+squares (110 ohm) from the DN or DP contact below the rail. So DN and DP are
+diffusion nets in both halves, and this is the one place where current of a
+diffusion net passes the rail in poly. The keeper is a 0.3/0.5 PMOS whose on
+resistance is tens of kilohms (a hand estimate), so the poly adds well under
+one percent to the path that holds the node.
+
+The ntap strip opens under the crossing, 0.07 (Gat.d) each side of the poly,
+and loses the one tap contact at that site, while the rail Metal1 runs on
+unbroken above the poly. The procedure ``osc::rail_crossing`` of the template
+draws a crossing at a site centre, between 0.13 and 0.52 wide, so that the
+neighbouring tap contacts keep their 0.07 Activ enclosure, and refuses a
+crossing on the first or last site of the cell or on the site next to another
+crossing, either of which would leave an ntap Activ sliver narrower than
+Act.a. Apart from the keeper feeds of the footed cell, no diffusion net
+crosses a rail.
 
 ``make rail-bands`` runs ``tech/rail_bands.py`` over the GDS of every cell.
 It fails on any shape of Metal2 to Metal5 or of the vias between them that

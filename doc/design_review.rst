@@ -6,15 +6,14 @@ worked concrete cases with the kit's models and kept ten faults (DR-1 to DR-10,
 described in *Design review of the first plan*). A second review added five
 cases (R2-1 to R2-5) that were reasoned from the plan, and a review of their
 fixes kept four more (A-1 to A-4). The routed core added B-1 to B-5 and the
-review of its step RC-1 to RC-7, and the repair of the template for the
-platform's power grid G-1 and G-2 with its review GR-1 to GR-6, and case
-V-3 of the plan's third review. Each
-finding is kept
-here with its failing case, its severity, the fix or the reason why none is
-made, and the test or run that covers it. Where that cover is not built yet,
-the entry names the step of the order of work (*oscchain architecture*,
-Section 12) that adds it and the pending row that keeps it open. Section
-numbers in the table refer to the *oscchain architecture*.
+review of its step RC-1 to RC-7. The repair of the template for the platform's
+power grid added G-1 and G-2, the review of that step GR-1 to GR-6, and case
+V-3 of the plan's third review. Each finding is kept here with its failing
+case, its severity, the fix or the reason why none is made, and the test or run
+that covers it. Where that cover is not built yet, the entry names the step of
+the order of work (*oscchain architecture*, Section 12) that adds it and the
+pending row that keeps it open. Section numbers in the table refer to the
+*oscchain architecture*.
 
 
 1 Findings
@@ -307,8 +306,9 @@ the built cell. Three cases survived; they are listed below.
        0.5 ps, from the spine within each half, which extraction still
        leaves out. The strap was later replaced by a short poly crossing
        beside the one P contact (G-1 in Section 10), which puts the far
-       control gate of the top half 31.8 squares from the contact against
-       30.3 with the strap and about 64 with the first bridge.
+       control gate of the top half 37.8 squares from the contact against
+       37.6 with the strap, counting the control gate column up to the
+       spine (GR-4), and about 64 with the first bridge.
      - The layout of osc_footless_nand2_1, with sign-off's drc, lvs and
        abutment. The remaining spine delay stays open as
        ``plan:bench:p_spine_rc`` until the constraint benches (step 7)
