@@ -202,7 +202,8 @@ proc osc::via1x {x y} {
 # from half-local y low in the bottom half to its mirror in the top half.
 # The ntap strip opens under it and loses the one tap contact at x; the rail
 # Metal1 stays whole over the poly.
-proc osc::rail_crossing {x width low} {
+proc osc::rail_crossing {x poly_width low} {
+    variable width
     variable crossings
     variable row_height
     variable cell_height
@@ -217,10 +218,10 @@ proc osc::rail_crossing {x width low} {
         error "rail crossing at $x is not on a site centre"
     }
     # the neighbouring contacts keep their 0.07 Activ enclosure
-    set gap [expr {$width / 2.0 + 0.07}]
+    set gap [expr {$poly_width / 2.0 + 0.07}]
     set room [expr {$tap_pitch - $contact / 2.0 - 0.07}]
-    if {$width < 0.13 || $gap > $room + 1e-9} {
-        error "rail crossing width $width is outside 0.13 to [format %.2f [expr {2 * ($room - 0.07)}]]"
+    if {$poly_width < 0.13 || $gap > $room + 1e-9} {
+        error "rail crossing width $poly_width is outside 0.13 to [format %.2f [expr {2 * ($room - 0.07)}]]"
     }
     if {$low >= $row_height - $rail_width / 2.0} {
         error "rail crossing must start below the rail, not at $low"
@@ -228,7 +229,7 @@ proc osc::rail_crossing {x width low} {
 
     # an opening at the cell edge or on the next site to another leaves an
     # Activ sliver narrower than Act.a
-    if {$x < $site_width || $x > $osc::width - $site_width} {
+    if {$x < $site_width || $x > $width - $site_width} {
         error "rail crossing at $x is on the first or last site of the cell"
     }
     foreach other $crossings {
@@ -254,8 +255,8 @@ proc osc::rail_crossing {x width low} {
     magic::box [um [expr {$x - $gap}]] [um $strip_low] [um [expr {$x + $gap}]] [um $strip_high]
     magic::erase nsubdiff
 
-    paint_global poly [expr {$x - $width / 2.0}] $low \
-        [expr {$x + $width / 2.0}] [expr {$cell_height - $low}]
+    paint_global poly [expr {$x - $poly_width / 2.0}] $low \
+        [expr {$x + $poly_width / 2.0}] [expr {$cell_height - $low}]
 }
 
 # metal1 wire of width w along one axis, given as a centre line
