@@ -27,8 +27,8 @@ export PLACE_DENSITY     = 0.60
 export GPL_TIMING_DRIVEN = 0
 
 # Metal3 ports on the left and right edges can fall on a rail line beside the
-# ring's supply via stacks, which the router then clears only late or not at
-# all, so the ports go on the top and bottom edges
+# ring's supply via stacks, where the router cleared the spacing fault only
+# after twenty iterations, so the ports go on the top and bottom edges
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # every generator instance and net keeps its cell and its wiring

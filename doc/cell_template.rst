@@ -292,14 +292,15 @@ contacts, and the LEF lists it as OBS.
 3.3 Supply via bands
 ~~~~~~~~~~~~~~~~~~~~
 
-The platform's power grid (``pdn.tcl`` of the ORFS ihp-sg13g2 platform) puts
-a via stack from each Metal1 rail up to each TopMetal1 stripe that crosses
-it, with landing pads on Metal2 to Metal5. The stacks are placed before any
-cell and the stripes run at a pitch of 75.6, so a stack can land at any x of
-any rail of a cell. The pads of a stack, read from the grid of the routed
-core, reach the heights below from the centre line of its rail. No cell
-metal of these layers may lie within the pad height plus the layer's
-spacing of the centre line of any of the three rails.
+The platform's power grid (``pdn.tcl`` of the ORFS ihp-sg13g2 platform) puts a
+via stack from each Metal1 rail up to each TopMetal1 stripe that crosses it,
+with landing pads on Metal2 to Metal5. The stacks are placed before any cell
+and the stripes run at a pitch of 75.6, so a stack can land at any x of any
+rail of a cell. The pads of a stack, read from the via definitions of the
+routed core of the run of *oscchain die core*, Section 8, reach the heights
+below from the centre line of its rail. No cell metal of these layers may lie
+within the pad height plus the layer's spacing of the centre line of any of
+the three rails.
 
 .. list-table::
    :header-rows: 1

@@ -187,17 +187,6 @@ proc osc::via1 {x y} {
     paint via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
-# via1 centred on x y, with metal1 and metal2 end caps along x
-proc osc::via1x {x y} {
-    variable via
-    set half_via [expr {$via / 2.0}]
-    paint metal1 [expr {$x - $half_via - 0.05}] [expr {$y - $half_via - 0.01}] \
-        [expr {$x + $half_via + 0.05}] [expr {$y + $half_via + 0.01}]
-    paint metal2 [expr {$x - $half_via - 0.05}] [expr {$y - 0.10}] \
-        [expr {$x + $half_via + 0.05}] [expr {$y + 0.10}]
-    paint via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
-}
-
 # Poly crossing of the VDD rail, centred on the site centre x and running
 # from half-local y low in the bottom half to its mirror in the top half.
 # The ntap strip opens under it and loses the one tap contact at x; the rail
