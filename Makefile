@@ -2,7 +2,7 @@
 # Makefile    oscchain cell library views, checks and sign-off
 # ============================================================================
 
-CELLS      := osc_footless_nand2_1 osc_separator_1 osc_footed_nand2_1
+CELLS      := osc_footless_nand2_1 osc_separator_1 osc_footed_nand2_1 osc_footless_aoi21_1
 BUILD      := build
 KIT         = $(PDK_ROOT)/ihp-sg13g2
 MAGICRC     = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -100,7 +100,8 @@ $(BUILD)/extracted/.done: $(GDS) $(SPICE)
 
 # one characteriser run writes the Liberty of every corner
 $(LIB) &: $(BUILD)/extracted/.done $(CHAR) $(LEF)
-	tclsh char/char.tcl -jobs $(JOBS) -lef $(BUILD)/views/lef -out $(BUILD)/views/lib
+	tclsh char/char.tcl -jobs $(JOBS) -netlists $(BUILD)/extracted -schematics $(BUILD)/spice \
+	    -work $(BUILD)/char -lef $(BUILD)/views/lef -out $(BUILD)/views/lib
 
 $(BUILD)/views/verilog/%.v: cells/$$*/$$*.v tech/verilog_view.tcl char/libread.tcl char/liberty.tcl \
         $(BUILD)/views/lib/oscchain_tt.lib

@@ -22,17 +22,19 @@ proc fail {message} {
 # ----------------------------------------------------------------------------
 
 set options [dict create \
-    -jobs     2 \
-    -netlists [file join $root build extracted] \
-    -lef      [file join $root views lef] \
-    -work     [file join $root build char] \
-    -out      [file join $root build views lib] \
-    -corners  {tt ss} \
-    -cells    [osc::cells::names] \
-    -limit    "" \
-    -slews    {20e-12 60e-12 150e-12 300e-12 600e-12} \
-    -loads    {1e-15 4e-15 10e-15 30e-15 80e-15} \
-    -target   6e-12]
+    -jobs       2 \
+    -netlists   [file join $root build extracted] \
+    -schematics [file join $root build spice] \
+    -c2         [file join $here c2_slew.tcl] \
+    -lef        [file join $root views lef] \
+    -work       [file join $root build char] \
+    -out        [file join $root build views lib] \
+    -corners    {tt ss} \
+    -cells      [osc::cells::names] \
+    -limit      "" \
+    -slews      {20e-12 60e-12 150e-12 300e-12 600e-12} \
+    -loads      {1e-15 4e-15 10e-15 30e-15 80e-15} \
+    -target     6e-12]
 if {[llength $argv] % 2 != 0} {
     fail "option without a value: [lindex $argv end]"
 }
@@ -49,19 +51,6 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
 foreach name [dict get $options -corners] {
     if {[catch {osc::corners::get $name} message]} {
         fail $message
-    }
-}
-foreach cell [dict get $options -cells] {
-    if {$cell ni [osc::cells::names]} {
-        fail "no cell named $cell in the characteriser"
-    }
-    set netlist [file join [dict get $options -netlists] $cell.spice]
-    if {![file isfile $netlist]} {
-        fail "no extracted netlist $netlist (signoff extract writes it)"
-    }
-    set lef [file join [dict get $options -lef] $cell.lef]
-    if {![file isfile $lef]} {
-        fail "no LEF view $lef, which gives the cell's area"
     }
 }
 # the table range of the specification
@@ -89,6 +78,37 @@ foreach option {-slews -loads} {
 set limit [dict get $options -limit]
 if {$limit ne "" && (![string is double -strict $limit] || $limit <= 0)} {
     fail "-limit must be a slew in seconds above zero, not $limit"
+}
+
+# files of each cell
+foreach cell [dict get $options -cells] {
+    if {$cell ni [osc::cells::names]} {
+        fail "no cell named $cell in the characteriser"
+    }
+    set netlist [file join [dict get $options -netlists] $cell.spice]
+    if {![file isfile $netlist]} {
+        fail "no extracted netlist $netlist (signoff extract writes it)"
+    }
+    set lef [file join [dict get $options -lef] $cell.lef]
+    if {![file isfile $lef]} {
+        fail "no LEF view $lef, which gives the cell's area"
+    }
+}
+
+# the c2 sweep of each footless cell reads both of its netlists
+if {$limit eq ""} {
+    foreach cell [dict get $options -cells] {
+        if {[llength [osc::cells::get $cell rails]] == 0} {
+            continue
+        }
+        if {![file isfile [dict get $options -c2]]} {
+            fail "no c2 bench [dict get $options -c2]"
+        }
+        set schematic [file join [dict get $options -schematics] $cell.spice]
+        if {![file isfile $schematic]} {
+            fail "no schematic netlist $schematic, which the c2 sweep of $cell reads"
+        }
+    }
 }
 if {![info exists env(PDK_ROOT)]
         || ![file isfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]} {
@@ -217,6 +237,11 @@ proc netlist_of {cell} {
     return [file normalize [file join [dict get $options -netlists] $cell.spice]]
 }
 
+proc schematic_of {cell} {
+    global options
+    return [file normalize [file join [dict get $options -schematics] $cell.spice]]
+}
+
 # Slew index of a cell: footless rails end at the limit, which is at most
 # the end of the table.
 proc slews_of {cell} {
@@ -315,40 +340,34 @@ proc finish_leakage {cell corner_name log} {
     dict set results $corner_name leakage $cell [osc::deck::read_leakage $log $states]
 }
 
-proc start_sweep {corner_name} {
-    global here root
-    set folder [file join [dict get $::options -work] $corner_name c2_slew]
+proc start_sweep {cell corner_name} {
+    global options
+    set folder [file join [dict get $options -work] $corner_name $cell c2_slew]
     file delete -force $folder
     file mkdir $folder
-    set command [list [info nameofexecutable] [file join $here c2_slew.tcl] sweep \
-        --netlist [netlist_of osc_footless_nand2_1] --corner $corner_name --dir $folder]
+    set command [list [info nameofexecutable] [dict get $options -c2] sweep \
+        --cell $cell --netlist [netlist_of $cell] --schematic [schematic_of $cell] \
+        --corner $corner_name --dir $folder]
     return [list $command $folder]
 }
 
-proc finish_sweep {corner_name log} {
+proc finish_sweep {cell corner_name log} {
     global results
     if {![regexp -line {^limit_slew_ps = ([0-9.eE+-]+)$} $log -> value]
             || ![string is double -strict $value] || $value <= 0} {
-        error "the constraint-2 sweep printed no limit_slew_ps"
+        error "the constraint-2 sweep of $cell printed no limit_slew_ps"
     }
-    dict set results $corner_name limit [expr {$value * 1e-12}]
+    dict set results limits $corner_name $cell [expr {$value * 1e-12}]
 }
 
-# The footless limit is the least of the corners' sweeps, so it holds at the
-# slower corner and at every other.
+# Every footless rail shares one limit, the least over the footless cells
+# and the corners, so it holds for each cell at the slower corner.
 proc set_limit {} {
-    global results limit options
-    set least ""
-    set corner ""
-    foreach name [dict get $options -corners] {
-        set value [dict get $results $name limit]
-        if {$least eq "" || $value < $least} {
-            set least $value
-            set corner $name
-        }
-    }
+    global results limit options footless
+    lassign [osc::liberty::least_limit [dict get $results limits] \
+        [dict get $options -corners] $footless] least corner cell
     set limit [expr {floor($least * 1e12) * 1e-12}]
-    dict set results limit_corner $corner
+    dict set results limit_set_by [list $cell $corner]
 }
 
 # ----------------------------------------------------------------------------
@@ -482,9 +501,13 @@ proc set_max_capacitance {cells_name corner_name} {
     upvar $cells_name cells
     global limit results
     if {$limit eq ""} {
-        error "the footless limit is not known: characterise the footless cell or give -limit"
+        error "the footless limit is not known: characterise a footless cell or give -limit"
     }
-    set drivers {osc_footless_nand2_1 {Y Y_N} osc_separator_1 {X X_N}}
+    set drivers {
+        osc_footless_nand2_1  {Y Y_N}
+        osc_footless_aoi21_1  {Y Y_N}
+        osc_separator_1       {X X_N}
+    }
     dict for {cell pins} $drivers {
         if {![dict exists $cells $cell]} {
             continue
@@ -509,13 +532,15 @@ set started [clock milliseconds]
 set cells [dict get $options -cells]
 set footless [lmap cell $cells {expr {[llength [osc::cells::get $cell rails]] ? $cell : [continue]}}]
 
+set sweeps {}
 if {[llength $footless] > 0 && $limit eq ""} {
     foreach corner_name [dict get $options -corners] {
-        add_job sweep_$corner_name {} [list start_sweep $corner_name] [list finish_sweep $corner_name]
+        foreach cell $footless {
+            add_job $corner_name/$cell/c2_sweep {} \
+                [list start_sweep $cell $corner_name] [list finish_sweep $cell $corner_name]
+            lappend sweeps $corner_name/$cell/c2_sweep
+        }
     }
-    set sweeps [lmap corner_name [dict get $options -corners] {string cat sweep_ $corner_name}]
-} else {
-    set sweeps {}
 }
 foreach corner_name [dict get $options -corners] {
     foreach cell $cells {
@@ -558,13 +583,19 @@ foreach corner_name [dict get $options -corners] {
 }
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 if {[llength $footless] > 0} {
-    foreach corner_name [dict get $options -corners] {
-        if {[dict exists $results $corner_name limit]} {
-            puts [format "char: footless limit at %s: %.1f ps" $corner_name \
-                [expr {[dict get $results $corner_name limit] * 1e12}]]
+    if {[dict exists $results limits]} {
+        dict for {corner_name found} [dict get $results limits] {
+            dict for {cell value} $found {
+                puts [format "char: footless limit of %s at %s: %.1f ps" $cell $corner_name \
+                    [expr {$value * 1e12}]]
+            }
         }
+        lassign [dict get $results limit_set_by] cell corner_name
+        puts [format "char: max_transition of footless rails: %.0f ps (%s at %s)" \
+            [expr {$limit * 1e12}] $cell $corner_name]
+    } else {
+        puts [format "char: max_transition of footless rails: %.0f ps (-limit)" [expr {$limit * 1e12}]]
     }
-    puts [format "char: max_transition of footless rails: %.0f ps" [expr {$limit * 1e12}]]
     foreach corner_name [dict get $options -corners] {
         if {![dict exists $results $corner_name max_capacitance]} {
             continue

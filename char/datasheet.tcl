@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# datasheet.tcl    arc delays at one point, beside the kit NAND2
+# datasheet.tcl    arc delays at one point, beside kit cells
 # ============================================================================
 #
 # tclsh char/datasheet.tcl LIBERTY KIT_LIBERTY ?SLEW_NS LOAD_PF?
 # Prints an RST list-table of every arc of the library's cells and of
-# sg13g2_nand2_1 from the kit's Liberty, read at one slew and load.
+# sg13g2_nand2_1 and sg13g2_a21oi_1 from the kit's Liberty, read at one slew
+# and load.
 
 package require Tcl 8.6
 
@@ -66,7 +67,7 @@ if {[catch {
     set cells [lmap cell [osc::libread::children $library cell] {dict get $cell name}]
     set rows [rows_of $library $cells]
     set kit_library [osc::libread::load $kit]
-    lappend rows {*}[rows_of $kit_library sg13g2_nand2_1]
+    lappend rows {*}[rows_of $kit_library {sg13g2_nand2_1 sg13g2_a21oi_1}]
 } message]} {
     fail $message
 }

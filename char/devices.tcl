@@ -1,5 +1,5 @@
 # ============================================================================
-# devices.tcl    find a device of an extracted cell by its nets
+# devices.tcl    find a netlist device by its nets
 # ============================================================================
 
 package require Tcl 8.6
@@ -157,24 +157,47 @@ proc osc::devices::read {path cell} {
     return $devices
 }
 
+# subcircuit ports in order
+proc osc::devices::ports {path cell} {
+    if {![file isfile $path]} {
+        error "netlist not found: $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    foreach entry [logical_lines $text] {
+        set tokens [regexp -all -inline {\S+} [lindex $entry 1]]
+        if {[string tolower [lindex $tokens 0]] eq ".subckt" &&
+            [string equal -nocase [lindex $tokens 1] $cell]} {
+            return [lmap port [lrange $tokens 2 end] {
+                if {[string first = $port] >= 0} break
+                set port
+            }]
+        }
+    }
+    error "subcircuit $cell not found in $path"
+}
+
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
 
-proc osc::devices::describe {model gate channel w l} {
-    return [format "%s with gate %s, channel %s, W %.3f um, L %.3f um" \
-                $model $gate [join $channel -] [expr {$w * 1e6}] [expr {$l * 1e6}]]
+proc osc::devices::describe {model gate channel {w ""} {l ""}} {
+    set text [format "%s with gate %s, channel %s" $model $gate [join $channel -]]
+    if {$w ne ""} {
+        append text [format ", W %.3f um, L %.3f um" [expr {$w * 1e6}] [expr {$l * 1e6}]]
+    }
+    return $text
 }
 
-# The one device with this model, gate net, unordered channel pair, W and
-# L; no match and more than one match are both errors.
-proc osc::devices::find {devices model gate channel w l} {
+# devices on these nets and sizes
+proc osc::devices::matches {devices model gate channel {w ""} {l ""}} {
     variable tolerance
     if {[llength $channel] != 2} {
         error "a channel is two nets, not '$channel'"
     }
     lassign [lmap net $channel {string tolower $net}] first second
-    set matches {}
+    set result {}
     foreach device $devices {
         set drain  [string tolower [dict get $device drain]]
         set source [string tolower [dict get $device source]]
@@ -182,17 +205,24 @@ proc osc::devices::find {devices model gate channel w l} {
         if {![string equal -nocase [dict get $device gate] $gate]} continue
         if {!(($drain eq $first && $source eq $second) ||
               ($drain eq $second && $source eq $first))} continue
-        if {abs([dict get $device w] - $w) > $tolerance * 1.001} continue
-        if {abs([dict get $device l] - $l) > $tolerance * 1.001} continue
-        lappend matches $device
+        if {$w ne "" && abs([dict get $device w] - $w) > $tolerance * 1.001} continue
+        if {$l ne "" && abs([dict get $device l] - $l) > $tolerance * 1.001} continue
+        lappend result $device
     }
+    return $result
+}
+
+# The one matching device; no match and more than one match are both
+# errors.
+proc osc::devices::find {devices model gate channel {w ""} {l ""}} {
+    set found  [matches $devices $model $gate $channel $w $l]
     set wanted [describe $model $gate $channel $w $l]
-    if {[llength $matches] == 0} {
+    if {[llength $found] == 0} {
         error "no device matches: $wanted"
     }
-    if {[llength $matches] > 1} {
-        set names [lmap device $matches {dict get $device name}]
-        error "[llength $matches] devices match ([join $names {, }]), one expected: $wanted"
+    if {[llength $found] > 1} {
+        set names [lmap device $found {dict get $device name}]
+        error "[llength $found] devices match ([join $names {, }]), one expected: $wanted"
     }
-    return [lindex $matches 0]
+    return [lindex $found 0]
 }

@@ -92,7 +92,9 @@ proc osc::events::column {table name} {
 
 # Device dict keys: name, type (nmos or pmos), gate, supply and node (the
 # columns of the gate, of the channel terminal on the supply side of its
-# network and of the other one), vgs and vth (the device's own reading).
+# network and of the other one), vgs and vth (the device's own reading),
+# and for a device on an inner node, clamp (the column of its network's
+# rail).
 
 proc osc::events::check_vth {table device values} {
     foreach value $values {
@@ -102,23 +104,39 @@ proc osc::events::check_vth {table device values} {
     }
 }
 
+# Supply-side terminal of an inner-node device, clamped at its network's
+# rail: an inner node that coupling pushes past the rail would otherwise
+# move the device's event with it.
+proc osc::events::clamped {table device supply} {
+    if {![dict exists $device clamp]} {
+        return $supply
+    }
+    set rail [column $table [dict get $device clamp]]
+    if {[dict get $device type] eq "nmos"} {
+        return [lmap value $supply limit $rail {expr {max($value, $limit)}}]
+    }
+    return [lmap value $supply limit $rail {expr {min($value, $limit)}}]
+}
+
 # Overdrive against the supply-side terminal. While the device is reversed
 # the last vth read in forward orientation stands in for the reading, since
-# PSP then reports vth from the node-side terminal.
+# PSP then reports vth from the node-side terminal. The orientation is that
+# of the terminals themselves, before any clamp.
 proc osc::events::overdrive {table device} {
-    set gate   [column $table [dict get $device gate]]
-    set supply [column $table [dict get $device supply]]
-    set node   [column $table [dict get $device node]]
-    set vth    [column $table [dict get $device vth]]
-    check_vth $table $device $vth
     set type   [dict get $device type]
     if {$type ni {nmos pmos}} {
         error "[dict get $device name]: type '$type' is neither nmos nor pmos"
     }
+    set gate   [column $table [dict get $device gate]]
+    set supply [column $table [dict get $device supply]]
+    set node   [column $table [dict get $device node]]
+    set vth    [column $table [dict get $device vth]]
+    set rail   [clamped $table $device $supply]
+    check_vth $table $device $vth
 
     set held   ""
     set result {}
-    foreach vg $gate vs $supply vn $node vt $vth {
+    foreach vg $gate vs $supply vr $rail vn $node vt $vth {
         set forward [expr {$type eq "nmos" ? $vn >= $vs : $vn <= $vs}]
         if {$forward} {
             set held $vt
@@ -126,9 +144,9 @@ proc osc::events::overdrive {table device} {
             error "[dict get $device name] is reversed from the first row of [dict get $table path], so no forward vth can be held"
         }
         if {$type eq "nmos"} {
-            lappend result [expr {$vg - $vs - $held}]
+            lappend result [expr {$vg - $vr - $held}]
         } else {
-            lappend result [expr {$vs - $vg - $held}]
+            lappend result [expr {$vr - $vg - $held}]
         }
     }
     return $result
@@ -259,6 +277,97 @@ proc osc::events::intersection {lists} {
 }
 
 # ----------------------------------------------------------------------------
+# Networks
+# ----------------------------------------------------------------------------
+
+proc osc::events::device_intervals {table devices from method} {
+    set times [column $table time]
+    return [lmap device $devices {
+        intervals $times [series $table $device $method] $from
+    }]
+}
+
+# A pull-down structure is {parallel ITEM ...} or {series ITEM ...}, where
+# each item is a device dict or a structure of its own. The flat form of a
+# network, with kind parallel or series and a list of devices, is one level
+# of it.
+proc osc::events::structure {network} {
+    if {[dict exists $network kind]} {
+        return [list [dict get $network kind] {*}[dict get $network pull_down]]
+    }
+    return [dict get $network pull_down]
+}
+
+proc osc::events::branch {item} {
+    return [expr {[lindex $item 0] in {parallel series}}]
+}
+
+# devices of a structure
+proc osc::events::leaves {structure} {
+    set kind [lindex $structure 0]
+    if {$kind ni {parallel series}} {
+        error "network kind '$kind' is neither parallel nor series"
+    }
+    if {[llength $structure] < 2} {
+        error "a $kind group holds no device"
+    }
+    set result {}
+    foreach item [lrange $structure 1 end] {
+        if {[branch $item]} {
+            lappend result {*}[leaves $item]
+        } elseif {[llength $item] % 2 != 0 || ![dict exists $item name]} {
+            error "garbled network item: $item"
+        } else {
+            lappend result $item
+        }
+    }
+    return $result
+}
+
+# Conducting paths of a structure from the intervals of its devices by
+# name: a parallel group conducts while any item does, a series group
+# while every item does.
+proc osc::events::paths {structure intervals} {
+    set lists [lmap item [lrange $structure 1 end] {
+        if {[branch $item]} {
+            paths $item $intervals
+        } else {
+            dict get $intervals [dict get $item name]
+        }
+    }]
+    if {[lindex $structure 0] eq "parallel"} {
+        return [union $lists]
+    }
+    return [intersection $lists]
+}
+
+# devices ending or starting an event
+proc osc::events::deciders {intervals index time} {
+    set result {}
+    dict for {name list} $intervals {
+        foreach interval $list {
+            if {[lindex $interval $index] == $time} {
+                lappend result $name
+                break
+            }
+        }
+    }
+    return $result
+}
+
+proc osc::events::named_intervals {table devices from method} {
+    set result [dict create]
+    foreach device $devices list [device_intervals $table $devices $from $method] {
+        set name [dict get $device name]
+        if {[dict exists $result $name]} {
+            error "device $name appears twice in one network"
+        }
+        dict set result $name $list
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
 # Events
 # ----------------------------------------------------------------------------
 
@@ -273,23 +382,13 @@ proc osc::events::rise {table signal level} {
     return [lindex $ups end 0]
 }
 
-proc osc::events::device_intervals {table devices from method} {
-    set times [column $table time]
-    return [lmap device $devices {
-        intervals $times [series $table $device $method] $from
-    }]
-}
-
-# The pull-down stops when its last conducting path ends: the last NMOS of
-# a parallel network or the first NMOS of a series network turns off.
-proc osc::events::pull_down_stop {table network from method} {
-    set node  [dict get $network node]
-    set lists [device_intervals $table [dict get $network pull_down] $from $method]
-    switch -- [dict get $network kind] {
-        parallel { set paths [union $lists] }
-        series   { set paths [intersection $lists] }
-        default  { error "network kind '[dict get $network kind]' is neither parallel nor series" }
-    }
+# The pull-down stops when its last conducting path ends, as {time devices}
+# with the devices whose turn-off ended it.
+proc osc::events::pull_down_events {table network from method} {
+    set node      [dict get $network node]
+    set structure [structure $network]
+    set intervals [named_intervals $table [leaves $structure] $from $method]
+    set paths     [paths $structure $intervals]
     if {[llength $paths] == 0} {
         error "the pull-down of $node never conducts after P rises in [dict get $table path] (no event)"
     }
@@ -297,14 +396,20 @@ proc osc::events::pull_down_stop {table network from method} {
     if {$stop >= [lindex [column $table time] end]} {
         error "the pull-down of $node never turns off in [dict get $table path] (no event)"
     }
-    return $stop
+    return [list $stop [deciders $intervals 1 $stop]]
+}
+
+proc osc::events::pull_down_stop {table network from method} {
+    return [lindex [pull_down_events $table $network $from $method] 0]
 }
 
 # The tree starts when its last PMOS turns on, the first moment after P
-# rises at which every device of the series tree conducts.
-proc osc::events::tree_start {table network from method} {
-    set node  [dict get $network node]
-    set paths [intersection [device_intervals $table [dict get $network tree] $from $method]]
+# rises at which every device of the series tree conducts; as {time
+# devices} with the devices whose turn-on started it.
+proc osc::events::tree_events {table network from method} {
+    set node      [dict get $network node]
+    set intervals [named_intervals $table [dict get $network tree] $from $method]
+    set paths     [intersection [dict values $intervals]]
     if {[llength $paths] == 0} {
         error "the tree of $node never conducts after P rises in [dict get $table path] (no event)"
     }
@@ -312,15 +417,21 @@ proc osc::events::tree_start {table network from method} {
     if {$start <= $from} {
         error "the tree of $node already conducts as P rises in [dict get $table path]"
     }
-    return $start
+    return [list $start [deciders $intervals 0 $start]]
 }
 
-# Network dict keys: node, kind, pull_down and tree (device dicts), p and
-# vdd (columns). The result holds the P edge, both events and the margin.
+proc osc::events::tree_start {table network from method} {
+    return [lindex [tree_events $table $network $from $method] 0]
+}
+
+# Network dict keys: node, pull_down (a structure, or a device list with
+# kind), tree (device dicts in series), p and vdd (columns). The result
+# holds the P edge, both events with their deciding devices and the margin.
 proc osc::events::c2 {table network {method supply}} {
-    set from  [rise $table [dict get $network p] [dict get $network vdd]]
-    set stop  [pull_down_stop $table $network $from $method]
-    set start [tree_start $table $network $from $method]
-    return [dict create edge $from stop $stop start $start \
+    set from [rise $table [dict get $network p] [dict get $network vdd]]
+    lassign [pull_down_events $table $network $from $method] stop stopped_by
+    lassign [tree_events $table $network $from $method] start started_by
+    return [dict create edge $from stop $stop stop_by $stopped_by \
+                start $start start_by $started_by \
                 margin_ps [expr {($start - $stop) * 1e12}]]
 }

@@ -99,6 +99,30 @@ proc osc::liberty::least_load {groups limit} {
     return [list $least $edge_of_least]
 }
 
+# The least footless limit of a dict corner -> cell -> slew, which must hold
+# a slew above zero for every corner and cell named: {slew corner cell}.
+proc osc::liberty::least_limit {limits corners cells} {
+    set least ""
+    foreach corner $corners {
+        foreach cell $cells {
+            if {![dict exists $limits $corner $cell]} {
+                error "no footless limit of $cell at $corner"
+            }
+            set value [dict get $limits $corner $cell]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "the footless limit of $cell at $corner is no slew above zero: $value"
+            }
+            if {$least eq "" || $value < $least} {
+                set least [list $value $corner $cell]
+            }
+        }
+    }
+    if {$least eq ""} {
+        error "no footless limit to choose from"
+    }
+    return $least
+}
+
 # ----------------------------------------------------------------------------
 # Library text
 # ----------------------------------------------------------------------------

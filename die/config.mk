@@ -3,7 +3,7 @@
 # ============================================================================
 
 OSC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-OSC_CELLS = osc_footless_nand2_1 osc_separator_1 osc_footed_nand2_1
+OSC_CELLS = osc_footless_nand2_1 osc_separator_1 osc_footed_nand2_1 osc_footless_aoi21_1
 
 export DESIGN_NAME     = oscchain_core
 export DESIGN_NICKNAME = oscchain_core

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# connect.tcl    core wiring against the chain structure
+# connect.tcl    core wiring against the chain and AOI21 structure
 # ============================================================================
 
 package require Tcl 8.6
@@ -16,12 +16,13 @@ namespace eval osc::connect {
 
     # cells, inputs and outputs
     variable cells {
-        osc_footless_nand2_1  {{A A_N B B_N P}    {Y Y_N}}
-        osc_footed_nand2_1    {{A A_N B B_N CLK}  {Y Y_N}}
-        sg13g2_nand2_1        {{A B}              {Y}}
-        osc_separator_1       {{A A_N P}          {X X_N}}
-        sg13g2_tiehi          {{}                 {L_HI}}
-        sg13g2_tielo          {{}                 {L_LO}}
+        osc_footless_nand2_1  {{A A_N B B_N P}              {Y Y_N}}
+        osc_footless_aoi21_1  {{A1 A1_N A2 A2_N B1 B1_N P}  {Y Y_N}}
+        osc_footed_nand2_1    {{A A_N B B_N CLK}            {Y Y_N}}
+        sg13g2_nand2_1        {{A B}                        {Y}}
+        osc_separator_1       {{A A_N P}                    {X X_N}}
+        sg13g2_tiehi          {{}                           {L_HI}}
+        sg13g2_tielo          {{}                           {L_LO}}
     }
     variable buffer_cell   {^sg13g2_buf_[0-9]+$}
     variable buffer_pins   {{A} {X}}
@@ -47,9 +48,16 @@ namespace eval osc::connect {
     }
     variable separator_ports  {A d_footless A_N d_footless_n}
     variable trees {
-        P    {port p_footless  cells {osc_footless_nand2_1 osc_separator_1}  pin P}
-        CLK  {port clk_footed  cells {osc_footed_nand2_1}                    pin CLK}
+        P    {port p_footless  pin P    cells {osc_footless_nand2_1 osc_separator_1
+                                               osc_footless_aoi21_1}}
+        CLK  {port clk_footed  pin CLK  cells {osc_footed_nand2_1}}
     }
+
+    # AOI21 test: one gate, a separator for each input, ports aoi21_<input>
+    variable aoi21_cell    osc_footless_aoi21_1
+    variable aoi21_gate    aoi21_gate
+    variable aoi21_inputs  {A1 A2 B1}
+    variable aoi21_outputs {Y Y_N}
 
     # statements of a flat netlist that hold no cells
     variable declarations {input output inout wire tri wand wor tri0 tri1 supply0 supply1
@@ -833,7 +841,8 @@ proc osc::connect::judge_footless {} {
         }
         set found [driver $net]
         lassign $found kind other pin
-        if {$kind ne "pin" || $pin ne "X" || [cell $other] ne $separator || $other in $data} {
+        if {$kind ne "pin" || $pin ne "X" || [cell $other] ne $separator || $other in $data
+                || $other in [aoi21_separators]} {
             set shown [expr {$found eq "" ? "nothing" : [describe_cell $found]}]
             judge "$name pin B: driven by $shown on net $net, expected a side separator pin X"
             continue
@@ -845,7 +854,7 @@ proc osc::connect::judge_footless {} {
     set sides 0
     set fed   0
     dict for {name cell} $cell_of {
-        if {$cell ne $separator || $name in $data} {
+        if {$cell ne $separator || $name in $data || $name in [aoi21_separators]} {
             continue
         }
         incr sides
@@ -882,6 +891,120 @@ proc osc::connect::judge_footless {} {
         incr fed [llength $gates]
     }
     return [list $sides $fed]
+}
+
+# ----------------------------------------------------------------------------
+# AOI21 test
+# ----------------------------------------------------------------------------
+
+proc osc::connect::aoi21_separator {input} {
+    return aoi21_sep_[string tolower $input]
+}
+
+proc osc::connect::aoi21_separators {} {
+    variable aoi21_inputs
+    return [lmap input $aoi21_inputs {aoi21_separator $input}]
+}
+
+# Port of an AOI21 input rail (A1, A1_N, ...) or output (Y, Y_N)
+proc osc::connect::aoi21_port {pin} {
+    return aoi21_[string tolower $pin]
+}
+
+proc osc::connect::aoi21_ports {} {
+    variable aoi21_inputs
+    variable aoi21_outputs
+    set inputs {}
+    foreach input $aoi21_inputs {
+        lappend inputs [aoi21_port $input] [aoi21_port ${input}_N]
+    }
+    return [list $inputs [lmap output $aoi21_outputs {aoi21_port $output}]]
+}
+
+# The instance must exist as that cell; returns 1 when it does.
+proc osc::connect::aoi21_instance {name expected} {
+    if {![present $name]} {
+        judge "AOI21 test: instance $name ($expected) is missing"
+        return 0
+    }
+    if {[cell $name] ne $expected} {
+        judge "AOI21 test: instance $name is [cell $name], expected $expected"
+        return 0
+    }
+    return 1
+}
+
+# Each input pair comes from its own port through its own separator to the
+# gate pins of that input, and all four share one P net. Returns the rails
+# judged at the gate and the gate's P net.
+proc osc::connect::judge_aoi21 {} {
+    variable aoi21_cell
+    variable aoi21_gate
+    variable aoi21_inputs
+    variable aoi21_outputs
+    variable separator
+    variable cell_of
+
+    # instances
+    set gate [aoi21_instance $aoi21_gate $aoi21_cell]
+    dict for {name cell} $cell_of {
+        if {$cell eq $aoi21_cell && $name ne $aoi21_gate} {
+            judge "$name ($cell) is not the AOI21 test gate $aoi21_gate"
+        }
+    }
+
+    # separators
+    foreach input $aoi21_inputs {
+        set name [aoi21_separator $input]
+        if {![aoi21_instance $name $separator]} {
+            continue
+        }
+        expect_driver $name A   [list port [aoi21_port $input]]
+        expect_driver $name A_N [list port [aoi21_port ${input}_N]]
+        foreach {output rail} [list X $input X_N ${input}_N] {
+            set net [net $name $output]
+            if {$net eq ""} {
+                continue
+            }
+            foreach endpoint [loads $net] {
+                if {$endpoint ne [list pin $aoi21_gate $rail]} {
+                    judge "$name pin $output drives [describe_cell $endpoint] on net $net,\
+                        expected only $aoi21_gate pin $rail"
+                }
+            }
+        }
+        if {$gate} {
+            same_p $name $aoi21_gate
+        }
+    }
+    if {!$gate} {
+        return [list 0 ""]
+    }
+
+    # gate inputs
+    set rails 0
+    foreach input $aoi21_inputs {
+        foreach {rail output} [list $input X ${input}_N X_N] {
+            expect_driver $aoi21_gate $rail [list pin [aoi21_separator $input] $output]
+            incr rails
+        }
+    }
+
+    # gate outputs
+    foreach output $aoi21_outputs {
+        set net [connected $aoi21_gate $output]
+        if {$net eq ""} {
+            continue
+        }
+        set port [aoi21_port $output]
+        foreach endpoint [loads $net] {
+            if {$endpoint ne [list port $port]} {
+                judge "$aoi21_gate pin $output drives [describe_cell $endpoint] on net $net,\
+                    expected only port $port"
+            }
+        }
+    }
+    return [list $rails [connected $aoi21_gate P]]
 }
 
 proc osc::connect::judge_ties {} {
@@ -932,7 +1055,11 @@ proc osc::connect::fed_buffers {name} {
 # there is no root to judge from.
 proc osc::connect::judge_tree {label port sink_cells sink_pin} {
     variable cell_of
-    set what "$sink_pin pins of [join $sink_cells { and }]"
+    set what "$sink_pin pins of [join [lrange $sink_cells 0 end-1] {, }]"
+    if {[llength $sink_cells] > 1} {
+        append what " and "
+    }
+    append what [lindex $sink_cells end]
 
     # root
     set loads [loads [find $port]]
@@ -1065,6 +1192,13 @@ proc osc::connect::judge_ports {netlist} {
     dict for {label tree} $trees {
         dict set expected [dict get $tree port] input
     }
+    lassign [aoi21_ports] inputs outputs
+    foreach port $inputs {
+        dict set expected $port input
+    }
+    foreach port $outputs {
+        dict set expected $port output
+    }
     foreach entry [chains] {
         lassign $entry chain style
         foreach {output input} [dict get $style_rails $style] {
@@ -1086,12 +1220,16 @@ proc osc::connect::judge_ports {netlist} {
     }
 }
 
-# Output ports from the last stages, data ports into the first only
+# Output ports from the last stages and the AOI21, data ports into the
+# first stages and the AOI21 separators only
 proc osc::connect::judge_port_wiring {ports} {
     variable stages
     variable style_rails
     variable data_ports
     variable separator_ports
+    variable aoi21_inputs
+    variable aoi21_outputs
+    variable aoi21_gate
     set receivers [dict create]
     foreach entry [chains] {
         lassign $entry chain style
@@ -1120,6 +1258,28 @@ proc osc::connect::judge_port_wiring {ports} {
             }
         }
     }
+
+    # AOI21 test
+    foreach input $aoi21_inputs {
+        foreach {rail pin} [list $input A ${input}_N A_N] {
+            dict lappend receivers [aoi21_port $rail] [list pin [aoi21_separator $input] $pin]
+        }
+    }
+    foreach output $aoi21_outputs {
+        set port [aoi21_port $output]
+        if {![dict exists $ports $port] || [dict get $ports $port] ne "output"} {
+            continue
+        }
+        set net [find $port]
+        set found [driver $net]
+        if {$found eq ""} {
+            judge "port $port: net $net has no driver, expected $aoi21_gate pin $output"
+        } elseif {$found ne [list pin $aoi21_gate $output]} {
+            judge "port $port: driven by [describe_cell $found] on net $net,\
+                expected $aoi21_gate pin $output"
+        }
+    }
+
     dict for {port expected} $receivers {
         if {![dict exists $ports $port] || [dict get $ports $port] ne "input"} {
             continue
@@ -1177,6 +1337,7 @@ proc osc::connect::main {arguments} {
     variable stages
     variable side_gates
     variable trees
+    variable aoi21_gate
     variable physical
     variable drivers
     variable receivers
@@ -1217,6 +1378,11 @@ proc osc::connect::main {arguments} {
     lassign [judge_footless] sides fed
     judge_ties
     say "Side separators: $sides feeding $fed footless gates, at most $side_gates each"
+
+    # AOI21 test
+    lassign [judge_aoi21] rails p_net
+    say "AOI21 test: $aoi21_gate fed by [join [aoi21_separators] {, }],\
+        [plural $rails "input rail"] judged, P net [expr {$p_net eq "" ? "none" : $p_net}]"
 
     # trees
     set leaf_lines [list "# leaf buffers and their fan-out, written by die/connect.tcl" \

@@ -3,8 +3,8 @@
 # ============================================================================
 
 # The core has no register. A virtual clock of one 20 ns phase of P and CLK
-# times each chain from its input port to its output port, as the chain
-# benches and the scan capture use it.
+# times each chain and the AOI21 test from its input ports to its output
+# ports, as the chain benches and the scan capture use it.
 create_clock -name core_clock -period 20.0
 
 # inputs

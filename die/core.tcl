@@ -1,5 +1,5 @@
 # ============================================================================
-# core.tcl    structural Verilog of the die core's six chains
+# core.tcl    structural Verilog of the die core's chains and AOI21
 # ============================================================================
 #
 # tclsh die/core.tcl verilog FILE     write the core netlist
@@ -23,6 +23,9 @@ namespace eval osc::core {
     variable root_cell     sg13g2_buf_16
     variable tiehi         sg13g2_tiehi
     variable tielo         sg13g2_tielo
+
+    variable aoi21_cell    osc_footless_aoi21_1
+    variable aoi21_inputs  {a1 a2 b1}
 }
 
 # ----------------------------------------------------------------------------
@@ -62,6 +65,8 @@ proc osc::core::counts {} {
     variable root_cell
     variable tiehi
     variable tielo
+    variable aoi21_cell
+    variable aoi21_inputs
 
     set counts [dict create]
     set p_leaves 0
@@ -89,6 +94,12 @@ proc osc::core::counts {} {
         add counts sg13g2_nand2_1 $gates
         add counts $tiehi [groups $gates $tie_group]
     }
+
+    # AOI21 test
+    add counts $aoi21_cell 1
+    add counts osc_separator_1 [llength $aoi21_inputs]
+    incr p_leaves
+
     foreach leaves [list $p_leaves $clk_leaves] {
         lassign [tree_counts $leaves] branches roots
         add counts $leaf_cell $leaves
@@ -308,6 +319,28 @@ proc osc::core::static_chain {fanout} {
     }
 }
 
+# One AOI21 behind a separator for each input, all on one P leaf. Its input
+# ports stand in for the scan chain.
+proc osc::core::aoi21_block {} {
+    variable aoi21_cell
+    variable aoi21_inputs
+    variable p_leaves
+
+    set leaf aoi21_p_[two 1]
+    lappend p_leaves $leaf
+    set rails {}
+    foreach input $aoi21_inputs {
+        set name aoi21_sep_$input
+        wire ${name}_x ${name}_x_n
+        instance osc_separator_1 $name \
+            [list A aoi21_$input A_N aoi21_${input}_n P $leaf X ${name}_x X_N ${name}_x_n]
+        set pin [string toupper $input]
+        lappend rails $pin ${name}_x ${pin}_N ${name}_x_n
+    }
+    wire aoi21_y aoi21_y_n
+    instance $aoi21_cell aoi21_gate [concat $rails [list P $leaf Y aoi21_y Y_N aoi21_y_n]]
+}
+
 proc osc::core::build {} {
     variable fanouts
     variable netlist {}
@@ -325,18 +358,24 @@ proc osc::core::build {} {
     foreach fanout $fanouts {
         static_chain $fanout
     }
+    aoi21_block
     tree footless_p p_footless $p_leaves
     tree footed_clk clk_footed $clk_leaves
 }
 
 proc osc::core::ports {} {
     variable fanouts
+    variable aoi21_inputs
     set inputs {p_footless clk_footed d_footless d_footless_n d_footed d_footed_n d_static}
     set outputs {}
     foreach fanout $fanouts {
         lappend outputs footless_fo${fanout}_y footless_fo${fanout}_y_n \
             footed_fo${fanout}_y footed_fo${fanout}_y_n static_fo${fanout}_y
     }
+    foreach input $aoi21_inputs {
+        lappend inputs aoi21_$input aoi21_${input}_n
+    }
+    lappend outputs aoi21_y aoi21_y_n
     return [list $inputs $outputs]
 }
 

@@ -20,8 +20,10 @@ foreach path [concat $env(OSC_LIMITS_LIBS) [list $env(OSC_LIMITS_ODB) \
     }
 }
 
-set footless_cell   osc_footless_nand2_1
-set footless_inputs {A A_N B B_N}
+set footless_inputs {
+    osc_footless_nand2_1  {A A_N B B_N}
+    osc_footless_aoi21_1  {A1 A1_N A2 A2_N B1 B1_N}
+}
 set tie_outputs     {sg13g2_tiehi L_HI 1 sg13g2_tielo L_LO 0}
 
 # ----------------------------------------------------------------------------
@@ -88,14 +90,15 @@ set slews     {}
 set constants {}
 set nets      [dict create]
 foreach instance [get_cells *] {
-    if {[get_property $instance ref_name] ne $footless_cell} {
+    set cell [get_property $instance ref_name]
+    if {![dict exists $footless_inputs $cell]} {
         continue
     }
-    foreach port $footless_inputs {
+    foreach port [dict get $footless_inputs $cell] {
         set pin  [get_pins [get_full_name $instance]/$port]
         set rise [get_property $pin slew_max_rise]
         set fall [get_property $pin slew_max_fall]
-        lappend slews [list slew [get_full_name $pin] $footless_cell [ps $rise] [ps $fall]]
+        lappend slews [list slew [get_full_name $pin] $cell [ps $rise] [ps $fall]]
         set net [get_nets -of_objects $pin]
         dict set nets [get_full_name $net] $net
         set value [sta::pin_sim_logic_value $pin]

@@ -11,11 +11,14 @@ package require Tcl 8.6
 
 namespace eval osc::limits {
     variable root            [file dirname [file dirname [file normalize [info script]]]]
-    variable footless_cell   osc_footless_nand2_1
-    variable footless_inputs {A A_N B B_N}
+    variable footless_inputs {
+        osc_footless_nand2_1  {A A_N B B_N}
+        osc_footless_aoi21_1  {A1 A1_N A2 A2_N B1 B1_N}
+    }
     variable dump_script     die/limits.tcl
 
     # the one input the core ties, and its value
+    variable tied_cell       osc_footless_nand2_1
     variable tied_input      B_N
     variable tied_value      0
 
@@ -329,11 +332,15 @@ proc osc::limits::read_report {lines scales} {
 # Judging
 # ----------------------------------------------------------------------------
 
+# A chain name, or aoi21 for the AOI21 test
 proc osc::limits::chain_of {name} {
-    if {![regexp {^([a-z]+_fo[0-9]+)_} $name -> chain]} {
-        error "$name belongs to no chain"
+    if {[regexp {^([a-z]+_fo[0-9]+)_} $name -> chain]} {
+        return $chain
     }
-    return $chain
+    if {[string match aoi21_* $name]} {
+        return aoi21
+    }
+    error "$name belongs to no chain and not to the AOI21 test"
 }
 
 # Slack of every footless input and every net into one, the violations, and
@@ -341,8 +348,8 @@ proc osc::limits::chain_of {name} {
 # constant has no edge, so its slew is listed but not judged; OpenSTA's own
 # max_slew check still measures one there.
 proc osc::limits::judge {dump limits} {
-    variable footless_cell
     variable footless_inputs
+    variable tied_cell
     variable tied_input
     variable tied_value
     variable slew_tolerance
@@ -359,7 +366,7 @@ proc osc::limits::judge {dump limits} {
     # constant pins
     set listed [dict create]
     foreach row [dict get $dump slews] {
-        dict set listed [dict get $row pin] 1
+        dict set listed [dict get $row pin] [dict get $row cell]
     }
     set constants [dict create]
     foreach row [dict get $dump constants] {
@@ -370,9 +377,10 @@ proc osc::limits::judge {dump limits} {
         if {![dict exists $listed $pin]} {
             error "the constant list names $pin, which is no footless input of the ODB"
         }
-        if {[lindex [split $pin /] end] ne $tied_input || [dict get $row value] != $tied_value} {
+        if {[dict get $listed $pin] ne $tied_cell || [lindex [split $pin /] end] ne $tied_input
+            || [dict get $row value] != $tied_value} {
             error "OpenSTA holds $pin at [dict get $row value]; the core ties only\
-                   $tied_input, at $tied_value"
+                   $tied_input of $tied_cell, at $tied_value"
         }
         dict set constants $pin $row
     }
@@ -385,7 +393,7 @@ proc osc::limits::judge {dump limits} {
         set pin [dict get $row pin]
         set cell [dict get $row cell]
         set port [lindex [split $pin /] end]
-        if {$cell ne $footless_cell || $port ni $footless_inputs} {
+        if {![dict exists $footless_inputs $cell] || $port ni [dict get $footless_inputs $cell]} {
             error "$pin ($cell) is not a footless input"
         }
         if {[dict exists $inputs $pin]} {
@@ -662,18 +670,22 @@ proc osc::limits::run_openroad {corner libraries odb sdc spef folder} {
 # another netlist, as {inputs count one count zero count}
 proc osc::limits::expected_counts {} {
     variable root
-    variable footless_cell
     variable footless_inputs
     source [file join $root die core.tcl]
     set counts [osc::core::counts]
-    set expected [dict create]
-    foreach {key cell} [list inputs $footless_cell one $osc::core::tiehi zero $osc::core::tielo] {
+    set expected [dict create inputs 0]
+    foreach {key cell} [list one $osc::core::tiehi zero $osc::core::tielo] {
         if {![dict exists $counts $cell]} {
             error "die/core.tcl sets no $cell"
         }
         dict set expected $key [dict get $counts $cell]
     }
-    dict set expected inputs [expr {[dict get $expected inputs] * [llength $footless_inputs]}]
+    dict for {cell ports} $footless_inputs {
+        if {![dict exists $counts $cell]} {
+            error "die/core.tcl sets no $cell"
+        }
+        dict incr expected inputs [expr {[dict get $counts $cell] * [llength $ports]}]
+    }
     return $expected
 }
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# wires_judge.tcl    extracted wire load of the core's chain nets
+# wires_judge.tcl    extracted wire load of the core's chain and AOI21 nets
 # ============================================================================
 #
 # tclsh die/wires_judge.tcl -spef SPEF -lef TECH_LEF -odb ODB -out FOLDER
@@ -11,23 +11,28 @@ package require Tcl 8.6
 namespace eval osc::wires {
     variable root         [file dirname [file dirname [file normalize [info script]]]]
     variable dump_script  die/wires.tcl
-    variable styles       {footless footed static}
-    variable dual_rail    {footless footed}
+    variable styles       {footless footed static aoi21}
+    variable dual_rail    {footless footed aoi21}
 
     # net groups of each style, and the groups whose nets come in rail pairs
     variable kinds        {stage data output side p_leaf clk_leaf}
     variable kinds_of     {footless {stage data output side p_leaf}
                            footed   {stage output clk_leaf}
-                           static   {stage output}}
+                           static   {stage output}
+                           aoi21    {data output p_leaf}}
     variable paired       {stage data output side}
+
+    # The AOI21 test counts as one block of fan-out 1, since each separator
+    # rail drives one gate input and each output one port.
+    variable aoi21_fanout 1
 
     # Every pair of these groups must carry coupling. A side-separator net
     # feeds one gate over a few um and may have no neighbour, so those pairs
     # are judged as a group, which must carry some.
     variable pair_judged  {stage data output}
     variable titles       {stage    "stage-to-stage nets y01 to y19"
-                           data     "data separator to stage 1, y00"
-                           output   "stage 20 outputs, y"
+                           data     "data separators into stage 1 (y00) and the AOI21 (aoi21_sep_<input>_x)"
+                           output   "stage 20 and AOI21 outputs, y"
                            side     "side separator outputs, side<GG>"
                            p_leaf   "P leaf nets, p_<GG>"
                            clk_leaf "CLK leaf nets, clk_<GG>"}
@@ -48,14 +53,15 @@ namespace eval osc::wires {
 # Chain nets
 # ----------------------------------------------------------------------------
 
-# Chain nets as {kind style fanout net}, named as die/core.tcl names them,
-# in the order of kinds, then chains
+# Chain and AOI21 nets as {kind style fanout net}, named as die/core.tcl
+# names them, in the order of kinds, then chains
 proc osc::wires::chain_nets {} {
     variable root
     variable styles
     variable dual_rail
     variable kinds
     variable kinds_of
+    variable aoi21_fanout
     source [file join $root die core.tcl]
     osc::core::build
     set wires [lsort -dictionary [dict keys $osc::core::wires]]
@@ -67,8 +73,13 @@ proc osc::wires::chain_nets {} {
             if {$kind ni [dict get $kinds_of $style]} {
                 continue
             }
-            foreach fanout $osc::core::fanouts {
-                set chain ${style}_fo${fanout}
+            if {$style eq "aoi21"} {
+                set blocks [list [list aoi21 $aoi21_fanout]]
+            } else {
+                set blocks [lmap fanout $osc::core::fanouts {list ${style}_fo$fanout $fanout}]
+            }
+            foreach block $blocks {
+                lassign $block chain fanout
                 switch -- $kind {
                     stage {
                         set names {}
@@ -81,7 +92,12 @@ proc osc::wires::chain_nets {} {
                         }
                     }
                     data {
-                        set names [lsearch -all -inline -regexp $wires "^${chain}_y00(_n)?\$"]
+                        if {$style eq "aoi21"} {
+                            set names [lsearch -all -inline -regexp $wires \
+                                "^${chain}_sep_\[a-z0-9\]+_x(_n)?\$"]
+                        } else {
+                            set names [lsearch -all -inline -regexp $wires "^${chain}_y00(_n)?\$"]
+                        }
                     }
                     output {
                         set names [lsearch -all -inline -regexp $outputs "^${chain}_y(_n)?\$"]
@@ -675,9 +691,9 @@ proc osc::wires::report_lines {entries groups pairs units spef_path lef_path} {
     variable ratio_low
     variable ratio_high
     variable titles
-    set lines [list "# Written by die/wires_judge.tcl; chain net wire load of the routed core" ""]
+    set lines [list "# Written by die/wires_judge.tcl; chain and AOI21 net wire load of the routed core" ""]
 
-    lappend lines "The chain nets fall into these groups, each judged per style and fan-out." \
+    lappend lines "The chain and AOI21 nets fall into these groups, each judged per style and fan-out." \
         [format "%-9s %6s  %s" group nets names]
     set sizes [dict create]
     foreach entry $entries {
@@ -687,8 +703,8 @@ proc osc::wires::report_lines {entries groups pairs units spef_path lef_path} {
         lappend lines [format "%-9s %6d  %s" $kind $size [dict get $titles $kind]]
     }
 
-    lappend lines "" "Wire capacitance of the chain nets from $spef_path (fF, pin capacitance excluded)." \
-        "The stage 20 outputs also drive the set_load of their output port in STA, which is not in the SPEF and not in these figures." \
+    lappend lines "" "Wire capacitance of the chain and AOI21 nets from $spef_path (fF, pin capacitance excluded)." \
+        "The stage 20 and AOI21 outputs also drive the set_load of their output port in STA, which is not in the SPEF and not in these figures." \
         [format "%-9s %-9s %6s %6s %8s %8s %8s %10s" group style fanout nets mean least greatest "mean um"]
     set caps [statistics $entries total]
     set runs [statistics $entries length]
@@ -735,7 +751,7 @@ proc osc::wires::report_lines {entries groups pairs units spef_path lef_path} {
     }
     lappend lines "The column uncoupled counts pairs with no coupling on either rail, and rails counts single rails with none of their own."
 
-    lappend lines "" "Every chain net (lengths in um, capacitance in fF, ratios over the LEF figure)" \
+    lappend lines "" "Every chain and AOI21 net (lengths in um, capacitance in fF, ratios over the LEF figure)" \
         [format "%-9s %-22s %8s %5s %8s %8s %8s %8s %7s %7s  %s" group net length vias total coupling ground \
             LEF ground total layers]
     foreach entry $entries {
@@ -863,7 +879,7 @@ proc osc::wires::main {arguments} {
     set verdict [expr {[llength $outside] == 0 ? "ok" : "FAIL"}]
     set ground_ratios [lmap entry $entries {dict get $entry ground_ratio}]
     set group_ratios  [lmap group $groups {dict get $group ratio}]
-    puts [format "wires: %s, %d chain nets in %d groups, ground ratio %.3f to %.3f, group total ratio %.3f to %.3f; report %s" \
+    puts [format "wires: %s, %d nets in %d groups, ground ratio %.3f to %.3f, group total ratio %.3f to %.3f; report %s" \
         $verdict [llength $entries] [llength $groups] \
         [tcl::mathfunc::min {*}$ground_ratios] [tcl::mathfunc::max {*}$ground_ratios] \
         [tcl::mathfunc::min {*}$group_ratios] [tcl::mathfunc::max {*}$group_ratios] $path]

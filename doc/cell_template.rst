@@ -17,8 +17,9 @@ which is 0 at the outer VSS rail and 3.78 at the VDD rail in both halves, so
 one set of numbers describes the bottom half and, mirrored, the top half.
 The layout scripts draw with the template's Magic procedures, and a GDS step
 after Magic adds the pSD bands (Section 1.2). The example cell throughout is
-osc_footless_nand2_1, 5.28 um wide. osc_separator_1 (3.36 wide) and
-osc_footed_nand2_1 (4.32 wide) are drawn on the same template.
+osc_footless_nand2_1, 5.28 um wide. osc_separator_1 (3.36 wide),
+osc_footed_nand2_1 (4.32 wide) and osc_footless_aoi21_1 (7.20 wide) are drawn
+on the same template.
 
 
 1 Frame
@@ -288,6 +289,37 @@ to 2.81 and y 0.845 to 1.045 in the bottom half. It joins the drains of the
 two foot fingers and the sources of both pull-down networks over the NMOS
 contacts, and the LEF lists it as OBS.
 
+osc_footless_aoi21_1 has the two vertical straps of the footless NAND2 in
+each half, for the dynamic node at x 2.77 to 2.97 and for the output at x
+4.16 to 4.36, and two more nets in Metal2 that reach the middle gate column
+(x 2.005 to 2.205) of each half. They are listed below in half-local y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Net
+     - x
+     - y
+     - Joins
+   * - A2_N, A2
+     - 2.005 to 6.37
+     - 0.355 to 0.555, and up the middle column to 1.86
+     - source of the A2 control NMOS to the pull-down gate of the middle
+       column
+   * - PC_A2_N, PC_A2
+     - 2.005 to 6.88
+     - 3.225 to 3.425, down the middle column to 2.15 and the right wall
+       to 2.775
+     - right wall (drains of the A2 control inverter) to the tree gate of
+       the middle column
+
+The rail tracks belong to the A2 and A2_N ports, and the PC tracks, the
+dynamic node straps and both halves' middle-column risers are OBS. The two
+horizontal tracks lie just inside the supply via bands of Section 3.3, so a
+router that crosses the cell in Metal2 at those heights finds them taken over
+x 2.0 to 6.9.
+
 
 3.3 Supply via bands
 ~~~~~~~~~~~~~~~~~~~~
@@ -297,7 +329,8 @@ via stack from each Metal1 rail up to each TopMetal1 stripe that crosses it,
 with landing pads on Metal2 to Metal5. The stacks are placed before any cell
 and the stripes run at a pitch of 75.6, so a stack can land at any x of any
 rail of a cell. The pads of a stack, read from the via definitions of the
-routed core of the run of *oscchain die core*, Section 8, reach the heights
+routed core of the run on the sources of commit 528671e (*oscchain die
+core*, Section 8, names the later runs), reach the heights
 below from the centre line of its rail. No cell metal of these layers may lie
 within the pad height plus the layer's spacing of the centre line of any of
 the three rails.
@@ -362,6 +395,13 @@ square.
      - 2.49 to 2.79
      - contact below the rail to the far output gate of the top half,
        3.0 squares, 21 ohm
+   * - osc_footless_aoi21_1
+     - P
+     - 5.85 to 6.15
+     - contact on a stub of the right control column to the far control
+       gate of the bottom half, 55.6 squares, 389 ohm (1.5 along the stub,
+       8.2 up the column and 45.9 along the spine); to the far control gate
+       of the top half 54.8 squares, of which the crossing is 1.5
 
 Extraction keeps each of these nets as one node, so none of the resistance is
 in the extracted netlists. The footed crossings feed the output inverter

@@ -263,7 +263,7 @@ self-timed precharge.
 ~~~~~~~~~~
 
 The cell's arc delays at 50 ps and 10 fF are listed with those of the other
-cells in Section 4.
+cells in Section 5.
 
 
 2 osc_separator_1
@@ -363,10 +363,10 @@ rails rise on the P edge itself, which is the case that constraint 1 limits
 (Section 2.5).
 
 Each output charges through its 0.15 pass PMOS, so its rising edge slows
-quickly with load. The Liberty files limit each output to 29.85 fF at tt and
-15.71 fF at ss, the load at which the rising slew, with P falling at 600 ps,
-reaches the footless ``max_transition`` (*oscchain characterisation*,
-Section 6). Fan-out 4 of the sizing runs (Section 2.5) loads an output
+quickly with load. The Liberty files limit X to 26.93 fF at tt and 14.30 fF
+at ss (X_N to 26.95 and 14.29 fF), the load at which the rising slew, with P
+falling at 551 ps, reaches the footless ``max_transition`` (*oscchain
+characterisation*, Section 6). Fan-out 4 of the sizing runs (Section 2.5) loads an output
 beyond the ss figure, and fan-out 8 beyond both.
 
 
@@ -757,18 +757,261 @@ sg13g2_nand2_1 and 0.82 times osc_footless_nand2_1. For that area it gives
 both rails of a dual-rail NAND2.
 
 
-4 Delays
+4 osc_footless_aoi21_1
+----------------------
+
+osc_footless_aoi21_1 is a footless dual-rail domino AOI21 with self-timed
+precharge, built as osc_footless_nand2_1 is (Section 1) with three inputs per
+node. It has 30 devices and is 7.20 wide (15 sites) and 7.56 tall. The rail Y
+carries (A1_N | A2_N) & B1_N and the rail Y_N carries (A1 & A2) | B1, so the
+pair (Y, Y_N) is the AND-OR-INVERT of the three inputs: its value is
+!((A1 & A2) | B1).
+
+
+4.1 Function
+~~~~~~~~~~~~
+
+The output for each input value at the end of evaluation, and for the
+spacer, is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 40 30
+
+   * - A1
+     - A2
+     - B1
+     - Y, Y_N
+     - Output value
+   * - 0
+     - 0
+     - 0
+     - 1, 0
+     - 1
+   * - 0
+     - 1
+     - 0
+     - 1, 0
+     - 1
+   * - 1
+     - 0
+     - 0
+     - 1, 0
+     - 1
+   * - 1
+     - 1
+     - 0
+     - 0, 1
+     - 0
+   * - 0
+     - 0
+     - 1
+     - 0, 1
+     - 0
+   * - 0
+     - 1
+     - 1
+     - 0, 1
+     - 0
+   * - 1
+     - 0
+     - 1
+     - 0, 1
+     - 0
+   * - 1
+     - 1
+     - 1
+     - 0, 1
+     - 0
+   * - spacer
+     - spacer
+     - spacer
+     - 0, 0
+     - spacer
+
+The function is not symmetric in A1 and B1. Only the values (1, 0, 0) and
+(0, 0, 1) tell them apart, so a test that must find the two inputs swapped
+applies both. The sign-off vectors of the cell hold both.
+
+
+4.2 Pins
+~~~~~~~~
+
+The pins and the meaning of each rail are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - A1, A1_N
+     - input
+     - true and complement rails of input A1
+   * - A2, A2_N
+     - input
+     - true and complement rails of input A2
+   * - B1, B1_N
+     - input
+     - true and complement rails of input B1
+   * - P
+     - input
+     - precharge, high to precharge and low to evaluate
+   * - Y
+     - output
+     - true rail of the output ((A1_N | A2_N) & B1_N), high for the value 1
+   * - Y_N
+     - output
+     - complement rail of the output ((A1 & A2) | B1), high for the value 0
+   * - VDD
+     - inout
+     - power, the middle rail
+   * - VSS
+     - inout
+     - ground, both outer rails, joined outside the cell
+
+The true rails and Y_N are in the top half, the complement rails, P and Y in
+the bottom half. The protocol of Section 1.4 holds for every input.
+
+
+4.3 Operation
+~~~~~~~~~~~~~
+
+DN, in the bottom half, is pulled down by the A1_N and A2_N NMOS in parallel
+in series with the B1_N NMOS, which sits at DN, and drives Y. DP, in the top
+half, is pulled down by the A1 and A2 NMOS in series (A2 at VSS) in parallel
+with the B1 NMOS, and drives Y_N. Each of the six rails has its control
+inverter, and each node has a precharge tree of three PMOS in series, gated
+from VDD by the PC nodes of A1, A2 and B1 (or of their complements). A tree
+therefore conducts only once every rail of its pull-down is back at 0.
+Evaluation, precharge and the keepers work as in Section 1.3.
+
+With B1_N high and both A1_N and A2_N still at 0, DN shares its charge with
+the inner node SN of the stack. A run of ``benches/review/aoi21_charge_sharing.sp``
+on the extracted cell, after an evaluation that left SN at -0.18 V, let DN
+fall to 1.086 V at tt and Y rise to 6 mV, and at ss DN fell to 0.990 V and Y
+rose to 7 mV. The keeper restores DN in both.
+
+
+4.4 Device sizes
+~~~~~~~~~~~~~~~~
+
+All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13, except the
+keepers with L = 0.5. The sizes are listed below. The control inverters,
+output inverters and keepers are those of Section 1.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 24 14 42
+
+   * - Group
+     - Devices
+     - W/L
+     - Reason
+   * - Control inverters
+     - 6 PMOS, 6 NMOS, gates on P
+     - 0.3/0.13
+     - As in osc_footless_nand2_1, so that a separator sized for the NAND2
+       meets constraint 1 here too.
+   * - Precharge trees
+     - 6 PMOS, three in series per node
+     - 0.6/0.13
+     - The width of the NAND2's trees, so each PC node carries the same
+       gate load and constraint 2 is set as in Section 1.6. The three-high
+       tree charges its node more slowly (Section 4.7).
+   * - Pull-down of DN
+     - 3 NMOS, A1_N and A2_N in parallel, in series with B1_N
+     - 0.96/0.13
+     - Every path is two devices in series, sized as the NAND2's series
+       pair.
+   * - Pull-down of DP
+     - A1 and A2 in series, B1 alone
+     - 0.96/0.13 and 0.74/0.13
+     - The series pair as the NAND2's, and B1 as the NAND2's parallel
+       devices.
+   * - Output inverters
+     - 2 NMOS, 2 PMOS of two fingers
+     - 0.74/0.13 and 1.12/0.13
+     - As in osc_footless_nand2_1.
+   * - Keepers
+     - 2 PMOS, gated by Y and Y_N
+     - 0.3/0.5
+     - As in osc_footless_nand2_1.
+
+
+4.5 Layout
+~~~~~~~~~~
+
+Each half has one PMOS row under the VDD rail and NMOS islands along its
+VSS rail. Three gate columns carry the pull-down gates below and the tree
+gates above, one rail each, in the order A1, A2, B1 from the left, so that
+the column of a rail holds both its pull-down NMOS and the tree PMOS of its
+PC node. The NMOS island of DN reads SN, A1_N, VSS, A2_N, SN, B1_N, DN, and
+that of DP reads DP, A1, SP, A2, VSS, B1, DP, so the dynamic node sits at
+the end of the island under the end of its tree. The control inverter of A1
+stands at the left side wall, that of B1 to the right of the output
+inverter, and that of A2 at the right side wall.
+
+The middle column A2 is reached in Metal2, since the columns on either side
+take both levels of poly contacts in the band between the rows. Its PC node
+runs from the right wall along a Metal2 track over the PMOS row (half-local
+y 3.225 to 3.425), and its rail from the control source along a Metal2 track
+at the foot of the cell (0.355 to 0.555). Both tracks keep out of the
+supply via bands of *oscchain cell template*, Section 3.3. DN and DP and
+each output also rise from the NMOS to the PMOS row in Metal2.
+
+P has one poly contact, on a stub of the right control column under the P
+pin. A poly spine in each half joins the three control gates, and a crossing
+of the VDD rail at x 5.85 to 6.15 joins the spines. The far control gate,
+that of A1_N at the left, is 55.6 squares (389 ohm at 7.0 ohm a square) from
+the contact, against 37.8 in osc_footless_nand2_1 (*oscchain cell template*,
+Section 3.3).
+
+The pins of A1, A2 and P hold at least two via1 landing points at every
+Metal2 track offset. B1 and B1_N sit between the output drain and the B1
+control drain, and their pads of 0.435 give none at some offsets; both stand
+on the pending list.
+
+
+4.6 Area
+~~~~~~~~
+
+The cell measures 7.20 by 7.56, which is 54.432 um2 (sign-off figure
+osc_footless_aoi21_1.area_um2), 6.0 times the 9.072 um2 of the kit's
+sg13g2_a21oi_1 (2.40 by 3.78) and 1.36 times osc_footless_nand2_1. For that
+area it gives both rails of a dual-rail AOI21 and its self-timed precharge.
+
+
+4.7 Delays and input limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell's arc delays at 50 ps and 10 fF are listed with those of the other
+cells in Section 5. Its rising arcs take 100 to 110 ps at tt, as the NAND2's
+do, since each path of a pull-down is at most two devices high. Its falling
+arcs take 242 to 310 ps, against 205 to 229 ps for the NAND2, because each
+node charges through a tree of three PMOS in series.
+
+The characteriser's constraint-2 bench (*oscchain characterisation*, Section
+6) runs six cases of this cell, one for each rail. The least margin, case B1
+with (A1, A2, B1) = (0, 0, 1), falls to 6 ps at a fall slew of 551 ps at tt
+(1.38 ps at 600 ps), while the NAND2 holds 31.6 ps at 600 ps. The footless
+limit of the library is the least over cells and corners, so every footless
+rail of both Liberty files now carries a max_transition of 551 ps, and the
+slew index of the footless cells ends there.
+
+
+5 Delays
 --------
 
 The delays and output slews of every arc at an input slew of 50 ps and a
 load of 10 fF are listed below, read from the committed Liberty files by
-``tclsh char/datasheet.tcl`` and, for sg13g2_nand2_1, from the kit's
-``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``
-at the same point. The Liberty files are those of the characterisation run
-described in *oscchain characterisation* on the cells of this release, as
-redrawn to cross the VDD rail in poly only (*oscchain cell template*, Section
-3.3). A
-rising footless arc is an evaluation delay and a falling one the precharge
+``tclsh char/datasheet.tcl`` and, for sg13g2_nand2_1 and sg13g2_a21oi_1,
+from the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`` and
+``sg13g2_stdcell_slow_1p08V_125C.lib`` at the same point. The Liberty files
+are those of the characterisation run of the four cells described in
+*oscchain characterisation*, on the sources that added osc_footless_aoi21_1.
+A rising footless arc is an evaluation delay and a falling one the precharge
 delay from the last rail of the tree.
 
 .. list-table::
@@ -785,51 +1028,51 @@ delay from the last rail of the tree.
    * - osc_footless_nand2_1
      - A_N to Y rise
      - ``!P & !B_N``
-     - 96.9
+     - 96.8
      - 55.3
      - 142.9
-     - 85.9
+     - 86.0
    * - osc_footless_nand2_1
      - A_N to Y fall
      - ``P & !B_N``
-     - 218.6
+     - 218.4
      - 67.2
-     - 342.8
-     - 107.7
+     - 342.6
+     - 107.6
    * - osc_footless_nand2_1
      - B_N to Y rise
      - ``!P & !A_N``
-     - 97.3
+     - 97.2
      - 55.3
-     - 143.7
+     - 143.6
      - 85.9
    * - osc_footless_nand2_1
      - B_N to Y fall
      - ``P & !A_N``
-     - 229.1
+     - 229.0
      - 67.1
-     - 360.0
-     - 107.7
+     - 359.7
+     - 107.6
    * - osc_footless_nand2_1
      - A to Y_N rise
      - ``!P & B``
-     - 103.2
+     - 103.1
      - 57.1
      - 154.1
      - 88.6
    * - osc_footless_nand2_1
      - A to Y_N fall
      - ``P & !B``
-     - 227.0
+     - 227.1
      - 64.1
-     - 352.4
-     - 102.9
+     - 352.5
+     - 102.8
    * - osc_footless_nand2_1
      - B to Y_N rise
      - ``!P & A``
      - 103.8
-     - 57.1
-     - 156.4
+     - 57.0
+     - 156.5
      - 88.6
    * - osc_footless_nand2_1
      - B to Y_N fall
@@ -838,6 +1081,90 @@ delay from the last rail of the tree.
      - 63.9
      - 318.2
      - 102.4
+   * - osc_footless_aoi21_1
+     - A1_N to Y rise
+     - ``!P & !A2_N & B1_N``
+     - 106.5
+     - 57.3
+     - 159.8
+     - 89.0
+   * - osc_footless_aoi21_1
+     - A1_N to Y fall
+     - ``P & !A2_N & !B1_N``
+     - 241.8
+     - 75.3
+     - 377.2
+     - 120.1
+   * - osc_footless_aoi21_1
+     - A2_N to Y rise
+     - ``!P & !A1_N & B1_N``
+     - 106.6
+     - 57.3
+     - 160.2
+     - 89.0
+   * - osc_footless_aoi21_1
+     - A2_N to Y fall
+     - ``P & !A1_N & !B1_N``
+     - 254.1
+     - 75.3
+     - 396.4
+     - 120.0
+   * - osc_footless_aoi21_1
+     - B1_N to Y rise
+     - ``!P & (A1_N | A2_N)``
+     - 100.1
+     - 57.3
+     - 148.7
+     - 89.0
+   * - osc_footless_aoi21_1
+     - B1_N to Y fall
+     - ``P & !A1_N & !A2_N``
+     - 260.3
+     - 75.4
+     - 404.4
+     - 120.3
+   * - osc_footless_aoi21_1
+     - A1 to Y_N rise
+     - ``!P & A2 & !B1``
+     - 107.6
+     - 57.7
+     - 161.7
+     - 89.7
+   * - osc_footless_aoi21_1
+     - A1 to Y_N fall
+     - ``P & !A2 & !B1``
+     - 309.9
+     - 81.0
+     - 483.4
+     - 129.5
+   * - osc_footless_aoi21_1
+     - A2 to Y_N rise
+     - ``!P & A1 & !B1``
+     - 109.7
+     - 57.7
+     - 166.5
+     - 89.6
+   * - osc_footless_aoi21_1
+     - A2 to Y_N fall
+     - ``P & !A1 & !B1``
+     - 288.3
+     - 80.7
+     - 454.2
+     - 129.1
+   * - osc_footless_aoi21_1
+     - B1 to Y_N rise
+     - ``!P & (!A1 | !A2)``
+     - 100.9
+     - 56.0
+     - 149.7
+     - 87.0
+   * - osc_footless_aoi21_1
+     - B1 to Y_N fall
+     - ``P & !A1 & !A2``
+     - 262.9
+     - 80.8
+     - 415.0
+     - 129.1
    * - osc_separator_1
      - A to X rise
      - ``!P``
@@ -964,15 +1291,103 @@ delay from the last rail of the tree.
      - 70.2
      - 128.1
      - 112.7
+   * - sg13g2_a21oi_1
+     - A1 to Y rise
+     - ``any``
+     - 111.3
+     - 102.7
+     - 165.9
+     - 157.1
+   * - sg13g2_a21oi_1
+     - A1 to Y fall
+     - ``any``
+     - 91.4
+     - 80.9
+     - 137.6
+     - 128.1
+   * - sg13g2_a21oi_1
+     - A2 to Y rise
+     - ``any``
+     - 119.9
+     - 110.6
+     - 178.1
+     - 168.1
+   * - sg13g2_a21oi_1
+     - A2 to Y fall
+     - ``any``
+     - 94.7
+     - 79.2
+     - 144.1
+     - 126.8
+   * - sg13g2_a21oi_1
+     - B1 to Y rise
+     - ``(A1 * !A2)``
+     - 110.2
+     - 112.4
+     - 162.6
+     - 169.7
+   * - sg13g2_a21oi_1
+     - B1 to Y fall
+     - ``(A1 * !A2)``
+     - 55.9
+     - 48.8
+     - 80.1
+     - 73.0
+   * - sg13g2_a21oi_1
+     - B1 to Y rise
+     - ``(!A1 * A2)``
+     - 99.5
+     - 104.9
+     - 147.6
+     - 158.9
+   * - sg13g2_a21oi_1
+     - B1 to Y fall
+     - ``(!A1 * A2)``
+     - 55.5
+     - 43.6
+     - 79.7
+     - 66.3
+   * - sg13g2_a21oi_1
+     - B1 to Y rise
+     - ``(!A1 * !A2)``
+     - 80.0
+     - 79.7
+     - 116.1
+     - 119.0
+   * - sg13g2_a21oi_1
+     - B1 to Y fall
+     - ``(!A1 * !A2)``
+     - 55.3
+     - 43.7
+     - 79.4
+     - 66.4
+   * - sg13g2_a21oi_1
+     - B1 to Y rise
+     - ``any``
+     - 110.2
+     - 112.4
+     - 162.6
+     - 169.7
+   * - sg13g2_a21oi_1
+     - B1 to Y fall
+     - ``any``
+     - 55.9
+     - 48.8
+     - 80.1
+     - 73.0
 
 At tt the footless gate evaluates in 97 to 104 ps at this point, against 60
 to 84 ps for sg13g2_nand2_1, and the footed gate in 102 to 116 ps. The
+footless AOI21 evaluates in 100 to 110 ps, against 55 to 120 ps for
+sg13g2_a21oi_1, and its outputs return to the spacer 242 to 310 ps after the
+last rail of a tree falls, against 205 to 229 ps for the two-high trees of the
+NAND2. The
 separator passes a rising rail in 189 ps through its 0.15 um PMOS, which
 constraint 1 keeps narrow, and a rail driven by it rises with a 219 ps slew
 at 10 fF.
 
 
-5 Checks
+6 Checks
 --------
 
 Sign-off (signoff 1.6c) was run on the three cells by ``make test``, which
@@ -1055,9 +1470,27 @@ sources of commit 528671e, ``make test`` on the development machine passed
 no cell metal in the supply via bands (``make rail-bands``), and ended sign-
 off with SIGNOFF OPEN: lock, drc, abutment, lvs, pex, lef, original, logic,
 rebuilt and routed passed, and liberty, arcs and spec stayed open under the
-same pending rows as before. The delays of Section 4 are from the Liberty of
+same pending rows as before. The delays of Section 5 were then from the Liberty of
 that build. Its input capacitances of osc_footed_nand2_1 at tt are 1.51 fF on
 A, 2.13 fF on A_N, 2.72 fF on B, 2.28 fF on B_N and 5.49 fF on CLK, against
 1.62, 2.13, 2.23, 1.68 and 6.88 fF before the redraw. The data inputs A and
 A_N of the chains are as before. B and B_N, which the chains hold constant,
 carry the longer pin bars, and CLK lost the wire of its Metal2 strap.
+
+osc_footless_aoi21_1 was then added. On the sources of that step, ``make
+test`` on the development machine (``JOBS=8``, ``CORES=8``) passed every
+unit test but ``second_calculation_at_max_transition``, whose saved
+waveform was still that of the NAND2 at 600 ps (it was then moved to the
+AOI21's case B1, which sets the new limit, and passes), matched all four
+cells in ``make lvs-klayout``, found no cell metal in the supply via bands, passed the
+checks of the routed core, and ended sign-off with SIGNOFF OPEN: lock, drc,
+abutment, lvs, pex, lef, original, logic, rebuilt, routed and faults passed,
+the faults check catching all four swaps of A1 and B1 (in the layout labels,
+in schematic and layout together, in the LEF, and in the Liberty function).
+Liberty, arcs and spec stayed open under the pending rows, now with a third
+``tool:`` row for the completeness of the AOI21's falling arcs. The rows
+``footless_c2_at_max_transition`` and ``footless_aoi21_c2_at_max_transition``
+passed at the new ``max_transition`` of 551 ps, with 34.71 ps at tt and
+148.90 ps at ss for the NAND2 and 6.03 ps at tt and 118.03 ps at ss for the
+AOI21. The delays of Section 5 are from the Liberty of that build.
+

@@ -40,10 +40,9 @@ The findings of both reviews are listed in the table below.
      - Every footless cell has a ``vectors`` list in the sign-off
        configuration that returns every rail to 0 under P high between
        values (Section 2.5).
-     - Sign-off's logic check of osc_footless_nand2_1 at tt and ss, with
-       every input value in its vectors. The same check of
-       osc_footless_aoi21_1 is not built yet (step 5,
-       ``plan:cell:osc_footless_aoi21_1``).
+     - Sign-off's logic check of osc_footless_nand2_1 and
+       osc_footless_aoi21_1 at tt and ss, with every input value in their
+       vectors.
    * - DR-2
      - With the inputs at the spacer both outputs are already 0 when P
        rises, so a P-to-output arc can only be shown by an illegal sequence.
@@ -234,8 +233,8 @@ The findings of both reviews are listed in the table below.
        read from the device (Section 6.3), and vgs taken against the
        terminal on its network's supply side (case S-1 below).
      - ``tests/test_c2_slew.tcl``, case ``a1_event_at_overdrive_crossing``:
-       a saved waveform of the c2 bench in which DN lies below VSS at the
-       event, where the pull-down stop is taken at the overdrive crossing
+       a saved waveform of the c2 bench in which DP of the AOI21's case B1
+       lies below VSS at the event, where the pull-down stop is taken at the overdrive crossing
        and not where the device's own reading ends. The constraint benches
        follow in step 7 (``plan:bench:constraints``).
    * - A-2
@@ -268,9 +267,12 @@ The findings of both reviews are listed in the table below.
        find each device by its terminal nets, W and L, and fail unless
        exactly one matches (Section 6.3).
      - ``char/devices.tcl`` with ``tests/test_c2_slew.tcl``, cases
-       ``finder_no_match``, ``finder_two_matches`` and
-       ``command_two_matching_devices``, and the c2 bench that uses it. The
-       constraint benches follow in step 7.
+       ``finder_extracted_no_match``, ``finder_extracted_two_matches``,
+       ``finder_schematic_no_match``, ``finder_schematic_two_matches`` and
+       ``command_two_matching_devices``, and the c2 bench that uses it. W
+       and L come from the one schematic device on the same nets, so a
+       resize needs no edit of the bench. The constraint benches follow in
+       step 7.
 
 
 2 Review of the template as built
@@ -474,8 +476,13 @@ from VDD to VSS. Two faults survived, listed below.
        (the three-high trees of the AOI21)
      - An inner-node device is read against its inner node clamped at the
        rail of its network.
-     - Not built yet. The constraint benches (step 7) and the AOI21 (step
-       5), kept open by ``plan:bench:constraints_event_source``.
+     - ``char/events.tcl`` with ``tests/test_c2_slew.tcl``, cases
+       ``e2_clamp_moves_events_past_rail`` and
+       ``e2_clamp_still_inside_rail``, in the c2 bench of both footless
+       cells (step 5). On the extracted cells at tt the clamp moved the
+       NAND2's case B by +0.63 ps and the AOI21's cases A1 and B1_N by up to
+       +0.68 ps, and no least margin. The constraint benches follow in step
+       7 (``plan:bench:constraints_event_source``).
 
 The reviewer also swept one gate's fall slew with the new rule and found
 the least c2 at ss growing with slew, at tt reaching 6 ps only beyond 2 ns
@@ -792,7 +799,7 @@ Liberty, and ran no ngspice deck and no flow. The findings are listed below.
        the second, beside B. In the chains B_N is held constant, so its
        extra capacitance loads only a tie cell.
      - The footed pin capacitances of the Liberty (*oscchain cell
-       datasheet*, Section 5), and the chain benches (step 6).
+       datasheet*, Section 6), and the chain benches (step 6).
    * - GR-2
      - The output port footless_fo4_y_n was placed on Metal3 on a VDD rail
        line, 0.44 um from the ring stack's Metal3 pad. One spacing fault to
@@ -844,7 +851,98 @@ Liberty, and ran no ngspice deck and no flow. The findings are listed below.
        constants read once from the stacks of the core.
      - minor
      - None in this step. The flow has no hook that touches the grid, and
-       the stack count of the run (468 after floorplan and in the final
-       database) is written in *oscchain die core*, Section 3.
+       the stack count of the run that moved the ports (468 after
+       floorplan and in the final database, commit 528671e) and of the run
+       with the AOI21 (468 Via1 arrays in the final DEF; the count after
+       floorplan was not taken) are written in *oscchain die core*, Section
+       3.
      - Not covered by a kept check. It is listed as a weakness of the
        step.
+
+
+12 Findings of the AOI21
+------------------------
+
+osc_footless_aoi21_1 was drawn on the template as repaired for the power
+grid (Section 10), characterised with the other cells, added to the c2 bench
+and placed in the die core. Its runs found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AO-1
+     - With only B1 high on DP, (A1, A2, B1) = (0, 0, 1), the c2 margin of
+       the extracted cell at tt falls to 6 ps at a fall slew of 551 ps and
+       to 1.38 ps at 600 ps, while the NAND2 keeps 31.6 ps at 600 ps. The
+       first release's max_transition of 600 ps on footless rails would
+       have let a block break constraint 2 at this cell.
+     - major
+     - The characteriser runs the c2 sweep of every footless cell and takes
+       the least limit over cells and corners, so both Liberty files carry
+       551 ps on every footless rail, and the routed core is checked
+       against it.
+     - Sign-off's rows ``footless_c2_at_max_transition`` and
+       ``footless_aoi21_c2_at_max_transition``, each run at the
+       max_transition of every swept rail, and the core's slew check
+       (*oscchain die core*, Section 5).
+   * - AO-2
+     - The middle gate column of each half cannot be reached in Metal1,
+       since the columns on either side take both levels of poly contacts
+       between the rows. Its rail and its PC node run on two horizontal
+       Metal2 tracks at half-local y 0.355 to 0.555 and 3.225 to 3.425 over
+       x 2.0 to 6.9, which a router crossing the cell in Metal2 at those
+       heights finds taken.
+     - minor
+     - None in this step. Both tracks keep out of the supply via bands.
+     - ``make rail-bands`` and the routed check of the core, which holds
+       one AOI21.
+   * - AO-3
+     - The pads of B1 and B1_N, 0.435 wide between the output's Via1 and
+       the B1 control drain, give no via1 landing point at 3 of the 7
+       Metal2 track offsets.
+     - minor
+     - None in this step; the band holds no room for a longer bar. Both
+       pins stand as listed misses.
+     - ``tests/test_pin_access.tcl`` and the pending rows
+       ``miss:pin_access:osc_footless_aoi21_1/B1`` and ``/B1_N``.
+   * - AO-4
+     - P reaches the far control gate, that of A1_N at the left of the
+       bottom half, through 55.6 squares of poly (389 ohm, hand value) from
+       its one contact at the right, against 37.8 squares in the NAND2.
+       Extraction keeps P as one node.
+     - minor
+     - None in this step. The figure is added to the pending row of the
+       P resistance.
+     - ``plan:bench:p_spine_rc`` (step 7).
+   * - AO-5
+     - The 24 vector blocks and the three-high trees make the AOI21 the
+       longest cell to characterise. The four cells took 564.2 s on eight
+       jobs against 358.8 s for three cells on two in the last CI run, and
+       the falling-arc stand-ins of ``tests/test_liberty_own.tcl`` grew from
+       84 s to 254 s.
+     - minor
+     - None in this step. The history step of 6 ns serves the separator's
+       slow output and could be shortened for the footless cells after a
+       comparison run, as *oscchain architecture*, Section 10 allows.
+     - The CI time of the step, given in its closing note.
+   * - AO-6
+     - ORFS's final report of the core lists one fan-out violation: the
+       sg13g2_buf_16 root of the P tree drives 31 sg13g2_buf_8 branches
+       against the max_fanout of 8 in the kit's Liberty (30 branches before
+       the AOI21's leaf). No check of the core judges fan-out, and the
+       slew and load checks of the footless rails pass.
+     - minor
+     - None in this step. A second level of branches under the root would
+       keep every buffer within eight.
+     - Not covered by a kept check. It is listed as a weakness of the
+       step.
+
+A run of ``benches/review/aoi21_charge_sharing.sp`` on the extracted cell
+found no failing case in the charge that DN shares with the inner node SN
+when B1_N rises first (*oscchain cell datasheet*, Section 4.3).

@@ -92,18 +92,68 @@ set loads {1e-15 80e-15}
 # Sign-off vectors
 # ----------------------------------------------------------------------------
 
+# Vectors of a cell's [[cell]] table in a sign-off configuration; a table
+# runs to the next line that opens a table
+proc signoff_vectors {text cell} {
+    set heads [regexp -all -inline -indices {(?n)^[ \t]*\[[^\n]*$} $text]
+    lappend heads [list [string length $text] [string length $text]]
+    set found {}
+    foreach head [lrange $heads 0 end-1] next [lrange $heads 1 end] {
+        if {[string trim [string range $text {*}$head]] ne "\[\[cell\]\]"} {
+            continue
+        }
+        set table [string range $text [lindex $head 1]+1 [lindex $next 0]-1]
+        if {[regexp {(?n)^\s*name\s*=\s*"([^"]*)"} $table -> name] && $name eq $cell} {
+            lappend found $table
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] \[\[cell\]\] tables of $cell"
+    }
+    if {![regexp {(?:^|\n)\s*vectors\s*=\s*\[([^\]]*)\]} [lindex $found 0] -> body]} {
+        error "no vectors in the \[\[cell\]\] table of $cell"
+    }
+    regsub -all {(?n)#.*$} $body "" body
+    return [lmap item [regexp -all -inline {"[^"]*"} $body] {string trim $item \"}]
+}
+
 # The footless vectors of the sign-off configuration must be the
 # characteriser's blocks, or an arc's side state leaves sign-off's sequences.
 set text [read_file [file join $root signoff oscchain.toml]]
-if {![regexp {name\s*=\s*"osc_footless_nand2_1"\s*\nvectors\s*=\s*\[([^\]]*)\]} $text -> body]} {
-    record vectors_match_signoff 0 "no vectors of osc_footless_nand2_1 in signoff/oscchain.toml"
-} else {
-    set configured [regexp -all -inline {"[^"]*"} $body]
-    set configured [lmap item $configured {string trim $item \"}]
-    set expected [osc::cells::vectors osc_footless_nand2_1]
-    record vectors_match_signoff [expr {$configured eq $expected}] \
-        "configured [llength $configured] steps, characteriser [llength $expected]"
+set footless [lmap cell [osc::cells::names] {
+    expr {[llength [osc::cells::get $cell rails]] ? $cell : [continue]}
+}]
+record footless_cells_known [expr {"osc_footless_nand2_1" in $footless && "osc_footless_aoi21_1" in $footless}] \
+    $footless
+set configured [dict create]
+foreach cell $footless {
+    if {[catch {signoff_vectors $text $cell} found]} {
+        record vectors_match_signoff/$cell 0 "signoff/oscchain.toml: $found"
+        continue
+    }
+    dict set configured $cell $found
+    set expected [osc::cells::vectors $cell]
+    set first ""
+    foreach a $found b $expected {
+        if {$a ne $b} {
+            set first "first difference: \"$a\" against \"$b\""
+            break
+        }
+    }
+    record vectors_match_signoff/$cell [expr {$found eq $expected}] \
+        "configured [llength $found] steps, characteriser [llength $expected]; $first"
 }
+expect_error signoff_vectors_no_table \
+    {signoff_vectors "\[\[cell\]\]\nname = \"osc_separator_1\"\nlegal = \"A\"\n" osc_footless_aoi21_1} \
+    "tables of osc_footless_aoi21_1"
+expect_error signoff_vectors_no_list \
+    {signoff_vectors "\[\[cell\]\]\nname = \"osc_footless_aoi21_1\"\nlegal = \"A\"\n" osc_footless_aoi21_1} \
+    "no vectors"
+record signoff_vectors_second_table [expr {[signoff_vectors \
+    "\[\[cell\]\]\nname = \"a\"\nvectors = \[\"P=1\"\]\n\n\[\[cell\]\]\nname = \"b\"\nvectors = \[\n  \"P=0\", \"? A=1\",\n\]\n" b] \
+    eq {P=0 {? A=1}}}]
+expect_error signoff_vectors_of_a_later_table \
+    {signoff_vectors "\[\[cell\]\]\nname = \"b\"\n\[\[bench\]\]\nvectors = \[\"P=1\"\]\n" b} "no vectors"
 
 # Every side state of every arc must end on its related pin.
 set problems {}
@@ -117,6 +167,187 @@ foreach cell [osc::cells::names] {
     }
 }
 record side_states_end_on_related_pin [expr {[llength $problems] == 0}] [join $problems ", "]
+
+# ----------------------------------------------------------------------------
+# Footless blocks against the switch model
+# ----------------------------------------------------------------------------
+
+# Arcs of a cell as a dict {related output edge} -> sorted histories
+proc entry_arcs {cell} {
+    set arcs [dict create]
+    foreach arc [osc::cells::get $cell arcs] {
+        set key [list [dict get $arc related] [dict get $arc output] [dict get $arc edge]]
+        if {[dict exists $arcs $key]} {
+            error "two arcs $key"
+        }
+        dict set arcs $key [lsort [dict get $arc states]]
+    }
+    return $arcs
+}
+
+foreach cell $footless {
+    set held [lsort [osc::cells::held_steps $cell]]
+    set marked [lsort [osc::cells::get $cell unjudged]]
+    record unjudged_exactly_held/$cell [expr {$held eq $marked}] "held $held, marked $marked"
+
+    set derived [dict create]
+    dict for {key histories} [osc::cells::edges $cell] {
+        dict set derived $key [lsort $histories]
+    }
+    set listed [entry_arcs $cell]
+    set missing [lmap key [dict keys $derived] {expr {[dict exists $listed $key] ? [continue] : $key}}]
+    set extra [lmap key [dict keys $listed] {expr {[dict exists $derived $key] ? [continue] : $key}}]
+    record arcs_are_block_edges/$cell [expr {[llength $missing] == 0 && [llength $extra] == 0}] \
+        "not listed: $missing; never seen: $extra"
+    set differ {}
+    dict for {key histories} $listed {
+        if {[dict exists $derived $key] && [dict get $derived $key] ne $histories} {
+            lappend differ $key
+        }
+    }
+    record side_states_are_block_prefixes/$cell [expr {[llength $differ] == 0}] "differ: $differ"
+
+    # the condition holds after each history and never names its own pin
+    set wrong {}
+    foreach arc [osc::cells::get $cell arcs] {
+        if {[dict get $arc related] in [osc::cells::pins_of [dict get $arc when]]} {
+            lappend wrong "[dict get $arc related] in its own condition"
+        }
+        foreach history [dict get $arc states] {
+            set levels [osc::deck::levels [osc::cells::get $cell reset] $history]
+            if {![osc::cells::evaluate [dict get $arc when] $levels]} {
+                lappend wrong "[dict get $arc related] [dict get $arc edge]: $history"
+            }
+        }
+    }
+    record conditions_hold_in_side_states/$cell [expr {[llength $wrong] == 0}] [join $wrong ", "]
+
+    # leakage states are block prefixes whose condition holds
+    set blocks [osc::cells::get $cell blocks]
+    set wrong {}
+    foreach state [osc::cells::get $cell leakage] {
+        set history [dict get $state history]
+        set prefix 0
+        foreach block $blocks {
+            if {[lrange $block 0 [llength $history]-1] eq $history} {
+                set prefix 1
+            }
+        }
+        set levels [osc::deck::levels [osc::cells::get $cell reset] $history]
+        if {!$prefix || ![osc::cells::evaluate [dict get $state when] $levels]} {
+            lappend wrong [dict get $state when]
+        }
+    }
+    record leakage_states_reached/$cell [expr {[llength $wrong] == 0}] [join $wrong ", "]
+}
+
+# Every value of the AOI21, each rail last to rise and last to fall once
+set cell osc_footless_aoi21_1
+set rails_of_value [dict create]
+foreach block [osc::cells::get $cell blocks] {
+    set rising [lmap step [lrange $block 1 3] {lindex $step 0}]
+    set falling [lmap step [lrange $block 5 7] {lindex $step 0}]
+    set value [lsort $rising]
+    dict lappend rails_of_value $value [list [lindex $rising end] [lindex $falling end]]
+}
+set short {}
+dict for {value lasts} $rails_of_value {
+    foreach rail $value {
+        if {$rail ni [lmap last $lasts {lindex $last 0}] || $rail ni [lmap last $lasts {lindex $last 1}]} {
+            lappend short "$rail of $value"
+        }
+    }
+}
+record aoi21_every_value_every_last_rail [expr {[dict size $rails_of_value] == 8 && [llength $short] == 0}] \
+    "[dict size $rails_of_value] values; never last: $short"
+record aoi21_block_count [expr {[llength [osc::cells::get $cell blocks]] == 24
+    && [llength [osc::cells::vectors $cell]] == 193}]
+
+# The model refuses blocks that break the protocol
+proc model_cell {blocks} {
+    dict set osc::cells::cells test_model [dict create \
+        ports {A A_N B B_N P Y Y_N VDD VSS} inputs {A A_N B B_N P} \
+        outputs {Y {A_N | B_N} Y_N {A & B}} rails {A A_N B B_N} \
+        reset {P 1 A 0 A_N 0 B 0 B_N 0} blocks $blocks unjudged {} arcs {} leakage {}]
+    return test_model
+}
+expect_error model_rail_rising_under_p_high \
+    {osc::cells::trace [model_cell {{{A 1} {P 0} {P 1} {A 0}}}]} "against the phase of P"
+expect_error model_rail_falling_under_p_low \
+    {osc::cells::trace [model_cell {{{P 0} {A 1} {A 0} {P 1}}}]} "against the phase of P"
+expect_error model_both_rails \
+    {osc::cells::trace [model_cell {{{P 0} {A 1} {A_N 1} {P 1} {A 0} {A_N 0}}}]} "both rails"
+expect_error model_two_pins_in_a_step \
+    {osc::cells::trace [model_cell {{{P 0} {A 1 B 1} {P 1} {A 0 B 0}}}]} "more than one pin"
+expect_error model_block_left_evaluated \
+    {osc::cells::trace [model_cell {{{P 0} {A 1} {P 1}}}]} "does not end at the spacer"
+expect_error model_unknown_pin \
+    {osc::cells::trace [model_cell {{{P 0} {C 1} {P 1} {C 0}}}]} "no change of an input"
+expect_error model_step_without_change \
+    {osc::cells::trace [model_cell {{{P 0} {P 0}}}]} "no change of an input"
+expect_error model_separator {osc::cells::trace osc_separator_1} "not a footless cell"
+record model_held_series_node \
+    [expr {[osc::cells::held_steps [model_cell {{{P 0} {A 1} {B 1} {P 1} {A 0} {B 0}}}]] eq {{0 4}}}]
+record model_nothing_held_last_rail_first \
+    [expr {[osc::cells::held_steps [model_cell {{{P 0} {A 1} {B_N 1} {P 1} {B_N 0} {A 0}}}]] eq {}}]
+dict unset osc::cells::cells test_model
+record evaluate_function [expr {[osc::cells::evaluate {(A1 & A2) | B1} {A1 1 A2 0 B1 1}]
+    && ![osc::cells::evaluate {(A1_N | A2_N) & B1_N} {A1_N 1 A2_N 0 B1_N 0}]}]
+expect_error evaluate_unknown_pin {osc::cells::evaluate {A & C} {A 1}} "names C"
+expect_error evaluate_garbled {osc::cells::evaluate {A & | B} {A 1 B 0}} "garbled function"
+
+# ----------------------------------------------------------------------------
+# Swap-revealing values
+# ----------------------------------------------------------------------------
+
+# (A1, A2, B1) = (1, 0, 0) and (0, 0, 1) are the only values that tell A1
+# from B1, and sign-off's logic check catches a swap only at a judged step.
+set vectors [osc::cells::vectors $cell]
+if {[catch {osc::cells::check_revealing $cell $vectors} values]} {
+    record revealing_in_vectors 0 $values
+} else {
+    record revealing_in_vectors [expr {[llength $values] == 8}] "[llength $values] values evaluated"
+}
+if {![dict exists $configured $cell]} {
+    record revealing_in_signoff_vectors 0 "no vectors of $cell in signoff/oscchain.toml"
+} elseif {[catch {osc::cells::check_revealing $cell [dict get $configured $cell]} message]} {
+    record revealing_in_signoff_vectors 0 $message
+} else {
+    record revealing_in_signoff_vectors 1
+}
+
+# Vectors without the blocks of one value: 8 lines a block after the reset
+proc without_blocks {vectors first count} {
+    set from [expr {1 + 8 * $first}]
+    return [lreplace $vectors $from [expr {$from + 8 * $count - 1}]]
+}
+expect_error revealing_without_100 \
+    {osc::cells::check_revealing $cell [without_blocks $vectors 12 3]} "(A1, A2, B1) = (1, 0, 0)"
+expect_error revealing_without_001 \
+    {osc::cells::check_revealing $cell [without_blocks $vectors 3 3]} "(A1, A2, B1) = (0, 0, 1)"
+expect_error revealing_without_either \
+    {osc::cells::check_revealing $cell [without_blocks [without_blocks $vectors 12 3] 3 3]} \
+    "(1, 0, 0) or (A1, A2, B1) = (0, 0, 1)"
+set only [list [lindex $vectors 0] {*}[lrange $vectors 25 48] {*}[lrange $vectors 97 120]]
+record revealing_only_the_two [expr {![catch {osc::cells::check_revealing $cell $only}]}]
+expect_error revealing_only_at_unjudged_steps \
+    {osc::cells::check_revealing $cell [lmap line $only {
+        expr {[regexp {^(A1|A2_N|B1_N|A1_N|A2|B1)=1$} $line] ? "? $line" : $line}}]} \
+    "never evaluate"
+expect_error revealing_under_p_high \
+    {osc::cells::check_revealing $cell {"P=1 A1=1 A2_N=1 B1_N=1" "A1_N=1 A1=0 B1=1 B1_N=0"}} "never evaluate"
+expect_error revealing_garbled_level \
+    {osc::cells::check_revealing $cell [lreplace $vectors 3 3 "A2_N=2"]} "garbled vector"
+expect_error revealing_garbled_word \
+    {osc::cells::check_revealing $cell [lreplace $vectors 3 3 "A2_N"]} "garbled vector"
+expect_error revealing_empty_line \
+    {osc::cells::check_revealing $cell [lreplace $vectors 3 3 "?"]} "empty vector"
+expect_error revealing_both_rails \
+    {osc::cells::check_revealing $cell [linsert $vectors 4 "A1_N=1 A1=1"]} "both rails of A1"
+expect_error revealing_no_list {osc::cells::check_revealing $cell {}} "never evaluate"
+expect_error revealing_not_named \
+    {osc::cells::check_revealing osc_footless_nand2_1 [osc::cells::vectors osc_footless_nand2_1]} \
+    "names no revealing values"
 
 # ----------------------------------------------------------------------------
 # Table limits
@@ -146,6 +377,39 @@ record load_at_between [close_to [osc::liberty::load_at $index1 $index2 $slew_ro
 record load_at_never_reached [close_to [osc::liberty::load_at $index1 $index2 $slew_rows 0.06 0.5] 0.01]
 expect_error load_at_first_load_too_slow \
     {osc::liberty::load_at $index1 $index2 $slew_rows 0.06 0.015} "smallest load"
+
+# ----------------------------------------------------------------------------
+# Footless limit over cells and corners
+# ----------------------------------------------------------------------------
+
+set pair {osc_footless_nand2_1 osc_footless_aoi21_1}
+proc limits {nand2_tt aoi21_tt nand2_ss aoi21_ss} {
+    return [dict create tt [dict create osc_footless_nand2_1 $nand2_tt osc_footless_aoi21_1 $aoi21_tt] \
+                        ss [dict create osc_footless_nand2_1 $nand2_ss osc_footless_aoi21_1 $aoi21_ss]]
+}
+record least_limit_second_cell \
+    [expr {[osc::liberty::least_limit [limits 600e-12 400e-12 600e-12 600e-12] {tt ss} $pair]
+        eq {400e-12 tt osc_footless_aoi21_1}}]
+record least_limit_first_cell \
+    [expr {[osc::liberty::least_limit [limits 400e-12 600e-12 600e-12 600e-12] {tt ss} $pair]
+        eq {400e-12 tt osc_footless_nand2_1}}]
+record least_limit_second_corner \
+    [expr {[osc::liberty::least_limit [limits 600e-12 600e-12 600e-12 399e-12] {tt ss} $pair]
+        eq {399e-12 ss osc_footless_aoi21_1}}]
+record least_limit_first_corner \
+    [expr {[osc::liberty::least_limit [limits 600e-12 399e-12 600e-12 400e-12] {tt ss} $pair]
+        eq {399e-12 tt osc_footless_aoi21_1}}]
+expect_error least_limit_missing_cell \
+    {osc::liberty::least_limit [dict create tt {osc_footless_nand2_1 6e-10} ss {osc_footless_nand2_1 6e-10}] \
+        {tt ss} $pair} "no footless limit of osc_footless_aoi21_1 at tt"
+expect_error least_limit_missing_corner \
+    {osc::liberty::least_limit [dict remove [limits 6e-10 6e-10 6e-10 6e-10] ss] {tt ss} $pair} \
+    "no footless limit of osc_footless_nand2_1 at ss"
+expect_error least_limit_garbled \
+    {osc::liberty::least_limit [limits 6e-10 6x-10 6e-10 6e-10] {tt ss} $pair} "no slew above zero"
+expect_error least_limit_zero \
+    {osc::liberty::least_limit [limits 6e-10 6e-10 0 6e-10] {tt ss} $pair} "no slew above zero"
+expect_error least_limit_no_cells {osc::liberty::least_limit {} {tt ss} {}} "no footless limit to choose"
 
 # ----------------------------------------------------------------------------
 # max_capacitance from both edges
@@ -344,6 +608,69 @@ lassign [run_command [list $tclsh [file join $root tech verilog_view.tcl] osc_se
     [file join $cases char_liberty_unclosed.lib]]] status output
 record verilog_garbled_liberty [expr {$status != 0 && [string match "*never closes*" $output]}] $output
 
+# The AOI21's six paths, each with its rising and its falling condition in
+# two groups; flat tables give each delay at any point. The view runs in a
+# copy of the tree that holds a stand-in function model.
+set tree [file join $scratch tree]
+foreach path {tech/verilog_view.tcl char/libread.tcl char/liberty.tcl} {
+    file mkdir [file dirname [file join $tree $path]]
+    file copy -force [file join $root $path] [file join $tree $path]
+}
+set model [file join $tree cells osc_footless_aoi21_1 osc_footless_aoi21_1.v]
+file mkdir [file dirname $model]
+file copy -force [file join $cases char_aoi21_function.v] $model
+set outputs [dict create]
+set expected {}
+set index 0
+foreach {related output} {A1_N Y A2_N Y B1_N Y A1 Y_N A2 Y_N B1 Y_N} {
+    set rise [expr {0.100e-9 + $index * 0.010e-9}]
+    set fall [expr {0.200e-9 + $index * 0.010e-9}]
+    foreach edge {rise fall} delay [list $rise $fall] when [list "!P & $related" "P & $related"] {
+        set rows [list [list $delay $delay] [list $delay $delay]]
+        dict lappend outputs $output [dict create related $related sense positive_unate when $when \
+            index1 {20e-12 600e-12} index2 {1e-15 80e-15} $edge [dict create delay $rows slew $rows]]
+    }
+    lappend expected [format "(%s => %s) = (%.3f, %.3f);" $related $output [expr {$rise * 1e9}] [expr {$fall * 1e9}]]
+    incr index
+}
+set aoi21 [dict create area 7.2 leakage {{when P value 1e-12}} \
+    inputs [dict create A1 {capacitance 3e-15} A1_N {capacitance 3e-15} A2 {capacitance 3e-15} \
+        A2_N {capacitance 3e-15} B1 {capacitance 3e-15} B1_N {capacitance 3e-15} P {capacitance 5e-15}] \
+    outputs [dict create \
+        Y   [dict create function {(A1_N | A2_N) & B1_N} timing [dict get $outputs Y] power {}] \
+        Y_N [dict create function {(A1 & A2) | B1} timing [dict get $outputs Y_N] power {}]]]
+write_file [file join $scratch aoi21.lib] [osc::liberty::write [dict create name oscchain_test \
+    corner $corner generator tests/test_char.tcl cells [dict create osc_footless_aoi21_1 $aoi21]]]
+set view [file join $scratch osc_footless_aoi21_1.v]
+lassign [run_command [list $tclsh [file join $tree tech verilog_view.tcl] osc_footless_aoi21_1 $view \
+    [file join $scratch aoi21.lib]]] status output
+if {$status != 0} {
+    record verilog_aoi21_paths 0 $output
+} else {
+    set text [read_file $view]
+    set absent [lmap line $expected {expr {[string match "*$line*" $text] ? [continue] : $line}}]
+    set paths [regexp -all {=>} $text]
+    record verilog_aoi21_paths [expr {[llength $absent] == 0 && $paths == 6}] "$paths paths; absent: $absent"
+}
+
+# The slowest condition of an edge stands for the path, in either order
+foreach {name first second} {slower_first 0.300e-9 0.100e-9 slower_second 0.100e-9 0.300e-9} {
+    set groups {}
+    foreach delay [list $first $second] when {{!P & B1_N} {!P & A2_N}} {
+        set rows [list [list $delay $delay] [list $delay $delay]]
+        lappend groups [dict create related A1_N sense positive_unate when $when \
+            index1 {20e-12 600e-12} index2 {1e-15 80e-15} rise [dict create delay $rows slew $rows]]
+    }
+    set cell_data [dict replace $aoi21 outputs [dict create \
+        Y [dict create function {(A1_N | A2_N) & B1_N} timing $groups power {}]]]
+    write_file [file join $scratch $name.lib] [osc::liberty::write [dict create name oscchain_test \
+        corner $corner generator tests/test_char.tcl cells [dict create osc_footless_aoi21_1 $cell_data]]]
+    lassign [run_command [list $tclsh [file join $tree tech verilog_view.tcl] osc_footless_aoi21_1 $view \
+        [file join $scratch $name.lib]]] status output
+    record verilog_slowest_condition_$name \
+        [expr {$status == 0 && [string match "*(A1_N => Y) = (0.300, 0.300);*" [read_file $view]]}] $output
+}
+
 # ----------------------------------------------------------------------------
 # Characteriser inputs
 # ----------------------------------------------------------------------------
@@ -366,6 +693,48 @@ expect_char_failure no_jobs [list -jobs 0 -work [file join $scratch work]] "-job
 expect_char_failure limit_past_table_range \
     [list -cells osc_footless_nand2_1 -corners tt -limit 700e-12 -work [file join $scratch work]] \
     "outside the table range"
+
+# One c2 sweep per footless cell and corner; with -jobs 1 the sweeps run
+# first, and a limit below the table stops the first arc before ngspice.
+set stand [file join $scratch stand]
+foreach cell $pair {
+    write_file [file join $stand extracted $cell.spice] ".subckt $cell A VSS\n.ends\n"
+    write_file [file join $stand spice $cell.spice] ".subckt $cell A VSS\n.ends\n"
+    write_file [file join $stand lef $cell.lef] "MACRO $cell\n  SIZE 4.800 BY 7.560 ;\nEND $cell\n"
+}
+set fake_c2 [file join $cases char_c2_fake.tcl]
+proc sweep_arguments {work} {
+    return [list -cells $::pair -jobs 1 -netlists [file join $::stand extracted] \
+        -schematics [file join $::stand spice] -lef [file join $::stand lef] -c2 $::fake_c2 -work $work]
+}
+set work [file join $scratch sweeps]
+expect_char_failure sweeps_least_of_aoi21_at_ss [sweep_arguments $work] "footless limit 15.0 ps lies outside" \
+    [list OSC_C2_LIMITS {tt/osc_footless_nand2_1 18 ss/osc_footless_nand2_1 650
+                         tt/osc_footless_aoi21_1 500 ss/osc_footless_aoi21_1 15.7}]
+set runs [glob -nocomplain -directory $work */*/c2_slew/arguments.txt]
+set arguments [file join $work ss osc_footless_aoi21_1 c2_slew arguments.txt]
+set wanted [list --cell osc_footless_aoi21_1 --netlist [file join $stand extracted osc_footless_aoi21_1.spice] \
+    --schematic [file join $stand spice osc_footless_aoi21_1.spice] --corner ss]
+record sweeps_one_per_cell_and_corner [expr {[llength $runs] == 4 && [file isfile $arguments]
+    && [string first $wanted [string trim [read_file $arguments]]] == 0}] "[llength $runs] sweeps"
+expect_char_failure sweeps_least_of_nand2_at_tt [sweep_arguments $work] "footless limit 12.0 ps lies outside" \
+    [list OSC_C2_LIMITS {tt/osc_footless_nand2_1 12 ss/osc_footless_nand2_1 650
+                         tt/osc_footless_aoi21_1 500 ss/osc_footless_aoi21_1 17}]
+expect_char_failure sweep_without_limit [sweep_arguments $work] \
+    "sweep of osc_footless_aoi21_1 printed no limit_slew_ps" \
+    [list OSC_C2_LIMITS {tt/osc_footless_nand2_1 600 ss/osc_footless_nand2_1 600 tt/osc_footless_aoi21_1 600}]
+expect_char_failure sweep_negative_limit [sweep_arguments $work] \
+    "sweep of osc_footless_nand2_1 printed no limit_slew_ps" \
+    [list OSC_C2_LIMITS {tt/osc_footless_nand2_1 -600 ss/osc_footless_nand2_1 600
+                         tt/osc_footless_aoi21_1 600 ss/osc_footless_aoi21_1 600}]
+expect_char_failure sweep_garbled_limit [sweep_arguments $work] \
+    "sweep of osc_footless_aoi21_1 printed no limit_slew_ps" \
+    [list OSC_C2_LIMITS {tt/osc_footless_nand2_1 600 ss/osc_footless_nand2_1 600
+                         tt/osc_footless_aoi21_1 6OO ss/osc_footless_aoi21_1 600}]
+expect_char_failure no_schematic_netlist \
+    [lreplace [sweep_arguments $work] 7 7 $empty] "no schematic netlist"
+expect_char_failure no_c2_bench \
+    [lreplace [sweep_arguments $work] 11 11 [file join $scratch nokit_c2.tcl]] "no c2 bench"
 
 # ngspice that stops on a model error, and one that crashes
 expect_char_failure ngspice_model_error \

@@ -120,11 +120,12 @@ proc run_variant {name substitutions errors} {
 # The P tree names its greatest leaf before its least, the CLK tree its
 # least before its greatest.
 run_case nominal 0 [list \
-    "connect: module oscchain_core, 98 instances (3 without signal pins), 137 signal nets, 1 assigned net" \
+    "connect: module oscchain_core, 103 instances (3 without signal pins), 152 signal nets, 1 assigned net" \
     "Chains of 3 stages, gates: footless_fo2 6, footless_fo3 9, footed_fo2 6, footed_fo3 9, static_fo2 6, static_fo3 9" \
     "Stage output rails judged: 30" \
     "Side separators: 8 feeding 15 footless gates, at most 2 each" \
-    "P tree: root footless_p_root, 2 branches, 8 leaves; leaf fan-out least 2 (footless_fo3_pleaf_05), greatest 4 (footless_fo2_pleaf_01)" \
+    "AOI21 test: aoi21_gate fed by aoi21_sep_a1, aoi21_sep_a2, aoi21_sep_b1, 6 input rails judged, P net aoi21_p_01" \
+    "P tree: root footless_p_root, 2 branches, 9 leaves; leaf fan-out least 2 (footless_fo3_pleaf_05), greatest 4 (aoi21_pleaf_01)" \
     "CLK tree: root footed_clk_root, 0 branches, 4 leaves; leaf fan-out least 2 (footed_fo2_clkleaf_01), greatest 5 (footed_fo3_clkleaf_01)" \
     "connect: pass"] \
     $nominal
@@ -134,8 +135,9 @@ set leaf_lines  [expr {[file isfile $leaves_path] ? [split [read_file $leaves_pa
 record nominal_leaves_listed \
     [expr {[format "%-5s %-28s %-28s %7d" P footless_fo3_pleaf_03 footless_p_branch02 3] in $leaf_lines
         && [format "%-5s %-28s %-28s %7d" CLK footed_fo3_clkleaf_02 footed_clk_root 4] in $leaf_lines
-        && [llength [lsearch -all -regexp $leaf_lines {^(P|CLK) }]] == 12}] \
-    "leaves.txt does not list the 12 leaves with their fan-out"
+        && [format "%-5s %-28s %-28s %7d" P aoi21_pleaf_01 footless_p_branch02 4] in $leaf_lines
+        && [llength [lsearch -all -regexp $leaf_lines {^(P|CLK) }]] == 13}] \
+    "leaves.txt does not list the 13 leaves with their fan-out"
 
 set report_path [file join $scratch nominal connect.txt]
 record nominal_report_written \
@@ -148,7 +150,7 @@ set path [variant rail_through_assign [list \
     ".Y(footless_fo3_y02_a), .Y_N(footless_fo3_y02_n));\n assign footless_fo3_y02 = footless_fo3_y02_a;"]]
 if {$path ne ""} {
     run_case rail_through_assign 0 [list \
-        "connect: module oscchain_core, 98 instances (3 without signal pins), 137 signal nets, 2 assigned nets" \
+        "connect: module oscchain_core, 103 instances (3 without signal pins), 152 signal nets, 2 assigned nets" \
         "connect: pass"] $path
 }
 
@@ -306,6 +308,137 @@ run_variant separator_from_port [list \
     "footless_fo3_sep_side05 pin A_N: driven by port d_footless_n on net d_footless_n, expected a sg13g2_tielo pin L_LO"]
 
 # ----------------------------------------------------------------------------
+# AOI21 test
+# ----------------------------------------------------------------------------
+
+# A1 and B1 are the only inputs whose swap changes the function.
+run_variant aoi21_a1_b1_swapped [list \
+    "aoi21_gate (.A1(aoi21_sep_a1_x),\n    .A1_N(aoi21_sep_a1_x_n)" \
+    "aoi21_gate (.A1(aoi21_sep_b1_x),\n    .A1_N(aoi21_sep_b1_x_n)" \
+    "    .B1(aoi21_sep_b1_x),\n    .B1_N(aoi21_sep_b1_x_n)," \
+    "    .B1(aoi21_sep_a1_x),\n    .B1_N(aoi21_sep_a1_x_n),"] [list \
+    "aoi21_sep_a1 pin X drives aoi21_gate pin B1 (osc_footless_aoi21_1) on net aoi21_sep_a1_x, expected only aoi21_gate pin A1" \
+    "aoi21_sep_a1 pin X_N drives aoi21_gate pin B1_N (osc_footless_aoi21_1) on net aoi21_sep_a1_x_n, expected only aoi21_gate pin A1_N" \
+    "aoi21_sep_b1 pin X drives aoi21_gate pin A1 (osc_footless_aoi21_1) on net aoi21_sep_b1_x, expected only aoi21_gate pin B1" \
+    "aoi21_sep_b1 pin X_N drives aoi21_gate pin A1_N (osc_footless_aoi21_1) on net aoi21_sep_b1_x_n, expected only aoi21_gate pin B1_N" \
+    "aoi21_gate pin A1: driven by aoi21_sep_b1 pin X (osc_separator_1) on net aoi21_sep_b1_x, expected aoi21_sep_a1 pin X" \
+    "aoi21_gate pin A1_N: driven by aoi21_sep_b1 pin X_N (osc_separator_1) on net aoi21_sep_b1_x_n, expected aoi21_sep_a1 pin X_N" \
+    "aoi21_gate pin B1: driven by aoi21_sep_a1 pin X (osc_separator_1) on net aoi21_sep_a1_x, expected aoi21_sep_b1 pin X" \
+    "aoi21_gate pin B1_N: driven by aoi21_sep_a1 pin X_N (osc_separator_1) on net aoi21_sep_a1_x_n, expected aoi21_sep_b1 pin X_N"]
+
+run_variant aoi21_ports_swapped [list \
+    "aoi21_sep_a1 (.A(aoi21_a1)" "aoi21_sep_a1 (.A(aoi21_b1)" \
+    "aoi21_sep_b1 (.A(aoi21_b1)" "aoi21_sep_b1 (.A(aoi21_a1)"] [list \
+    "port aoi21_a1 drives aoi21_sep_b1 pin A (osc_separator_1), expected only aoi21_sep_a1 pin A" \
+    "port aoi21_b1 drives aoi21_sep_a1 pin A (osc_separator_1), expected only aoi21_sep_b1 pin A" \
+    "aoi21_sep_a1 pin A: driven by port aoi21_b1 on net aoi21_b1, expected port aoi21_a1" \
+    "aoi21_sep_b1 pin A: driven by port aoi21_a1 on net aoi21_a1, expected port aoi21_b1"]
+
+run_variant aoi21_rails_swapped [list \
+    "    .A2(aoi21_sep_a2_x),\n    .A2_N(aoi21_sep_a2_x_n)," \
+    "    .A2(aoi21_sep_a2_x_n),\n    .A2_N(aoi21_sep_a2_x),"] [list \
+    "aoi21_sep_a2 pin X drives aoi21_gate pin A2_N (osc_footless_aoi21_1) on net aoi21_sep_a2_x, expected only aoi21_gate pin A2" \
+    "aoi21_sep_a2 pin X_N drives aoi21_gate pin A2 (osc_footless_aoi21_1) on net aoi21_sep_a2_x_n, expected only aoi21_gate pin A2_N" \
+    "aoi21_gate pin A2: driven by aoi21_sep_a2 pin X_N (osc_separator_1) on net aoi21_sep_a2_x_n, expected aoi21_sep_a2 pin X" \
+    "aoi21_gate pin A2_N: driven by aoi21_sep_a2 pin X (osc_separator_1) on net aoi21_sep_a2_x, expected aoi21_sep_a2 pin X_N"]
+
+run_variant aoi21_rail_from_tie [list \
+    "    .B1_N(aoi21_sep_b1_x_n)," "    .B1_N(footless_fo2_side01_lo),"] [list \
+    "aoi21_gate pin B1_N: driven by footless_fo2_tielo01 pin L_LO (sg13g2_tielo) on net footless_fo2_side01_lo, expected aoi21_sep_b1 pin X_N"]
+
+run_variant aoi21_rail_from_constant [list \
+    "    .A2(aoi21_sep_a2_x)," "    .A2(1'b0),"] [list \
+    "aoi21_gate pin A2: driven by constant 1'b0 on net 1'b0, expected aoi21_sep_a2 pin X"]
+
+run_variant aoi21_rail_from_port [list \
+    "    .B1(aoi21_sep_b1_x)," "    .B1(aoi21_b1),"] [list \
+    "port aoi21_b1 drives aoi21_gate pin B1 (osc_footless_aoi21_1), expected only aoi21_sep_b1 pin A" \
+    "aoi21_gate pin B1: driven by port aoi21_b1 on net aoi21_b1, expected aoi21_sep_b1 pin X"]
+
+run_variant aoi21_rail_from_chain [list \
+    "aoi21_gate (.A1(aoi21_sep_a1_x)," "aoi21_gate (.A1(footless_fo3_load03_2_y),"] [list \
+    "footless_fo3_load03_2 pin Y drives aoi21_gate pin A1 on net footless_fo3_load03_2_y, a load gate output drives nothing" \
+    "aoi21_gate pin A1: driven by footless_fo3_load03_2 pin Y (osc_footless_nand2_1) on net footless_fo3_load03_2_y, expected aoi21_sep_a1 pin X"]
+
+run_variant aoi21_separator_feeds_chain [list \
+    "footless_fo2_load02_1 (.A(footless_fo2_y02), .A_N(footless_fo2_y02_n), .B(footless_fo2_side02)" \
+    "footless_fo2_load02_1 (.A(footless_fo2_y02), .A_N(footless_fo2_y02_n), .B(aoi21_sep_a1_x)"] [list \
+    "footless_fo2_load02_1 pin B: driven by aoi21_sep_a1 pin X (osc_separator_1) on net aoi21_sep_a1_x, expected a side separator pin X" \
+    "aoi21_sep_a1 pin X drives footless_fo2_load02_1 pin B (osc_footless_nand2_1) on net aoi21_sep_a1_x, expected only aoi21_gate pin A1"]
+
+run_variant aoi21_separator_on_other_leaf [list \
+    "aoi21_sep_a2 (.A(aoi21_a2), .A_N(aoi21_a2_n), .P(aoi21_p_01)" \
+    "aoi21_sep_a2 (.A(aoi21_a2), .A_N(aoi21_a2_n), .P(footless_fo3_p_05)"] [list \
+    "aoi21_gate pin P is on net aoi21_p_01, its separator aoi21_sep_a2 pin P on net footless_fo3_p_05; a separator and the gates it feeds share one P net"]
+
+run_variant aoi21_gate_on_other_leaf [list \
+    "    .P(aoi21_p_01),\n    .VDD(VDD)," "    .P(footless_fo2_p_03),\n    .VDD(VDD),"] [list \
+    "aoi21_gate pin P is on net footless_fo2_p_03, its separator aoi21_sep_a1 pin P on net aoi21_p_01; a separator and the gates it feeds share one P net" \
+    "aoi21_gate pin P is on net footless_fo2_p_03, its separator aoi21_sep_a2 pin P on net aoi21_p_01; a separator and the gates it feeds share one P net" \
+    "aoi21_gate pin P is on net footless_fo2_p_03, its separator aoi21_sep_b1 pin P on net aoi21_p_01; a separator and the gates it feeds share one P net"]
+
+run_variant aoi21_gate_on_root [list \
+    "    .P(aoi21_p_01),\n    .VDD(VDD)," "    .P(footless_p_root_x),\n    .VDD(VDD),"] [list \
+    "P tree: root footless_p_root pin X drives aoi21_gate pin P (osc_footless_aoi21_1), expected buffers only" \
+    "aoi21_gate pin P is on net footless_p_root_x, its separator aoi21_sep_a1 pin P on net aoi21_p_01; a separator and the gates it feeds share one P net" \
+    "aoi21_gate pin P is on net footless_p_root_x, its separator aoi21_sep_a2 pin P on net aoi21_p_01; a separator and the gates it feeds share one P net" \
+    "aoi21_gate pin P is on net footless_p_root_x, its separator aoi21_sep_b1 pin P on net aoi21_p_01; a separator and the gates it feeds share one P net" \
+    "aoi21_gate pin P: driven by footless_p_root pin X (sg13g2_buf_16) on net footless_p_root_x, expected a leaf of the P tree"]
+
+run_variant aoi21_outputs_swapped [list \
+    "    .Y(aoi21_y),\n    .Y_N(aoi21_y_n));" "    .Y(aoi21_y_n),\n    .Y_N(aoi21_y));"] [list \
+    "port aoi21_y: driven by aoi21_gate pin Y_N (osc_footless_aoi21_1) on net aoi21_y, expected aoi21_gate pin Y" \
+    "port aoi21_y_n: driven by aoi21_gate pin Y (osc_footless_aoi21_1) on net aoi21_y_n, expected aoi21_gate pin Y_N" \
+    "aoi21_gate pin Y drives port aoi21_y_n on net aoi21_y_n, expected only port aoi21_y" \
+    "aoi21_gate pin Y_N drives port aoi21_y on net aoi21_y, expected only port aoi21_y_n"]
+
+run_variant aoi21_output_open [list \
+    "    .Y(aoi21_y),\n    .Y_N(aoi21_y_n));" "    .Y(),\n    .Y_N(aoi21_y_n));"] [list \
+    "port aoi21_y: net aoi21_y has no driver, expected aoi21_gate pin Y" \
+    "aoi21_gate pin Y is not connected"]
+
+run_variant aoi21_gate_missing [list \
+    " osc_footless_aoi21_1 aoi21_gate (" " osc_footless_aoi21_1 nokit_gate ("] [list \
+    "nokit_gate (osc_footless_aoi21_1) is not the AOI21 test gate aoi21_gate" \
+    "AOI21 test: instance aoi21_gate (osc_footless_aoi21_1) is missing" \
+    "port aoi21_y: driven by nokit_gate pin Y (osc_footless_aoi21_1) on net aoi21_y, expected aoi21_gate pin Y" \
+    "port aoi21_y_n: driven by nokit_gate pin Y_N (osc_footless_aoi21_1) on net aoi21_y_n, expected aoi21_gate pin Y_N" \
+    "aoi21_sep_a1 pin X drives nokit_gate pin A1 (osc_footless_aoi21_1) on net aoi21_sep_a1_x, expected only aoi21_gate pin A1" \
+    "aoi21_sep_a1 pin X_N drives nokit_gate pin A1_N (osc_footless_aoi21_1) on net aoi21_sep_a1_x_n, expected only aoi21_gate pin A1_N" \
+    "aoi21_sep_a2 pin X drives nokit_gate pin A2 (osc_footless_aoi21_1) on net aoi21_sep_a2_x, expected only aoi21_gate pin A2" \
+    "aoi21_sep_a2 pin X_N drives nokit_gate pin A2_N (osc_footless_aoi21_1) on net aoi21_sep_a2_x_n, expected only aoi21_gate pin A2_N" \
+    "aoi21_sep_b1 pin X drives nokit_gate pin B1 (osc_footless_aoi21_1) on net aoi21_sep_b1_x, expected only aoi21_gate pin B1" \
+    "aoi21_sep_b1 pin X_N drives nokit_gate pin B1_N (osc_footless_aoi21_1) on net aoi21_sep_b1_x_n, expected only aoi21_gate pin B1_N"]
+
+run_variant aoi21_gate_other_cell [list \
+    " osc_footless_aoi21_1 aoi21_gate (" " osc_footless_nand2_1 aoi21_gate ("] [list \
+    "aoi21_gate pin A1: osc_footless_nand2_1 has no pin A1" \
+    "aoi21_gate pin A1_N: osc_footless_nand2_1 has no pin A1_N" \
+    "aoi21_gate pin A2: osc_footless_nand2_1 has no pin A2" \
+    "aoi21_gate pin A2_N: osc_footless_nand2_1 has no pin A2_N" \
+    "aoi21_gate pin B1: osc_footless_nand2_1 has no pin B1" \
+    "aoi21_gate pin B1_N: osc_footless_nand2_1 has no pin B1_N" \
+    "aoi21_gate (osc_footless_nand2_1) is not a stage or load gate of any chain" \
+    "AOI21 test: instance aoi21_gate is osc_footless_nand2_1, expected osc_footless_aoi21_1"]
+
+run_variant aoi21_separator_missing [list \
+    " osc_separator_1 aoi21_sep_a2 (.A(aoi21_a2), .A_N(aoi21_a2_n), .P(aoi21_p_01), .X(aoi21_sep_a2_x), .X_N(aoi21_sep_a2_x_n));\n" \
+    ""] [list \
+    "AOI21 test: instance aoi21_sep_a2 (osc_separator_1) is missing" \
+    "aoi21_gate pin A2: net aoi21_sep_a2_x has no driver, expected aoi21_sep_a2 pin X" \
+    "aoi21_gate pin A2_N: net aoi21_sep_a2_x_n has no driver, expected aoi21_sep_a2 pin X_N"]
+
+run_variant aoi21_gate_extra [list \
+    " // fill and decap cells\n" \
+    " // fill and decap cells\n osc_footless_aoi21_1 nokit_spare (.P(aoi21_p_01));\n"] [list \
+    "nokit_spare (osc_footless_aoi21_1) is not the AOI21 test gate aoi21_gate"]
+
+run_variant aoi21_port_missing [list \
+    "    aoi21_b1_n,\n" "" " input aoi21_b1_n;\n" ""] [list \
+    "port aoi21_b1_n (input) is missing" \
+    "aoi21_sep_b1 pin A_N: net aoi21_b1_n has no driver, expected port aoi21_b1_n"]
+
+# ----------------------------------------------------------------------------
 # Footed and static side inputs
 # ----------------------------------------------------------------------------
 
@@ -337,7 +470,7 @@ run_variant clk_from_root [list \
 run_variant clk_from_p_leaf [list \
     "    .CLK(footed_fo2_clk_01),\n    .VDD(VDD),\n    .VSS(VSS),\n    .Y()," \
     "    .CLK(footless_fo2_p_02),\n    .VDD(VDD),\n    .VSS(VSS),\n    .Y(),"] [list \
-    "P tree: leaf footless_fo2_pleaf_02 pin X drives footed_fo2_load01_1 pin CLK (osc_footed_nand2_1), expected P pins of osc_footless_nand2_1 and osc_separator_1" \
+    "P tree: leaf footless_fo2_pleaf_02 pin X drives footed_fo2_load01_1 pin CLK (osc_footed_nand2_1), expected P pins of osc_footless_nand2_1, osc_separator_1 and osc_footless_aoi21_1" \
     "footed_fo2_load01_1 pin CLK: driven by footless_fo2_pleaf_02 pin X (sg13g2_buf_4) on net footless_fo2_p_02, expected a leaf of the CLK tree"]
 
 run_variant leaf_under_leaf [list \
@@ -412,7 +545,7 @@ run_variant port_missing [list \
     "static_fo3_stage03 pin Y drives no port on net static_fo3_y, expected port static_fo3_y"]
 
 run_variant port_extra [list \
-    "module oscchain_core (clk_footed," "module oscchain_core (clk_footed, nokit_spare," \
+    "    aoi21_y_n,\n    clk_footed," "    aoi21_y_n,\n    clk_footed, nokit_spare," \
     " input clk_footed;\n" " input clk_footed;\n input nokit_spare;\n"] [list \
     "port nokit_spare (input) is not a port of the core"]
 
@@ -502,7 +635,8 @@ run_case committed_core 0 [list \
     "Chains of 20 stages, gates: footless_fo4 80, footless_fo8 160, footed_fo4 80, footed_fo8 160, static_fo4 80, static_fo8 160" \
     "Stage output rails judged: 200" \
     "Side separators: 240 feeding 240 footless gates, at most 1 each" \
-    "P tree: root footless_p_root, 30 branches, 240 leaves; leaf fan-out least 2 (footless_fo4_pleaf_02), greatest 3 (footless_fo4_pleaf_01)" \
+    "AOI21 test: aoi21_gate fed by aoi21_sep_a1, aoi21_sep_a2, aoi21_sep_b1, 6 input rails judged, P net aoi21_p_01" \
+    "P tree: root footless_p_root, 31 branches, 241 leaves; leaf fan-out least 2 (footless_fo4_pleaf_02), greatest 4 (aoi21_pleaf_01)" \
     "CLK tree: root footed_clk_root, 4 branches, 30 leaves; leaf fan-out least 8 (footed_fo4_clkleaf_01), greatest 8 (footed_fo4_clkleaf_01)" \
     "connect: pass"] \
     [file join $root die core.v] $script
@@ -562,5 +696,23 @@ run_fault load_previous_stage [list \
 
 run_fault side_from_tie [list \
     "footless_fo4_stage10 pin B: driven by footless_fo4_tiehi37 pin L_HI (sg13g2_tiehi) on net footless_fo4_side37_hi, expected a side separator pin X"]
+
+run_fault aoi21_swap [list \
+    "aoi21_sep_a1 pin X drives aoi21_gate pin B1 (osc_footless_aoi21_1) on net aoi21_sep_a1_x, expected only aoi21_gate pin A1" \
+    "aoi21_sep_a1 pin X_N drives aoi21_gate pin B1_N (osc_footless_aoi21_1) on net aoi21_sep_a1_x_n, expected only aoi21_gate pin A1_N" \
+    "aoi21_sep_b1 pin X drives aoi21_gate pin A1 (osc_footless_aoi21_1) on net aoi21_sep_b1_x, expected only aoi21_gate pin B1" \
+    "aoi21_sep_b1 pin X_N drives aoi21_gate pin A1_N (osc_footless_aoi21_1) on net aoi21_sep_b1_x_n, expected only aoi21_gate pin B1_N" \
+    "aoi21_gate pin A1: driven by aoi21_sep_b1 pin X (osc_separator_1) on net aoi21_sep_b1_x, expected aoi21_sep_a1 pin X" \
+    "aoi21_gate pin A1_N: driven by aoi21_sep_b1 pin X_N (osc_separator_1) on net aoi21_sep_b1_x_n, expected aoi21_sep_a1 pin X_N" \
+    "aoi21_gate pin B1: driven by aoi21_sep_a1 pin X (osc_separator_1) on net aoi21_sep_a1_x, expected aoi21_sep_b1 pin X" \
+    "aoi21_gate pin B1_N: driven by aoi21_sep_a1 pin X_N (osc_separator_1) on net aoi21_sep_a1_x_n, expected aoi21_sep_b1 pin X_N"]
+
+run_fault aoi21_tie [list \
+    "aoi21_gate pin B1_N: driven by footless_fo8_tielo160 pin L_LO (sg13g2_tielo) on net footless_fo8_side160_lo, expected aoi21_sep_b1 pin X_N"]
+
+run_fault aoi21_p_leaf [list \
+    "aoi21_gate pin P is on net footless_fo8_p_160, its separator aoi21_sep_a1 pin P on net aoi21_p_01; a separator and the gates it feeds share one P net" \
+    "aoi21_gate pin P is on net footless_fo8_p_160, its separator aoi21_sep_a2 pin P on net aoi21_p_01; a separator and the gates it feeds share one P net" \
+    "aoi21_gate pin P is on net footless_fo8_p_160, its separator aoi21_sep_b1 pin P on net aoi21_p_01; a separator and the gates it feeds share one P net"]
 
 finish

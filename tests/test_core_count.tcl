@@ -339,8 +339,9 @@ run_refusal no_lef            {no library LEF} [lrange [arguments_for no_lef] 0 
 # ----------------------------------------------------------------------------
 
 # A routed dump of the committed generator's instances, osc_ cells on even
-# rows, written here so that the case needs no routed run.
-proc full_dump {path} {
+# rows, written here so that the case needs no routed run. The instance
+# named odd stands on the first odd row, and the one named lost is left out.
+proc full_dump {path {odd ""} {lost ""}} {
     global generator
     lassign [run_command [list [info nameofexecutable] $generator instances]] status output
     if {$status != 0} {
@@ -352,7 +353,13 @@ proc full_dump {path} {
     set index 0
     foreach line [split [string trim $output] \n] {
         lassign $line name cell
+        if {$name eq $lost} {
+            continue
+        }
         set y [expr {[string match osc_* $cell] ? 7560 * ($index % 9) : 3780}]
+        if {$name eq $odd} {
+            set y 3780
+        }
         lappend lines "inst $name $cell [expr {480 * $index}] $y R0 PLACED"
         incr index
     }
@@ -375,9 +382,34 @@ record full_dump_written [expr {$structure_total > 0 && $full_count == $structur
 
 set core_v [file join $root die core.v]
 run_case committed_generator 0 [list \
-    [table_row osc_footed_nand2_1 240 240 240] \
+    [table_row osc_footed_nand2_1   240 240 240] \
+    [table_row osc_footless_aoi21_1   1   1   1] \
+    [table_row osc_separator_1      245 245 245] \
+    [table_row sg13g2_buf_4         271 271 271] \
+    [table_row sg13g2_buf_8          35  35  35] \
+    [table_row total               1844 1844 1844] \
+    "Rows: 726 osc_* instances judged on even kit rows (7.560 um) from the core's lower edge" \
     "count: pass"] \
     [arguments_for committed_generator $generator $core_v $full]
+
+# the AOI21 gate on an odd row, and lost from the routed core while the
+# library lists it
+set aoi21_odd [file join $scratch full_routed_aoi21_odd.txt]
+full_dump $aoi21_odd aoi21_gate
+run_case committed_aoi21_odd_row 1 [list \
+    "error: routed core: aoi21_gate (osc_footless_aoi21_1) stands 3.780 um above the core's lower edge, not on an even kit row (7.560 um)" \
+    "count: FAIL, 1 error"] \
+    [arguments_for committed_aoi21_odd_row $generator $core_v $aoi21_odd]
+
+set aoi21_lost [file join $scratch full_routed_aoi21_lost.txt]
+full_dump $aoi21_lost "" aoi21_gate
+run_case committed_aoi21_lost 1 [list \
+    "error: routed core: instance aoi21_gate (osc_footless_aoi21_1) is lost" \
+    "error: the routed core holds no osc_footless_aoi21_1 that the library lists" \
+    [table_row osc_footless_aoi21_1 1 1 0] \
+    "count: FAIL, 2 errors"] \
+    [arguments_for committed_aoi21_lost $generator $core_v $aoi21_lost \
+        [concat $lefs [list [case_path core_count_library_aoi21.lef]]]]
 
 set copy [file join $scratch fault]
 file mkdir [file join $copy die]

@@ -169,7 +169,7 @@ expect_run limits_constant_unknown_pin 2 {
 } [judge_dump [case core_limits_constant_unknown.dump]]
 
 expect_run limits_constant_real_edge 2 {
-    {^error: OpenSTA holds footless_fo4_stage01/B at 0; the core ties only B_N, at 0$}
+    {^error: OpenSTA holds footless_fo4_stage01/B at 0; the core ties only B_N of osc_footless_nand2_1, at 0$}
 } [judge_dump [case core_limits_constant_on_b.dump]]
 
 expect_run limits_constant_count 2 {
@@ -188,6 +188,60 @@ expect_run limits_constant_load_just_past 1 {
     {^error: corner tt: footless_fo4_sep_side01/X_N load 40.01 fF on net footless_fo4_side01_n over its max_capacitance 40.00 fF$}
     {^limits: FAIL, 1 violations}
 } [judge_dump [case core_limits_constant_load_past.dump]]
+
+# ----------------------------------------------------------------------------
+# AOI21 inputs and the separators that drive them
+# ----------------------------------------------------------------------------
+
+expect_run limits_aoi21_just_inside 0 {
+    {^limits: ok, 0 violations}
+    {^tt  aoi21         rise slew least slack      0.1 ps at aoi21_gate/A1 }
+    {^tt  aoi21         fall slew least slack      0.1 ps at aoi21_gate/B1_N }
+    {^tt  aoi21         load      least slack     0.01 fF at aoi21_sep_b1/X }
+    {^tt  footless_fo4  rise slew least slack    150.0 ps at footless_fo4_stage01/A }
+    {^tt  footless_fo4  load      least slack    14.00 fF at footless_fo4_sep_data/X_N }
+} [judge_dump [case core_limits_aoi21_inside.dump]]
+
+expect_run limits_aoi21_slew_just_past 1 {
+    {^error: corner tt: aoi21_gate/B1 rise slew 600.1 ps over its max_transition 600.0 ps$}
+    {^limits: FAIL, 1 violations}
+} [judge_dump [case core_limits_aoi21_slew_past.dump]]
+
+expect_run limits_aoi21_load_just_past 1 {
+    {^error: corner tt: aoi21_sep_a2/X_N load 40.01 fF on net aoi21_sep_a2_x_n over its max_capacitance 40.00 fF$}
+    {^limits: FAIL, 1 violations}
+} [judge_dump [case core_limits_aoi21_load_past.dump]]
+
+foreach order {ab ba} {
+    expect_run limits_aoi21_least_slack_$order 0 {
+        {^tt  aoi21         rise slew least slack    100.0 ps at aoi21_gate/A1 }
+        {^tt  aoi21         fall slew least slack    120.0 ps at aoi21_gate/B1_N }
+        {^tt  aoi21         load      least slack     2.00 fF at aoi21_sep_a1/X }
+    } [judge_dump [case core_limits_aoi21_order_$order.dump]]
+}
+
+# no tie drives the AOI21, so a constant there is an error
+expect_run limits_aoi21_constant 2 {
+    {^error: OpenSTA holds aoi21_gate/B1_N at 0; the core ties only B_N of osc_footless_nand2_1, at 0$}
+} [judge_dump [case core_limits_aoi21_constant.dump]]
+
+expect_run limits_aoi21_other_pin 2 {
+    {^error: aoi21_gate/B_N \(osc_footless_aoi21_1\) is not a footless input$}
+} [judge_dump [case core_limits_aoi21_other_pin.dump]]
+
+expect_run limits_aoi21_not_in_liberty 2 {
+    {^error: cell osc_footless_aoi21_1 is in no Liberty file given$}
+} [judge_dump [case core_limits_aoi21_inside.dump] [case core_limits_nand2_only.lib]]
+
+# the inputs and ties a run of the committed generator must show
+set probe [file join $scratch expected_counts.tcl]
+set handle [open $probe w]
+puts $handle [list source $limits]
+puts $handle {puts [osc::limits::expected_counts]}
+close $handle
+lassign [run_command [list [info nameofexecutable] $probe]] status output
+record limits_expected_counts [expr {$status == 0 && $output eq "inputs 966 one 300 zero 270"}] \
+    "exit $status: $output"
 
 # ----------------------------------------------------------------------------
 # OpenSTA's own rows
@@ -322,13 +376,13 @@ expect_error wires_dump_truncated {ends without its end line} {
 }
 
 set chain_nets [osc::wires::chain_nets]
-record wires_chain_nets [expr {[llength $chain_nets] == 954
+record wires_chain_nets [expr {[llength $chain_nets] == 963
     && [lindex $chain_nets 0] eq {stage footless 4 footless_fo4_y01}
     && [lindex $chain_nets 1] eq {stage footless 4 footless_fo4_y01_n}
     && [lindex $chain_nets end] eq {clk_leaf footed 8 footed_fo8_clk_20}}] \
     "[llength $chain_nets] nets from [lindex $chain_nets 0] to [lindex $chain_nets end]"
 
-# every group of every chain, from die/core.tcl
+# every group of every chain and of the AOI21 test, from die/core.tcl
 set sizes [dict create]
 foreach item $chain_nets {
     dict incr sizes [lrange $item 0 2]
@@ -336,9 +390,10 @@ foreach item $chain_nets {
 record wires_chain_groups [expr {$sizes eq [dict create \
     {stage footless 4} 38 {stage footless 8} 38 {stage footed 4} 38 {stage footed 8} 38 \
     {stage static 4} 19 {stage static 8} 19 {data footless 4} 2 {data footless 8} 2 \
-    {output footless 4} 2 {output footless 8} 2 {output footed 4} 2 {output footed 8} 2 \
-    {output static 4} 1 {output static 8} 1 {side footless 4} 160 {side footless 8} 320 \
-    {p_leaf footless 4} 80 {p_leaf footless 8} 160 {clk_leaf footed 4} 10 {clk_leaf footed 8} 20]}] \
+    {data aoi21 1} 6 {output footless 4} 2 {output footless 8} 2 {output footed 4} 2 \
+    {output footed 8} 2 {output static 4} 1 {output static 8} 1 {output aoi21 1} 2 \
+    {side footless 4} 160 {side footless 8} 320 {p_leaf footless 4} 80 {p_leaf footless 8} 160 \
+    {p_leaf aoi21 1} 1 {clk_leaf footed 4} 10 {clk_leaf footed 8} 20]}] \
     "groups $sizes"
 record wires_chain_group_members [expr {
     [lsearch -exact $chain_nets {data footless 8 footless_fo8_y00_n}] >= 0
@@ -346,7 +401,10 @@ record wires_chain_group_members [expr {
     && [lsearch -exact $chain_nets {output static 8 static_fo8_y}] >= 0
     && [lsearch -exact $chain_nets {side footless 8 footless_fo8_side80_n}] >= 0
     && [lsearch -exact $chain_nets {p_leaf footless 4 footless_fo4_p_40}] >= 0
-    && [lsearch -exact $chain_nets {clk_leaf footed 4 footed_fo4_clk_10}] >= 0}] \
+    && [lsearch -exact $chain_nets {clk_leaf footed 4 footed_fo4_clk_10}] >= 0
+    && [lsearch -exact $chain_nets {data aoi21 1 aoi21_sep_b1_x_n}] >= 0
+    && [lsearch -exact $chain_nets {output aoi21 1 aoi21_y_n}] >= 0
+    && [lsearch -exact $chain_nets {p_leaf aoi21 1 aoi21_p_01}] >= 0}] \
     "chain nets lack a member of a new group"
 
 # ----------------------------------------------------------------------------
@@ -548,8 +606,11 @@ expect_run wires_command_full 0 {
     {^wires side     footless fo8 320 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.500$}
     {^wires p_leaf   footless fo4  80 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
     {^wires clk_leaf footed   fo8  20 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
-    {^wires pairs 322 dual-rail pairs, 0 with no coupling, least pair coupling 2.000 fF; 0 rails with no coupling of their own$}
-    {^wires: ok, 954 chain nets in 20 groups, ground ratio 1.000 to 1.000, group total ratio 1.000 to 1.500; report }
+    {^wires data     aoi21    fo1   6 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.500$}
+    {^wires output   aoi21    fo1   2 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.500$}
+    {^wires p_leaf   aoi21    fo1   1 nets, mean 2.00 fF, least 2.00 fF, greatest 2.00 fF, ground ratio 1.000 to 1.000, group total ratio 1.000$}
+    {^wires pairs 326 dual-rail pairs, 0 with no coupling, least pair coupling 2.000 fF; 0 rails with no coupling of their own$}
+    {^wires: ok, 963 nets in 23 groups, ground ratio 1.000 to 1.000, group total ratio 1.000 to 1.500; report }
 } $result
 record wires_command_full_quiet [expr {![string match *error:* [lindex $result 1]]}] [lindex $result 1]
 
@@ -564,7 +625,9 @@ if {[catch {open $report r} handle]} {
         && [regexp -line {^side +footless +4 +160 +3\.00 +3\.00 +3\.00 +20\.0$} $text]
         && [regexp -line {^clk_leaf +footed +4 +1\.000 +1\.000 +1\.000 +0 +0% +1\.000 +ok$} $text]
         && [regexp -line {^output +footed +8 +1 +2\.000 +2\.000 +0 +0 +ok$} $text]
-        && [regexp -line {^The stage 20 outputs also drive the set_load of their output port in STA, which is not in the SPEF} $text]
+        && [regexp -line {^The stage 20 and AOI21 outputs also drive the set_load of their output port in STA, which is not in the SPEF} $text]
+        && [regexp -line {^data +aoi21 +1 +6 +3\.00 +3\.00 +3\.00 +20\.0$} $text]
+        && [regexp -line {^data +aoi21_sep_a2_x_n +20\.00 +2 +3\.000 +1\.000 +2\.000 +2\.000 +1\.000 +1\.500  Metal2 20\.000$} $text]
         && [regexp -line {^stage +footed_fo8_y01_n +20\.00 +2 +3\.000 +1\.000 +2\.000 +2\.000 +1\.000 +1\.500  Metal2 20\.000$} $text]
         && [regexp -line {^p_leaf +footless_fo8_p_80 +20\.00 +2 +2\.000 +0\.000 +2\.000 +2\.000 +1\.000 +1\.000  Metal2 20\.000$} $text]}] \
         "the report lacks a group row, the output note or a net row"
@@ -574,7 +637,7 @@ set result [judge_wires core_wires_full.spef core_wires_full_group_off.dump grou
 expect_run wires_command_group_off 1 {
     {^error: group stage footed fo8: mean total 3.000 fF, mean second calculation 1.480 fF, ratio 2.027 outside 0.5 to 2.0$}
     {^wires stage    footed   fo8  38 nets, mean 3.00 fF, least 3.00 fF, greatest 3.00 fF, ground ratio 1.351 to 1.351, group total ratio 2.027$}
-    {^wires: FAIL, 954 chain nets in 20 groups, }
+    {^wires: FAIL, 963 nets in 23 groups, }
 } $result
 record wires_command_group_off_alone [expr {[regexp -all -line {^error:} [lindex $result 1]] == 1}] \
     [lindex $result 1]
@@ -582,9 +645,17 @@ record wires_command_group_off_alone [expr {[regexp -all -line {^error:} [lindex
 set result [judge_wires core_wires_full.spef core_wires_full_side_off.dump side_off]
 expect_run wires_command_side_group_off 1 {
     {^error: group side footless fo4: mean total 3.000 fF, mean second calculation 1.480 fF, ratio 2.027 outside 0.5 to 2.0$}
-    {^wires: FAIL, 954 chain nets in 20 groups, }
+    {^wires: FAIL, 963 nets in 23 groups, }
 } $result
 record wires_command_side_group_off_alone [expr {[regexp -all -line {^error:} [lindex $result 1]] == 1}] \
+    [lindex $result 1]
+
+set result [judge_wires core_wires_full.spef core_wires_full_aoi21_off.dump aoi21_off]
+expect_run wires_command_aoi21_group_off 1 {
+    {^error: group data aoi21 fo1: mean total 3.000 fF, mean second calculation 1.480 fF, ratio 2.027 outside 0.5 to 2.0$}
+    {^wires: FAIL, 963 nets in 23 groups, }
+} $result
+record wires_command_aoi21_group_off_alone [expr {[regexp -all -line {^error:} [lindex $result 1]] == 1}] \
     [lindex $result 1]
 
 # ----------------------------------------------------------------------------
@@ -598,18 +669,20 @@ expect_run wires_command_uncoupled 1 {
     {^error: pair footed_fo8_y and footed_fo8_y_n: no coupling capacitance in the SPEF on either rail$}
     {^error: group side footless fo4: no coupling capacitance in the SPEF on any of its rail pairs$}
     {^error: group side footless fo8: no coupling capacitance in the SPEF on any of its rail pairs$}
-    {^wires pairs 322 dual-rail pairs, 322 with no coupling, least pair coupling 0.000 fF; 644 rails with no coupling of their own$}
-    {^wires: FAIL, 954 chain nets in 20 groups, }
+    {^error: pair aoi21_sep_a1_x and aoi21_sep_a1_x_n: no coupling capacitance in the SPEF on either rail$}
+    {^error: pair aoi21_y and aoi21_y_n: no coupling capacitance in the SPEF on either rail$}
+    {^wires pairs 326 dual-rail pairs, 326 with no coupling, least pair coupling 0.000 fF; 652 rails with no coupling of their own$}
+    {^wires: FAIL, 963 nets in 23 groups, }
 } $result
-record wires_command_uncoupled_pairs_only [expr {[regexp -all -line {^error:} [lindex $result 1]] == 84
-    && [regexp -all -line {^error: pair } [lindex $result 1]] == 82
+record wires_command_uncoupled_pairs_only [expr {[regexp -all -line {^error:} [lindex $result 1]] == 88
+    && [regexp -all -line {^error: pair } [lindex $result 1]] == 86
     && [regexp -all -line {^error: group side } [lindex $result 1]] == 2}] [lindex $result 1]
 
 # one stage pair without coupling fails alone
 set result [judge_wires core_wires_full_one_pair.spef core_wires_full.dump one_pair]
 expect_run wires_command_one_pair_uncoupled 1 {
     {^error: pair footless_fo8_y05 and footless_fo8_y05_n: no coupling capacitance in the SPEF on either rail$}
-    {^wires pairs 322 dual-rail pairs, 1 with no coupling, least pair coupling 0.000 fF; 2 rails with no coupling of their own$}
+    {^wires pairs 326 dual-rail pairs, 1 with no coupling, least pair coupling 0.000 fF; 2 rails with no coupling of their own$}
 } $result
 record wires_command_one_pair_alone [expr {[regexp -all -line {^error:} [lindex $result 1]] == 1}] \
     [lindex $result 1]
@@ -617,9 +690,19 @@ record wires_command_one_pair_alone [expr {[regexp -all -line {^error:} [lindex 
 # one side pair without coupling passes, since its group carries some
 set result [judge_wires core_wires_full_side_pair.spef core_wires_full.dump side_pair]
 expect_run wires_command_side_pair_uncoupled 0 {
-    {^wires pairs 322 dual-rail pairs, 1 with no coupling, least pair coupling 0.000 fF; 2 rails with no coupling of their own$}
-    {^wires: ok, 954 chain nets in 20 groups, }
+    {^wires pairs 326 dual-rail pairs, 1 with no coupling, least pair coupling 0.000 fF; 2 rails with no coupling of their own$}
+    {^wires: ok, 963 nets in 23 groups, }
 } $result
+
+# an AOI21 input pair is judged alone, as a data pair is
+set result [judge_wires core_wires_full_aoi21_pair.spef core_wires_full.dump aoi21_pair]
+expect_run wires_command_aoi21_pair_uncoupled 1 {
+    {^error: pair aoi21_sep_b1_x and aoi21_sep_b1_x_n: no coupling capacitance in the SPEF on either rail$}
+    {^wires pairs 326 dual-rail pairs, 1 with no coupling, least pair coupling 0.000 fF; 2 rails with no coupling of their own$}
+    {^wires: FAIL, 963 nets in 23 groups, }
+} $result
+record wires_command_aoi21_pair_alone [expr {[regexp -all -line {^error:} [lindex $result 1]] == 1}] \
+    [lindex $result 1]
 
 proc rail {kind net coupling} {
     return [dict create kind $kind style footless fanout 4 net $net coupling $coupling]
@@ -654,7 +737,8 @@ set generated [file join $scratch generated]
 set result [run_command [list [info nameofexecutable] [case core_wires_full.tcl] $generated]]
 set same [expr {[lindex $result 0] == 0}]
 foreach name {core_wires_full.spef core_wires_full_uncoupled.spef core_wires_full_one_pair.spef
-              core_wires_full_side_pair.spef core_wires_full.dump core_wires_full_group_off.dump core_wires_full_side_off.dump} {
+              core_wires_full_side_pair.spef core_wires_full_aoi21_pair.spef core_wires_full.dump
+              core_wires_full_group_off.dump core_wires_full_side_off.dump core_wires_full_aoi21_off.dump} {
     if {$same && [catch {
         set committed [open [case $name] r]
         set fresh     [open [file join $generated $name] r]

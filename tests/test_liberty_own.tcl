@@ -41,6 +41,8 @@ proc group_of {library cell output related edge} {
 # simulated cell
 set benches {
     osc_footless_nand2_1 {levels {P 1 A 0 A_N 0 B 0 B_N 0} nets {a a_n b b_n p y y_n} loads {y y_n} inverting {}}
+    osc_footless_aoi21_1 {levels {P 1 A1 0 A1_N 0 A2 0 A2_N 0 B1 0 B1_N 0}
+                          nets {a1 a1_n a2 a2_n b1 b1_n p y y_n} loads {y y_n} inverting {}}
     osc_separator_1      {levels {P 1 A 0 A_N 0}           nets {a a_n p x x_n}       loads {x x_n} inverting {P}}
 }
 
@@ -125,14 +127,22 @@ proc within {table simulated} {
 }
 
 # ----------------------------------------------------------------------------
-# Footless falling arcs of Y_N and the falling edge of rail A
+# Arcs that sign-off's function cannot show
 # ----------------------------------------------------------------------------
 
-# Y_N holds 1 until both A and B are 0; sign-off's function cannot show that
-# arc, so it is simulated here at the middle grid point of each corner.
-set arcs {
-    A {{P 0} {B 1} {A 1} {P 1} {B 0} {A 0}}
-    B {{P 0} {A 1} {B 1} {P 1} {A 0} {B 0}}
+# An output held at 1 until its tree's last rail falls: sign-off reads the
+# arc from the function and asks for another that the cell never has, so
+# each such arc is simulated here at the middle grid point of each corner.
+# Each row: cell, output, related pin, steps, and the rail whose larger
+# phase is that arc's edge (or -).
+set stand_ins {
+    osc_footless_nand2_1  Y_N  A  {{P 0} {B 1} {A 1} {P 1} {B 0} {A 0}}  A
+    osc_footless_nand2_1  Y_N  B  {{P 0} {A 1} {B 1} {P 1} {A 0} {B 0}}  -
+    osc_footless_aoi21_1  Y    A1_N  {{P 0} {B1_N 1} {A1_N 1} {A2 1} {P 1} {B1_N 0} {A1_N 0}}  -
+    osc_footless_aoi21_1  Y    A2_N  {{P 0} {B1_N 1} {A1 1} {A2_N 1} {P 1} {B1_N 0} {A1 0} {A2_N 0}}  -
+    osc_footless_aoi21_1  Y    B1_N  {{P 0} {A1_N 1} {A2 1} {B1_N 1} {P 1} {A1_N 0} {A2 0} {B1_N 0}}  -
+    osc_footless_aoi21_1  Y_N  A1    {{P 0} {A2 1} {B1_N 1} {A1 1} {P 1} {A2 0} {B1_N 0} {A1 0}}  -
+    osc_footless_aoi21_1  Y_N  A2    {{P 0} {B1_N 1} {A1 1} {A2 1} {P 1} {B1_N 0} {A1 0} {A2 0}}  -
 }
 foreach corner_name {tt ss} {
     set path [file join $libs oscchain_$corner_name.lib]
@@ -140,18 +150,18 @@ foreach corner_name {tt ss} {
         record $corner_name/liberty 0 $library
         continue
     }
-    foreach {related steps} $arcs {
-        set name $corner_name/$related-Y_N/fall
+    foreach {cell output related steps rail} $stand_ins {
+        set edge [expr {[dict get [lindex $steps end] $related] ? "rise" : "fall"}]
+        set name $corner_name/$cell/$related-$output/$edge
         if {[catch {
-            set timing [group_of $library osc_footless_nand2_1 Y_N $related fall]
-            lassign [osc::libread::table $library [lindex [osc::libread::children $timing cell_fall] 0]] \
+            set timing [group_of $library $cell $output $related $edge]
+            lassign [osc::libread::table $library [lindex [osc::libread::children $timing cell_$edge] 0]] \
                 index1 index2 delays
-            lassign [osc::libread::table $library [lindex [osc::libread::children $timing fall_transition] 0]] \
+            lassign [osc::libread::table $library [lindex [osc::libread::children $timing ${edge}_transition] 0]] \
                 index1 index2 slews
             set slew [expr {[lindex $index1 2] * 1e-9}]
             set load [expr {[lindex $index2 2] * 1e-12}]
-            lassign [cell_run [string map {/ _} $name] $corner_name osc_footless_nand2_1 $steps $related Y_N \
-                $slew $load] \
+            lassign [cell_run [string map {/ _} $name] $corner_name $cell $steps $related $output $slew $load] \
                 delay output_slew capacitance
             set table_delay [expr {[lindex $delays 2 2] * 1e-9}]
             set table_slew [expr {[lindex $slews 2 2] * 1e-9}]
@@ -164,12 +174,12 @@ foreach corner_name {tt ss} {
         record $name/slew [within $table_slew $output_slew] \
             [format "table %.1f ps, ngspice %.1f ps" [expr {$table_slew * 1e12}] [expr {$output_slew * 1e12}]]
 
-        # the larger phase of rail A is this falling edge
-        if {$related eq "A"} {
+        # the larger phase of the rail is this edge
+        if {$rail ne "-"} {
             set stated [expr {[osc::libread::attribute \
-                [osc::libread::child [osc::libread::child $library cell osc_footless_nand2_1] pin A] capacitance] * 1e-12}]
-            record $corner_name/capacitance/A [expr {abs($stated - $capacitance) <= 0.1 * $capacitance}] \
-                [format "Liberty %.3f fF, falling edge %.3f fF" [expr {$stated * 1e15}] [expr {$capacitance * 1e15}]]
+                [osc::libread::child [osc::libread::child $library cell $cell] pin $rail] capacitance] * 1e-12}]
+            record $corner_name/$cell/capacitance/$rail [expr {abs($stated - $capacitance) <= 0.1 * $capacitance}] \
+                [format "Liberty %.3f fF, %s edge %.3f fF" [expr {$stated * 1e15}] $edge [expr {$capacitance * 1e15}]]
         }
     }
 }
@@ -194,6 +204,22 @@ set drives {
         B_N {{P 0} {A 1} {B_N 1} {P 1} {A 0} {B_N 0}}
         B_N {{P 0} {A_N 1} {B_N 1} {P 1} {A_N 0} {B_N 0}}
     }
+    osc_footless_aoi21_1 Y {
+        A1_N {{P 0} {B1_N 1} {A1_N 1}}
+        A2_N {{P 0} {B1_N 1} {A2_N 1}}
+        B1_N {{P 0} {A1_N 1} {B1_N 1}}
+        A1_N {{P 0} {B1_N 1} {A1_N 1} {A2 1} {P 1} {B1_N 0} {A1_N 0}}
+        A2_N {{P 0} {B1_N 1} {A1 1} {A2_N 1} {P 1} {B1_N 0} {A1 0} {A2_N 0}}
+        B1_N {{P 0} {A1_N 1} {A2 1} {B1_N 1} {P 1} {A1_N 0} {A2 0} {B1_N 0}}
+    }
+    osc_footless_aoi21_1 Y_N {
+        A1   {{P 0} {A2 1} {A1 1}}
+        A2   {{P 0} {A1 1} {A2 1}}
+        B1   {{P 0} {B1 1}}
+        A1   {{P 0} {A2 1} {B1_N 1} {A1 1} {P 1} {A2 0} {B1_N 0} {A1 0}}
+        A2   {{P 0} {B1_N 1} {A1 1} {A2 1} {P 1} {B1_N 0} {A1 0} {A2 0}}
+        B1   {{P 0} {A1_N 1} {A2_N 1} {B1 1} {P 1} {A1_N 0} {A2_N 0} {B1 0}}
+    }
     osc_separator_1 X {
         A   {{P 0} {A 1}}
         P   {{A 1} {P 0}}
@@ -204,6 +230,33 @@ set drives {
         P   {{A_N 1} {P 0}}
         P   {{A_N 1} {P 0} {P 1}}
     }
+}
+
+# The footless max_transition, which every footless rail must state alike
+proc footless_limit {library} {
+    set limits {}
+    foreach cell [osc::libread::children $library cell] {
+        foreach pin [osc::libread::children $cell pin] {
+            if {[osc::libread::has $pin max_transition]} {
+                lappend limits [osc::libread::attribute $pin max_transition]
+            }
+        }
+    }
+    if {[llength [lsort -unique -real $limits]] != 1} {
+        error "the footless rails state [llength [lsort -unique -real $limits]] max_transition values"
+    }
+    return [expr {[lindex $limits 0] * 1e-9}]
+}
+
+# one limit, two unequal limits and none
+set text {library (test) { cell (a) { pin (R) { max_transition : 0.6; } pin (S) { max_transition : 0.6; } } }}
+record footless_limit_one [expr {abs([footless_limit [osc::libread::parse $text]] - 600e-12) < 1e-15}]
+foreach {name text} {
+    footless_limit_two   {library (test) { cell (a) { pin (R) { max_transition : 0.6; } pin (S) { max_transition : 0.5; } } }}
+    footless_limit_none  {library (test) { cell (a) { pin (R) { capacitance : 0.004; } } }}
+} {
+    record $name [expr {[catch {footless_limit [osc::libread::parse $text]} message]
+        && [string match "*max_transition values*" $message]}] $message
 }
 
 # Last load of the first slew table of an output
@@ -222,11 +275,10 @@ proc table_end {library cell output} {
 foreach corner_name {tt ss} {
     set path [file join $libs oscchain_$corner_name.lib]
     foreach {cell_name output runs} $drives {
-        set name $corner_name/max_capacitance/$output
+        set name $corner_name/$cell_name/max_capacitance/$output
         if {[catch {
             set library [osc::libread::load $path]
-            set footless [osc::libread::child $library cell osc_footless_nand2_1]
-            set limit [expr {[osc::libread::attribute [osc::libread::child $footless pin A_N] max_transition] * 1e-9}]
+            set limit [footless_limit $library]
             set cell [osc::libread::child $library cell $cell_name]
             set load [expr {[osc::libread::attribute [osc::libread::child $cell pin $output] max_capacitance] * 1e-12}]
             set end [table_end $library $cell_name $output]

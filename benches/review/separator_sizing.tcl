@@ -3,19 +3,21 @@
 # separator_sizing.tcl    separator sizes against both precharge constraints
 # ============================================================================
 #
-# run from the project root after `signoff extract signoff/oscchain.toml`:
+# run from the project root once build/spice holds the schematic netlists
+# and `signoff extract signoff/oscchain.toml` has written build/extracted:
 #   tclsh benches/review/separator_sizing.tcl [jobs] [device|forward] [drawn]
 # With drawn, the extracted osc_separator_1 replaces the sized separator.
 # Decks and logs go to build/review/separator_sizing/.
 
 package require Tcl 8.6
 
-set root    [file normalize [file join [file dirname [info script]] .. ..]]
-set work    [file join $root build review separator_sizing]
-set netlist [file join $root build extracted osc_footless_nand2_1.spice]
-set kit     [file join $env(PDK_ROOT) ihp-sg13g2]
-set jobs    [expr {$argc > 0 ? [lindex $argv 0] : 4}]
-set mode    [expr {$argc > 1 ? [lindex $argv 1] : "forward"}]
+set root      [file normalize [file join [file dirname [info script]] .. ..]]
+set work      [file join $root build review separator_sizing]
+set netlist   [file join $root build extracted osc_footless_nand2_1.spice]
+set schematic [file join $root build spice osc_footless_nand2_1.spice]
+set kit       [file join $env(PDK_ROOT) ihp-sg13g2]
+set jobs      [expr {$argc > 0 ? [lindex $argv 0] : 4}]
+set mode      [expr {$argc > 1 ? [lindex $argv 1] : "forward"}]
 if {$mode ni {device forward}} {
     error "event mode must be device or forward, not $mode"
 }
@@ -37,55 +39,23 @@ if {$drawn} {
 set p_edge        20e-12
 
 # ----------------------------------------------------------------------------
-# Probed devices of the stage under test, found by terminals and width
+# Probed devices of the stage under test
 # ----------------------------------------------------------------------------
 
-# name {drain-or-source pair, gate, width, source on the supply side}
-set probes {
-    dp_a   {{dp sn}      A      0.96u  sn}
-    dp_b   {{sn VSS}     B      0.96u  VSS}
-    tp_b   {{tp VDD}     pc_b   0.6u   VDD}
-    tp_a   {{dp tp}      pc_a   0.6u   tp}
-    dn_an  {{dn VSS}     A_N    0.74u  VSS}
-    dn_bn  {{dn VSS}     B_N    0.74u  VSS}
-    tn_an  {{tn VDD}     pc_a_n 0.6u   VDD}
-    tn_bn  {{dn tn}      pc_b_n 0.6u   tn}
-}
+# The c2 bench's finder: each probe by its nets in the schematic netlist,
+# then by those nets and the schematic's W and L in the extracted one.
+source [file join $root char c2_slew.tcl]
+osc::c2::select osc_footless_nand2_1
+set device [osc::c2::find_probes $schematic $netlist]
 
 # top-level node of a net of the stage under test
 proc node {net} {
-    switch -- $net {
+    switch -- [string toupper $net] {
         VSS     {return 0}
         VDD     {return v(vdd)}
         A - A_N - B - B_N {return v([string tolower $net])}
-        default {return v(x1.$net)}
+        default {return v(x1.[string tolower $net])}
     }
-}
-
-proc find_device {lines terminals gate width} {
-    set found {}
-    foreach line $lines {
-        if {![regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_[np]mos\s.*\mw=(\S+)} \
-                  $line -> name drain g source w]} {
-            continue
-        }
-        if {$g eq $gate && $w eq $width
-            && [lsort [list $drain $source]] eq [lsort $terminals]} {
-            lappend found [string tolower $name]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "[llength $found] devices match $terminals $gate $width"
-    }
-    return [lindex $found 0]
-}
-
-set handle [open $netlist r]
-set lines [split [read $handle] \n]
-close $handle
-set device [dict create]
-foreach {probe spec} $probes {
-    dict set device $probe [find_device $lines {*}[lrange $spec 0 2]]
 }
 
 # ----------------------------------------------------------------------------
@@ -93,9 +63,8 @@ foreach {probe spec} $probes {
 # ----------------------------------------------------------------------------
 
 proc overdrive {probe} {
-    set name [dict get $::device $probe]
-    set kind [expr {[string match t* $probe] ? "pmos" : "nmos"}]
-    return "@n.x1.$name.nsg13_lv_$kind"
+    set found [dict get $::device $probe]
+    return "@n.x1.[string tolower [dict get $found name]].n[dict get $found model]"
 }
 
 proc deck {corner fanout wp wn} {
@@ -150,11 +119,12 @@ proc deck {corner fanout wp wn} {
     # source at the moment; forward: from the terminal on the supply side
     set mode $::mode
     foreach probe [dict keys $::device] {
-        set base [overdrive $probe]
-        lassign [dict get $::probes $probe] terminals gate width source
+        set base   [overdrive $probe]
+        set gate   [dict get $::device $probe gate]
+        set source [dict get $::device $probe supply]
         if {$mode eq "device"} {
             append text "let ov_$probe = $base\[vgs\] - $base\[vth\]\n"
-        } elseif {[string match t* $probe]} {
+        } elseif {[dict get $::device $probe model] eq "sg13_lv_pmos"} {
             append text "let ov_$probe = [node $source] - [node $gate] - $base\[vth\]\n"
         } else {
             append text "let ov_$probe = [node $gate] - [node $source] - $base\[vth\]\n"
@@ -168,8 +138,8 @@ proc deck {corner fanout wp wn} {
             set pulldown {dp_a dp_b}
             set tree     {tp_b tp_a}
         } else {
-            set pulldown {dn_an dn_bn}
-            set tree     {tn_an tn_bn}
+            set pulldown {dn_a_n dn_b_n}
+            set tree     {tn_a_n tn_b_n}
         }
         foreach probe $pulldown {
             append text "meas tran on_$probe when ov_$probe = 0 rise = 1 td = $fall\n"
@@ -185,13 +155,13 @@ proc deck {corner fanout wp wn} {
 let dp_start = max(on_dp_a, on_dp_b)
 let dp_stop  = min(off_dp_a, off_dp_b)
 * parallel node DN: pull-down starts at the earlier NMOS, stops at the later
-let dn_start = min(on_dn_an, on_dn_bn)
-let dn_stop  = max(off_dn_an, off_dn_bn)
+let dn_start = min(on_dn_a_n, on_dn_b_n)
+let dn_stop  = max(off_dn_a_n, off_dn_b_n)
 * trees: stop at the earlier PMOS, start at the later
 let tp_stop  = min(off_tp_a, off_tp_b)
 let tp_start = max(on_tp_a, on_tp_b)
-let tn_stop  = min(off_tn_an, off_tn_bn)
-let tn_start = max(on_tn_an, on_tn_bn)
+let tn_stop  = min(off_tn_a_n, off_tn_b_n)
+let tn_start = max(on_tn_a_n, on_tn_b_n)
 let c1_dp_ps = (dp_start - tp_stop) / 1p
 let c2_dp_ps = (tp_start - dp_stop) / 1p
 let c1_dn_ps = (dn_start - tn_stop) / 1p

@@ -2,10 +2,19 @@
 // core_connect_netlist.v    three-stage core at fan-out 2 and 3
 // ============================================================================
 
-/* Wired as the core's chains are, with 3 stages and fan-outs 2 and 3 in
-   place of 20 stages and fan-outs 4 and 8; a ; inside this comment. */
+/* Wired as the core's chains and AOI21 test are, with 3 stages and
+   fan-outs 2 and 3 in place of 20 stages and fan-outs 4 and 8;
+   a ; inside this comment. */
 
-module oscchain_core (clk_footed,
+module oscchain_core (aoi21_a1,
+    aoi21_a1_n,
+    aoi21_a2,
+    aoi21_a2_n,
+    aoi21_b1,
+    aoi21_b1_n,
+    aoi21_y,
+    aoi21_y_n,
+    clk_footed,
     d_footed,
     d_footed_n,
     d_footless,
@@ -22,6 +31,14 @@ module oscchain_core (clk_footed,
     p_footless,
     static_fo2_y,
     static_fo3_y);
+ input aoi21_a1;
+ input aoi21_a1_n;
+ input aoi21_a2;
+ input aoi21_a2_n;
+ input aoi21_b1;
+ input aoi21_b1_n;
+ output aoi21_y;
+ output aoi21_y_n;
  input clk_footed;
  input d_footed;
  input d_footed_n;
@@ -61,6 +78,7 @@ module oscchain_core (clk_footed,
  sg13g2_buf_4 footless_fo3_pleaf_03 (.A(footless_p_branch02_x), .X(footless_fo3_p_03));
  sg13g2_buf_4 footless_fo3_pleaf_04 (.A(footless_p_branch02_x), .X(footless_fo3_p_04));
  sg13g2_buf_4 footless_fo3_pleaf_05 (.A(footless_p_branch02_x), .X(footless_fo3_p_05));
+ sg13g2_buf_4 aoi21_pleaf_01 (.A(footless_p_branch02_x), .X(aoi21_p_01));
 
  // CLK tree, leaves straight on the root
  sg13g2_buf_16 footed_clk_root (.A(clk_footed), .X(footed_clk_root_x));
@@ -210,6 +228,22 @@ module oscchain_core (clk_footed,
  sg13g2_nand2_1 static_fo3_stage03 (.A(static_fo3_y02), .B(static_fo3_tie01_hi), .Y(static_fo3_y));
  sg13g2_nand2_1 static_fo3_load03_1 (.A(static_fo3_y), .B(static_fo3_tie01_hi), .Y(static_fo3_load03_1_y));
  sg13g2_nand2_1 static_fo3_load03_2 (.A(static_fo3_y), .B(static_fo3_tie01_hi));
+
+ // AOI21 test, the gate as the flow writes it with supply pins
+ osc_separator_1 aoi21_sep_a1 (.A(aoi21_a1), .A_N(aoi21_a1_n), .P(aoi21_p_01), .X(aoi21_sep_a1_x), .X_N(aoi21_sep_a1_x_n));
+ osc_separator_1 aoi21_sep_a2 (.A(aoi21_a2), .A_N(aoi21_a2_n), .P(aoi21_p_01), .X(aoi21_sep_a2_x), .X_N(aoi21_sep_a2_x_n));
+ osc_separator_1 aoi21_sep_b1 (.A(aoi21_b1), .A_N(aoi21_b1_n), .P(aoi21_p_01), .X(aoi21_sep_b1_x), .X_N(aoi21_sep_b1_x_n));
+ osc_footless_aoi21_1 aoi21_gate (.A1(aoi21_sep_a1_x),
+    .A1_N(aoi21_sep_a1_x_n),
+    .A2(aoi21_sep_a2_x),
+    .A2_N(aoi21_sep_a2_x_n),
+    .B1(aoi21_sep_b1_x),
+    .B1_N(aoi21_sep_b1_x_n),
+    .P(aoi21_p_01),
+    .VDD(VDD),
+    .VSS(VSS),
+    .Y(aoi21_y),
+    .Y_N(aoi21_y_n));
 
  // fill and decap cells
  sg13g2_fill_1 FILLER_0_0 ();

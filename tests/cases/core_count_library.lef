@@ -1,5 +1,5 @@
 # ============================================================================
-# core_count_library.lef    the three drawn cells, outlines only
+# core_count_library.lef    the small core's three drawn cells, outlines only
 # ============================================================================
 
 VERSION 5.7 ;

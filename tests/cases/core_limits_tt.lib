@@ -33,6 +33,40 @@ library (oscchain_tt) {
       max_capacitance : 0.040000 ;
     }
   }
+  cell (osc_footless_aoi21_1) {
+    pin (A1) {
+      direction : input ;
+      max_transition : 0.6000 ;
+    }
+    pin (A1_N) {
+      direction : input ;
+      max_transition : 0.6000 ;
+    }
+    pin (A2) {
+      direction : input ;
+      max_transition : 0.6000 ;
+    }
+    pin (A2_N) {
+      direction : input ;
+      max_transition : 0.6000 ;
+    }
+    pin (B1) {
+      direction : input ;
+      max_transition : 0.6000 ;
+    }
+    pin (B1_N) {
+      direction : input ;
+      max_transition : 0.6000 ;
+    }
+    pin (Y) {
+      direction : output ;
+      max_capacitance : 0.040000 ;
+    }
+    pin (Y_N) {
+      direction : output ;
+      max_capacitance : 0.040000 ;
+    }
+  }
   cell (osc_separator_1) {
     pin (X) {
       direction : output ;

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# core_wires_full.tcl    every chain net as SPEF and dump
+# core_wires_full.tcl    every chain and AOI21 net as SPEF and dump
 # ============================================================================
 #
 # tclsh tests/cases/core_wires_full.tcl FOLDER
@@ -29,6 +29,7 @@ set length       20.000
 set short_length 14.800
 set lost_pair    footless_fo8_y05
 set lost_side    footless_fo8_side17
+set lost_aoi21   aoi21_sep_b1_x
 
 set header "Written by tests/cases/core_wires_full.tcl"
 set nets   [osc::wires::chain_nets]
@@ -45,6 +46,15 @@ proc partner {net} {
 proc connections {kind net} {
     set rail [expr {[string match *_n $net] ? "_N" : ""}]
     set true_net [expr {$rail eq "" ? $net : [string range $net 0 end-2]}]
+
+    # AOI21 test
+    if {[regexp {^aoi21_sep_([a-z0-9]+)_x$} $true_net -> input]} {
+        return [list "*I aoi21_sep_$input:X$rail O" "*I aoi21_gate:[string toupper $input]$rail I"]
+    }
+    if {$true_net eq "aoi21_y"} {
+        return [list "*I aoi21_gate:Y$rail O" "*P $net O"]
+    }
+
     switch -- $kind {
         stage {
             regexp {^(.*)_y([0-9]+)$} $true_net -> chain stage
@@ -73,7 +83,8 @@ proc connections {kind net} {
     error "no connections for kind $kind"
 }
 
-# SPEF of every chain net; the coupling of the nets in lost goes to ground
+# SPEF of every chain and AOI21 net; the coupling of the nets in lost goes
+# to ground
 proc spef {comment lost} {
     global ground coupling header nets
     set lines [list \
@@ -113,15 +124,18 @@ proc spef {comment lost} {
 
 foreach {name comment lost} [list \
     core_wires_full.spef \
-        "every chain net, 2 fF to ground, 1 fF between the rails of a pair" {} \
+        "every chain and AOI21 net, 2 fF to ground, 1 fF between the rails of a pair" {} \
     core_wires_full_uncoupled.spef \
-        "every chain net, its coupling put to ground" all \
+        "every chain and AOI21 net, its coupling put to ground" all \
     core_wires_full_one_pair.spef \
-        "every chain net, the coupling of $lost_pair and its rail put to ground" \
+        "every chain and AOI21 net, the coupling of $lost_pair and its rail put to ground" \
         [list $lost_pair ${lost_pair}_n] \
     core_wires_full_side_pair.spef \
-        "every chain net, the coupling of $lost_side and its rail put to ground" \
-        [list $lost_side ${lost_side}_n]] {
+        "every chain and AOI21 net, the coupling of $lost_side and its rail put to ground" \
+        [list $lost_side ${lost_side}_n] \
+    core_wires_full_aoi21_pair.spef \
+        "every chain and AOI21 net, the coupling of $lost_aoi21 and its rail put to ground" \
+        [list $lost_aoi21 ${lost_aoi21}_n]] {
     set handle [open [file join $folder $name] w]
     puts -nonewline $handle [spef $comment $lost]
     close $handle
@@ -136,7 +150,8 @@ foreach {name comment lost} [list \
 foreach {name short comment} [list \
     core_wires_full.dump           {}                  "every net 20 um" \
     core_wires_full_group_off.dump {stage footed 8}    "stage footed fo8 nets $short_length um, the rest 20 um" \
-    core_wires_full_side_off.dump  {side footless 4}   "side footless fo4 nets $short_length um, the rest 20 um"] {
+    core_wires_full_side_off.dump  {side footless 4}   "side footless fo4 nets $short_length um, the rest 20 um" \
+    core_wires_full_aoi21_off.dump {data aoi21 1}      "data aoi21 fo1 nets $short_length um, the rest 20 um"] {
     set lines [list "# $header: $comment"]
     foreach item $nets {
         lassign $item kind style fanout net

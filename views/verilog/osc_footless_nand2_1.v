@@ -17,7 +17,7 @@ module osc_footless_nand2_1 (A, A_N, B, B_N, P, Y, Y_N);
 
 	// Timing at 50.0 ps input slew and 10.0 fF
 	specify
-		(A_N => Y) = (0.097, 0.219);
+		(A_N => Y) = (0.097, 0.218);
 		(B_N => Y) = (0.097, 0.229);
 		(A => Y_N) = (0.103, 0.227);
 		(B => Y_N) = (0.104, 0.205);

@@ -1,0 +1,18 @@
+// ============================================================================
+// osc_footless_aoi21_1.v    function of the footless dual-rail AOI21
+// ============================================================================
+
+`timescale 1ns/10ps
+`celldefine
+
+module osc_footless_aoi21_1 (A1, A1_N, A2, A2_N, B1, B1_N, P, Y, Y_N);
+
+	input A1, A1_N, A2, A2_N, B1, B1_N, P;
+	output Y, Y_N;
+
+	// Function
+	assign Y   = (A1_N | A2_N) & B1_N;
+	assign Y_N = (A1 & A2) | B1;
+
+endmodule
+`endcelldefine

@@ -7,13 +7,14 @@ constraints at 130 nm under device mismatch, against a footed DCVSL gate and the
 kit's `sg13g2_nand2_1`.
 
 Every cell is two kit rows tall (7.56 um, VSS-VDD-VSS), sits on the project's
-`DoubleSite` site and abuts the kit's `sg13g2_stdcell` cells. Three cells are
-drawn: the footless NAND2 `osc_footless_nand2_1`, the separator
-`osc_separator_1` and the footed NAND2 `osc_footed_nand2_1`, each with
-Liberty at tt and ss from the project's characteriser. The first die core, the
-six 20-stage chains of every style at fan-out 4 and 8, is placed and routed by
-OpenROAD-flow-scripts (`doc/core.rst`). The AOI21, the benches and the rest of
-the die follow.
+`DoubleSite` site and abuts the kit's `sg13g2_stdcell` cells. The four cells
+of the first release are drawn: the footless NAND2 `osc_footless_nand2_1`, the
+separator `osc_separator_1`, the footed NAND2 `osc_footed_nand2_1` and the
+footless AOI21 `osc_footless_aoi21_1`, each with Liberty at tt and ss from the
+project's characteriser. The first die core, the six 20-stage chains of every
+style at fan-out 4 and 8 and one AOI21 behind separators, is placed and routed
+by OpenROAD-flow-scripts (`doc/core.rst`). The benches and the rest of the die
+follow.
 
 ## Commands
 
