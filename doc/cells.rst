@@ -1492,5 +1492,9 @@ Liberty, arcs and spec stayed open under the pending rows, now with a third
 ``footless_c2_at_max_transition`` and ``footless_aoi21_c2_at_max_transition``
 passed at the new ``max_transition`` of 551 ps, with 34.71 ps at tt and
 148.90 ps at ss for the NAND2 and 6.03 ps at tt and 118.03 ps at ss for the
-AOI21. The delays of Section 5 are from the Liberty of that build.
+AOI21. The delays of Section 5 are from the Liberty of that build. The CI
+run of commit 1be66fb on a fresh clone, on two cores (``taskset -c 0,1``)
+and in an empty home, ended with exit 0 after 2997 s: 779 unit tests
+passed, every cell matched in ``make lvs-klayout``, and sign-off ended with
+the same verdict, its faults check taking 36 s.
 

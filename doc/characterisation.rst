@@ -808,7 +808,10 @@ each corner, 34 arcs, four capacitance runs, four settling runs and four
 leakage runs. The characterisation run of the four cells on the sources of
 this step (``make JOBS=8 views`` on a machine of eight cores, with the
 layouts and extracted netlists already built) reported 96 runs in 564.2 s
-with eight jobs, and its Liberty files are the ones this step commits. By
+with eight jobs, and its Liberty files are the ones this step commits. In
+the CI run of commit 1be66fb on two cores (``taskset -c 0,1``) the same
+characterisation reported 96 runs in 1522.4 s with two jobs, and the whole
+CI run took 2997 s. By
 the times of its run folders, the c2 sweeps took 48 s for the NAND2 and
 199 s for the AOI21 at tt, whose bisection added eight points, and 46 s
 and 101 s at ss. The figures below, with 64 processes (two c2 sweeps and,

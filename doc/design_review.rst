@@ -922,14 +922,22 @@ and placed in the die core. Its runs found the cases below.
      - ``plan:bench:p_spine_rc`` (step 7).
    * - AO-5
      - The 24 vector blocks and the three-high trees make the AOI21 the
-       longest cell to characterise. The four cells took 564.2 s on eight
-       jobs against 358.8 s for three cells on two in the last CI run, and
-       the falling-arc stand-ins of ``tests/test_liberty_own.tcl`` grew from
-       84 s to 254 s.
+       longest cell to characterise. In the CI run of commit 1be66fb on two
+       cores the four cells took 1522.4 s against 358.8 s for three cells in
+       the CI run before, the falling-arc stand-ins of
+       ``tests/test_liberty_own.tcl`` 250.6 s against 84 s, and the whole
+       run 2997 s, at the plan's 50 minutes.
      - minor
-     - None in this step. The history step of 6 ns serves the separator's
-       slow output and could be shortened for the footless cells after a
-       comparison run, as *oscchain architecture*, Section 10 allows.
+     - None in this step. A shorter history step is no remedy: a run of
+       the four cells with a 3 ns step for the footless and footed cells,
+       in place of the 6 ns that the separator's slow output needs, took
+       47.9 min of processor time against 45.5 min, since the solver's time
+       goes to the edges and not to the quiet time between them. Each
+       point replays its whole history, so the cost grows with the edges
+       of the longest histories. A run with ``reltol = 1e-3`` in place of
+       1e-4 took 35.4 min but moved output slews at small loads by up to
+       12 %, far past the 2 % that *oscchain architecture*, Section 10
+       allows, so it is not used.
      - The CI time of the step, given in its closing note.
    * - AO-6
      - ORFS's final report of the core lists one fan-out violation: the
