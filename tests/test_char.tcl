@@ -609,16 +609,7 @@ lassign [run_command [list $tclsh [file join $root tech verilog_view.tcl] osc_se
 record verilog_garbled_liberty [expr {$status != 0 && [string match "*never closes*" $output]}] $output
 
 # The AOI21's six paths, each with its rising and its falling condition in
-# two groups; flat tables give each delay at any point. The view runs in a
-# copy of the tree that holds a stand-in function model.
-set tree [file join $scratch tree]
-foreach path {tech/verilog_view.tcl char/libread.tcl char/liberty.tcl} {
-    file mkdir [file dirname [file join $tree $path]]
-    file copy -force [file join $root $path] [file join $tree $path]
-}
-set model [file join $tree cells osc_footless_aoi21_1 osc_footless_aoi21_1.v]
-file mkdir [file dirname $model]
-file copy -force [file join $cases char_aoi21_function.v] $model
+# two groups; flat tables give each delay at any point.
 set outputs [dict create]
 set expected {}
 set index 0
@@ -642,7 +633,7 @@ set aoi21 [dict create area 7.2 leakage {{when P value 1e-12}} \
 write_file [file join $scratch aoi21.lib] [osc::liberty::write [dict create name oscchain_test \
     corner $corner generator tests/test_char.tcl cells [dict create osc_footless_aoi21_1 $aoi21]]]
 set view [file join $scratch osc_footless_aoi21_1.v]
-lassign [run_command [list $tclsh [file join $tree tech verilog_view.tcl] osc_footless_aoi21_1 $view \
+lassign [run_command [list $tclsh [file join $root tech verilog_view.tcl] osc_footless_aoi21_1 $view \
     [file join $scratch aoi21.lib]]] status output
 if {$status != 0} {
     record verilog_aoi21_paths 0 $output
@@ -665,7 +656,7 @@ foreach {name first second} {slower_first 0.300e-9 0.100e-9 slower_second 0.100e
         Y [dict create function {(A1_N | A2_N) & B1_N} timing $groups power {}]]]
     write_file [file join $scratch $name.lib] [osc::liberty::write [dict create name oscchain_test \
         corner $corner generator tests/test_char.tcl cells [dict create osc_footless_aoi21_1 $cell_data]]]
-    lassign [run_command [list $tclsh [file join $tree tech verilog_view.tcl] osc_footless_aoi21_1 $view \
+    lassign [run_command [list $tclsh [file join $root tech verilog_view.tcl] osc_footless_aoi21_1 $view \
         [file join $scratch $name.lib]]] status output
     record verilog_slowest_condition_$name \
         [expr {$status == 0 && [string match "*(A1_N => Y) = (0.300, 0.300);*" [read_file $view]]}] $output

@@ -312,11 +312,9 @@ run_variant separator_from_port [list \
 # ----------------------------------------------------------------------------
 
 # A1 and B1 are the only inputs whose swap changes the function.
-run_variant aoi21_a1_b1_swapped [list \
-    "aoi21_gate (.A1(aoi21_sep_a1_x),\n    .A1_N(aoi21_sep_a1_x_n)" \
-    "aoi21_gate (.A1(aoi21_sep_b1_x),\n    .A1_N(aoi21_sep_b1_x_n)" \
-    "    .B1(aoi21_sep_b1_x),\n    .B1_N(aoi21_sep_b1_x_n)," \
-    "    .B1(aoi21_sep_a1_x),\n    .B1_N(aoi21_sep_a1_x_n),"] [list \
+# A1 and B1 swapped at the gate, by a netlist edit here and by a generator
+# fault below, both ways seen from each separator and from the gate
+set aoi21_swap_messages [list \
     "aoi21_sep_a1 pin X drives aoi21_gate pin B1 (osc_footless_aoi21_1) on net aoi21_sep_a1_x, expected only aoi21_gate pin A1" \
     "aoi21_sep_a1 pin X_N drives aoi21_gate pin B1_N (osc_footless_aoi21_1) on net aoi21_sep_a1_x_n, expected only aoi21_gate pin A1_N" \
     "aoi21_sep_b1 pin X drives aoi21_gate pin A1 (osc_footless_aoi21_1) on net aoi21_sep_b1_x, expected only aoi21_gate pin B1" \
@@ -325,6 +323,12 @@ run_variant aoi21_a1_b1_swapped [list \
     "aoi21_gate pin A1_N: driven by aoi21_sep_b1 pin X_N (osc_separator_1) on net aoi21_sep_b1_x_n, expected aoi21_sep_a1 pin X_N" \
     "aoi21_gate pin B1: driven by aoi21_sep_a1 pin X (osc_separator_1) on net aoi21_sep_a1_x, expected aoi21_sep_b1 pin X" \
     "aoi21_gate pin B1_N: driven by aoi21_sep_a1 pin X_N (osc_separator_1) on net aoi21_sep_a1_x_n, expected aoi21_sep_b1 pin X_N"]
+
+run_variant aoi21_a1_b1_swapped [list \
+    "aoi21_gate (.A1(aoi21_sep_a1_x),\n    .A1_N(aoi21_sep_a1_x_n)" \
+    "aoi21_gate (.A1(aoi21_sep_b1_x),\n    .A1_N(aoi21_sep_b1_x_n)" \
+    "    .B1(aoi21_sep_b1_x),\n    .B1_N(aoi21_sep_b1_x_n)," \
+    "    .B1(aoi21_sep_a1_x),\n    .B1_N(aoi21_sep_a1_x_n),"] $aoi21_swap_messages
 
 run_variant aoi21_ports_swapped [list \
     "aoi21_sep_a1 (.A(aoi21_a1)" "aoi21_sep_a1 (.A(aoi21_b1)" \
@@ -697,15 +701,7 @@ run_fault load_previous_stage [list \
 run_fault side_from_tie [list \
     "footless_fo4_stage10 pin B: driven by footless_fo4_tiehi37 pin L_HI (sg13g2_tiehi) on net footless_fo4_side37_hi, expected a side separator pin X"]
 
-run_fault aoi21_swap [list \
-    "aoi21_sep_a1 pin X drives aoi21_gate pin B1 (osc_footless_aoi21_1) on net aoi21_sep_a1_x, expected only aoi21_gate pin A1" \
-    "aoi21_sep_a1 pin X_N drives aoi21_gate pin B1_N (osc_footless_aoi21_1) on net aoi21_sep_a1_x_n, expected only aoi21_gate pin A1_N" \
-    "aoi21_sep_b1 pin X drives aoi21_gate pin A1 (osc_footless_aoi21_1) on net aoi21_sep_b1_x, expected only aoi21_gate pin B1" \
-    "aoi21_sep_b1 pin X_N drives aoi21_gate pin A1_N (osc_footless_aoi21_1) on net aoi21_sep_b1_x_n, expected only aoi21_gate pin B1_N" \
-    "aoi21_gate pin A1: driven by aoi21_sep_b1 pin X (osc_separator_1) on net aoi21_sep_b1_x, expected aoi21_sep_a1 pin X" \
-    "aoi21_gate pin A1_N: driven by aoi21_sep_b1 pin X_N (osc_separator_1) on net aoi21_sep_b1_x_n, expected aoi21_sep_a1 pin X_N" \
-    "aoi21_gate pin B1: driven by aoi21_sep_a1 pin X (osc_separator_1) on net aoi21_sep_a1_x, expected aoi21_sep_b1 pin X" \
-    "aoi21_gate pin B1_N: driven by aoi21_sep_a1 pin X_N (osc_separator_1) on net aoi21_sep_a1_x_n, expected aoi21_sep_b1 pin X_N"]
+run_fault aoi21_swap $aoi21_swap_messages
 
 run_fault aoi21_tie [list \
     "aoi21_gate pin B1_N: driven by footless_fo8_tielo160 pin L_LO (sg13g2_tielo) on net footless_fo8_side160_lo, expected aoi21_sep_b1 pin X_N"]
