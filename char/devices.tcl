@@ -97,14 +97,20 @@ proc osc::devices::parse_mos {number line} {
                 w [dict get $parameters w] l [dict get $parameters l]]
 }
 
-# Every MOS device of one subcircuit of a flat netlist file.
-proc osc::devices::read {path cell} {
+# Text of a netlist file
+proc osc::devices::text_of {path} {
     if {![file isfile $path]} {
         error "netlist not found: $path"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    return $text
+}
+
+# Every MOS device of one subcircuit of a flat netlist file.
+proc osc::devices::read {path cell} {
+    set text [text_of $path]
 
     set inside  0
     set found   0
@@ -159,12 +165,7 @@ proc osc::devices::read {path cell} {
 
 # subcircuit ports in order
 proc osc::devices::ports {path cell} {
-    if {![file isfile $path]} {
-        error "netlist not found: $path"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [text_of $path]
     foreach entry [logical_lines $text] {
         set tokens [regexp -all -inline {\S+} [lindex $entry 1]]
         if {[string tolower [lindex $tokens 0]] eq ".subckt" &&

@@ -574,6 +574,18 @@ proc osc::connect::describe_cell {endpoint} {
 # Pin checks
 # ----------------------------------------------------------------------------
 
+# An output port must be driven by one pin of one instance
+proc osc::connect::port_driven_by {port instance pin} {
+    set net   [find $port]
+    set found [driver $net]
+    if {$found eq ""} {
+        judge "port $port: net $net has no driver, expected $instance pin $pin"
+    } elseif {$found ne [list pin $instance $pin]} {
+        judge "port $port: driven by [describe_cell $found] on net $net,\
+            expected $instance pin $pin"
+    }
+}
+
 # The net on a pin, or "" after an error when it is not connected
 proc osc::connect::connected {name pin} {
     set net [net $name $pin]
@@ -1239,14 +1251,7 @@ proc osc::connect::judge_port_wiring {ports} {
             if {![dict exists $ports $port] || [dict get $ports $port] ne "output"} {
                 continue
             }
-            set net  [find $port]
-            set found [driver $net]
-            if {$found eq ""} {
-                judge "port $port: net $net has no driver, expected $last pin $output"
-            } elseif {$found ne [list pin $last $output]} {
-                judge "port $port: driven by [describe_cell $found] on net $net,\
-                    expected $last pin $output"
-            }
+            port_driven_by $port $last $output
         }
         if {$style eq "footless"} {
             foreach {input port} $separator_ports {
@@ -1270,14 +1275,7 @@ proc osc::connect::judge_port_wiring {ports} {
         if {![dict exists $ports $port] || [dict get $ports $port] ne "output"} {
             continue
         }
-        set net [find $port]
-        set found [driver $net]
-        if {$found eq ""} {
-            judge "port $port: net $net has no driver, expected $aoi21_gate pin $output"
-        } elseif {$found ne [list pin $aoi21_gate $output]} {
-            judge "port $port: driven by [describe_cell $found] on net $net,\
-                expected $aoi21_gate pin $output"
-        }
+        port_driven_by $port $aoi21_gate $output
     }
 
     dict for {port expected} $receivers {
