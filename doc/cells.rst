@@ -965,11 +965,13 @@ P has one poly contact, on a stub of the right control column under the P
 pin. A poly spine in each half joins the three control gates, and a crossing
 of the VDD rail at x 5.85 to 6.15 joins the spines. The far control gate,
 that of A1_N at the left, is 55.6 squares (389 ohm at 7.0 ohm a square) from
-the contact, against 37.8 in osc_footless_nand2_1 (*oscchain cell template*,
+the contact (a hand value from the drawn widths), against 37.8 in
+osc_footless_nand2_1 (*oscchain cell template*,
 Section 3.3).
 
-The pins of A1, A2 and P hold at least two via1 landing points at every
-Metal2 track offset. B1 and B1_N sit between the output drain and the B1
+Measured from the committed LEF by ``tclsh tech/pin_access.tcl``, the pins
+of A1, A2, P, Y and their complements hold at least two via1 landing points
+at every Metal2 track offset. B1 and B1_N sit between the output drain and the B1
 control drain, and their pads of 0.435 give none at some offsets; both stand
 on the pending list.
 
@@ -993,7 +995,8 @@ arcs take 242 to 310 ps, against 205 to 229 ps for the NAND2, because each
 node charges through a tree of three PMOS in series.
 
 The characteriser's constraint-2 bench (*oscchain characterisation*, Section
-6) runs six cases of this cell, one for each rail. The least margin, case B1
+6) runs six cases of this cell, one for each rail. In the characterisation
+run of the four cells on the sources of this step, the least margin, case B1
 with (A1, A2, B1) = (0, 0, 1), falls to 6 ps at a fall slew of 551 ps at tt
 (1.38 ps at 600 ps), while the NAND2 holds 31.6 ps at 600 ps. The footless
 limit of the library is the least over cells and corners, so every footless

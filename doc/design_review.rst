@@ -948,8 +948,8 @@ and placed in the die core. Its runs found the cases below.
      - minor
      - None in this step. A second level of branches under the root would
        keep every buffer within eight.
-     - Not covered by a kept check. It is listed as a weakness of the
-       step.
+     - Not covered by a kept check. It stands as the pending row
+       ``plan:die:p_tree_fanout``.
 
 A run of ``benches/review/aoi21_charge_sharing.sp`` on the extracted cell
 found no failing case in the charge that DN shares with the inner node SN
