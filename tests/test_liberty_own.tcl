@@ -44,6 +44,7 @@ set benches {
     osc_footless_aoi21_1 {levels {P 1 A1 0 A1_N 0 A2 0 A2_N 0 B1 0 B1_N 0}
                           nets {a1 a1_n a2 a2_n b1 b1_n p y y_n} loads {y y_n} inverting {}}
     osc_separator_1      {levels {P 1 A 0 A_N 0}           nets {a a_n p x x_n}       loads {x x_n} inverting {P}}
+    osc_footed_nand2_1   {levels {CLK 0 A 0 A_N 0 B 0 B_N 0} nets {a a_n b b_n clk y y_n} loads {y y_n} inverting {}}
 }
 
 # One gate driven through a step list (2 ns a step, 20 ps edges), the last
@@ -126,6 +127,32 @@ proc within {table simulated} {
     return [expr {abs($table - $simulated) <= max(0.05 * abs($simulated), 2e-12)}]
 }
 
+# A Liberty capacitance must be the largest charge over swing of the edges
+# measured, within 10 %.
+proc capacitance_agrees {stated measured} {
+    if {[llength $measured] == 0} {
+        error "no edge measured"
+    }
+    set largest [tcl::mathfunc::max {*}$measured]
+    return [expr {abs($stated - $largest) <= 0.1 * $largest}]
+}
+
+# just inside and just past 10 % on both sides, the largest in either order
+foreach {name stated measured expected} {
+    capacitance_inside_above  2.19e-15 {2.0e-15}          1
+    capacitance_past_above    2.21e-15 {2.0e-15}          0
+    capacitance_inside_below  1.81e-15 {2.0e-15}          1
+    capacitance_past_below    1.79e-15 {2.0e-15}          0
+    capacitance_largest_last  2.57e-15 {1.46e-15 2.57e-15} 1
+    capacitance_largest_first 2.57e-15 {2.57e-15 1.46e-15} 1
+    capacitance_smaller_last  1.46e-15 {2.57e-15 1.46e-15} 0
+    capacitance_smaller_first 1.46e-15 {1.46e-15 2.57e-15} 0
+} {
+    record $name [expr {[capacitance_agrees $stated $measured] == $expected}]
+}
+record capacitance_no_edge [expr {[catch {capacitance_agrees 2e-15 {}} message]
+    && $message eq "no edge measured"}] $message
+
 # ----------------------------------------------------------------------------
 # Arcs that sign-off's function cannot show
 # ----------------------------------------------------------------------------
@@ -178,9 +205,48 @@ foreach corner_name {tt ss} {
         if {$rail ne "-"} {
             set stated [expr {[osc::libread::attribute \
                 [osc::libread::child [osc::libread::child $library cell $cell] pin $rail] capacitance] * 1e-12}]
-            record $corner_name/$cell/capacitance/$rail [expr {abs($stated - $capacitance) <= 0.1 * $capacitance}] \
+            record $corner_name/$cell/capacitance/$rail [capacitance_agrees $stated [list $capacitance]] \
                 [format "Liberty %.3f fF, %s edge %.3f fF" [expr {$stated * 1e15}] $edge [expr {$capacitance * 1e15}]]
         }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Input capacitance on the edges of the footed arcs
+# ----------------------------------------------------------------------------
+
+# A data rail of the footed cell that rises under CLK with its node still
+# precharged discharges that node, and the gate's Miller charge adds to its
+# own. Each row: output, related rail, and the side states of its arc, each
+# run at 20 ps and 1 fF.
+set footed_edges {
+    Y_N  A    {{{CLK 1} {B 1} {A 1}}}
+    Y    B_N  {{{CLK 1} {B_N 1}} {{CLK 1} {A 1} {B_N 1}}}
+    Y    A_N  {{{CLK 1} {A_N 1}} {{CLK 1} {B 1} {A_N 1}}}
+    Y_N  B    {{{CLK 1} {A 1} {B 1}}}
+}
+set cell osc_footed_nand2_1
+foreach corner_name {tt ss} {
+    foreach {output related states} $footed_edges {
+        set name $corner_name/$cell/capacitance/$related
+        if {[catch {
+            set library [osc::libread::load [file join $libs oscchain_$corner_name.lib]]
+            set stated [expr {[osc::libread::attribute \
+                [osc::libread::child [osc::libread::child $library cell $cell] pin $related] capacitance] * 1e-12}]
+            set measured {}
+            set index 0
+            foreach steps $states {
+                lassign [cell_run [string map {/ _} $name]_[incr index] $corner_name $cell $steps \
+                    $related $output 20e-12 1e-15] delay output_slew capacitance
+                lappend measured $capacitance
+            }
+        } message]} {
+            record $name 0 $message
+            continue
+        }
+        record $name [capacitance_agrees $stated $measured] \
+            [format "Liberty %.3f fF, arc edges %s fF" [expr {$stated * 1e15}] \
+                [join [lmap value $measured {format %.3f [expr {$value * 1e15}]}] ", "]]
     }
 }
 
