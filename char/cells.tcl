@@ -319,6 +319,38 @@ proc osc::cells::get {cell {key ""}} {
     return [dict get $cells $cell $key]
 }
 
+# Side states of a cell's arcs that move an input in a way that no block
+# does, each a history from the reset. A history that is the start of a
+# block or of another history adds no edge of its own and is left out.
+proc osc::cells::arc_histories {cell} {
+    set blocks [lmap block [get $cell blocks] {lmap step $block {list {*}$step}}]
+    set states {}
+    foreach arc [get $cell arcs] {
+        foreach history [dict get $arc states] {
+            lappend states [lmap step $history {list {*}$step}]
+        }
+    }
+    set kept {}
+    foreach history $states {
+        set length [llength $history]
+        set covered [expr {$history in $kept}]
+        foreach other $blocks {
+            if {[lrange $other 0 [expr {$length - 1}]] eq $history} {
+                set covered 1
+            }
+        }
+        foreach other $states {
+            if {[llength $other] > $length && [lrange $other 0 [expr {$length - 1}]] eq $history} {
+                set covered 1
+            }
+        }
+        if {!$covered} {
+            lappend kept $history
+        }
+    }
+    return $kept
+}
+
 # Sign-off vectors of a cell: the reset, then every block, with a ? on the
 # steps whose outputs the function cannot tell.
 proc osc::cells::vectors {cell} {

@@ -249,40 +249,51 @@ proc osc::deck::read_arc {log points states arc_s slews loads} {
 # Capacitance deck
 # ----------------------------------------------------------------------------
 
-# The cell runs through every block once at the smallest load; the charge
-# that each input source gives on each of its edges, over the step that
-# follows, is read as charge over swing.
+# The cell runs through every block in one instance, and through each arc
+# history that no block holds in an instance of its own, at the smallest
+# load. The charge that each input source gives on each of its edges, over
+# the step that follows, is read as charge over swing.
 proc osc::deck::capacitance {cell corner netlist load} {
     variable lead_s
     variable step_s
-    variable edge_s
-    set vdd    [dict get $corner vdd]
-    set history [concat {*}[osc::cells::get $cell blocks]]
-    set arc_s [expr {$lead_s + ([llength $history] - 1) * $step_s}]
-    set stop [expr {$arc_s + $step_s}]
+    set vdd       [dict get $corner vdd]
+    set histories [list [concat {*}[osc::cells::get $cell blocks]]]
+    lappend histories {*}[osc::cells::arc_histories $cell]
+    set longest 0
+    foreach history $histories {
+        set longest [expr {max($longest, [llength $history])}]
+    }
+    set stop [expr {$lead_s + $longest * $step_s}]
 
     set text "* char $cell input capacitance at [dict get $corner name]\n"
     append text [osc::corners::header $corner]
-    append text ".param slew = 50p\n"
     append text ".include $netlist\n"
     append text ".option method = gear reltol = 1e-4 trtol = 0.2\n\n"
-    append text [instance $cell 1 $vdd $history $arc_s]
-    foreach {pin function} [osc::cells::get $cell outputs] {
-        append text "Cload_1_[string tolower $pin] [net $pin 1] 0 [format %.6g $load]\n"
-    }
-    append text "\n.control\nset num_threads = 1\n"
-    append text "tran 10p [format %.6g $stop] 0 100p\n"
+    set k 0
+    set measures ""
     set edges 0
-    foreach step $history time [step_times $history $arc_s] {
-        foreach {pin value} $step {
-            set from [format %.6g $time]
-            set to [format %.6g [expr {$time + $step_s - 0.1e-9}]]
-            set name "q$edges"
-            append text "meas tran $name INTEG i(Vin_1_[string tolower $pin]) FROM=$from TO=$to\n"
-            append text "echo charge $pin $value \$&$name\n"
-            incr edges
+    foreach history $histories {
+        incr k
+        set last_s [expr {$lead_s + ([llength $history] - 1) * $step_s}]
+        append text [instance $cell $k $vdd $history $last_s]
+        foreach {pin function} [osc::cells::get $cell outputs] {
+            append text "Cload_${k}_[string tolower $pin] [net $pin $k] 0 [format %.6g $load]\n"
+        }
+        append text "\n"
+        foreach step $history time [step_times $history $last_s] {
+            foreach {pin value} $step {
+                set from [format %.6g $time]
+                set to [format %.6g [expr {$time + $step_s - 0.1e-9}]]
+                set name "q$edges"
+                append measures "meas tran $name INTEG i(Vin_${k}_[string tolower $pin]) FROM=$from TO=$to\n"
+                append measures "echo charge $pin $value \$&$name\n"
+                incr edges
+            }
         }
     }
+    append text ".control\nset num_threads = 1\n"
+    append text "tran 10p [format %.6g $stop] 0 100p\n"
+    append text $measures
     append text "echo done $edges\n.endc\n.end\n"
     return [list $text $edges]
 }

@@ -654,6 +654,36 @@ The pins are listed below.
      - inout
      - ground, both outer rails, joined outside the cell
 
+The input capacitances of the committed Liberty files are listed below.
+Each is the largest charge over swing on any edge of the pin
+(*oscchain characterisation*, Section 4). A and B_N draw most when they
+rise under CLK with their node still precharged, A with B at 1 and B_N with
+A_N at 0, because they then discharge DP or DN and add the Miller charge of
+their gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Pin
+     - tt (fF)
+     - ss (fF)
+   * - A
+     - 2.571
+     - 2.493
+   * - A_N
+     - 2.134
+     - 2.072
+   * - B
+     - 2.724
+     - 2.646
+   * - B_N
+     - 2.724
+     - 2.664
+   * - CLK
+     - 5.487
+     - 5.264
+
 
 3.3 Operation
 ~~~~~~~~~~~~~
@@ -1474,11 +1504,12 @@ no cell metal in the supply via bands (``make rail-bands``), and ended sign-
 off with SIGNOFF OPEN: lock, drc, abutment, lvs, pex, lef, original, logic,
 rebuilt and routed passed, and liberty, arcs and spec stayed open under the
 same pending rows as before. The delays of Section 5 were then from the Liberty of
-that build. Its input capacitances of osc_footed_nand2_1 at tt are 1.51 fF on
-A, 2.13 fF on A_N, 2.72 fF on B, 2.28 fF on B_N and 5.49 fF on CLK, against
-1.62, 2.13, 2.23, 1.68 and 6.88 fF before the redraw. The data inputs A and
-A_N of the chains are as before. B and B_N, which the chains hold constant,
-carry the longer pin bars, and CLK lost the wire of its Metal2 strap.
+that build. The redraw lowered the capacitance of CLK of
+osc_footed_nand2_1 at tt from 6.88 to 5.49 fF, since CLK lost the wire of
+its Metal2 strap. The pin bars of A and A_N, the data inputs of the
+chains, are as before the redraw, and B and B_N, which the chains hold
+constant, carry the longer ones.
+Section 3.2 gives the input capacitances of the committed Liberty files.
 
 osc_footless_aoi21_1 was then added. On the sources of that step, ``make
 test`` on the development machine (``JOBS=8``, ``CORES=8``) passed every

@@ -273,12 +273,62 @@ output has one ``internal_power`` group with the rising and falling tables of
 its arcs.
 
 The capacitance of an input is the largest charge over swing that its
-source delivers on any of its edges while the cell runs through all of its
-vector blocks at 1 fF. For a footless rail this is the larger of its two
-phases: in the capacitance run of the CI run of commit 03fe1b6, rail A drew
-at most 3.2 fF rising and 6.0 fF falling as the last rail of the series
-tree at tt, since its falling edge also discharges PC_A and takes the
-coupling of DP as the tree precharges it.
+source delivers on any of its edges at 1 fF. One instance of the cell runs
+through all of its vector blocks, and each side-state history of an arc
+that moves the inputs in a way no block does runs from the reset in an
+instance of its own. A history that is the start of a block or of another
+history adds no edge and is left out, so the footless cells and the
+separator run their blocks alone and the footed cell adds eight histories.
+For a footless rail the capacitance is the larger of its two phases: in
+the capacitance run of the CI run of commit 03fe1b6, rail A drew at most
+3.2 fF rising and 6.0 fF falling as the last rail of the series tree at tt,
+since its falling edge also discharges PC_A and takes the coupling of DP as
+the tree precharges it.
+
+A data rail of the footed cell draws most when it rises under CLK while its
+node is still precharged, because it then discharges that node and its
+gate adds the Miller charge. The blocks raise A under CLK only while B is
+still 0, and B_N only after A_N has discharged DN, so for these two rails
+that edge lies only in the side states of the arcs A to Y_N and B_N to Y.
+The largest charge over swing of each footed input is listed below, over
+the blocks and over the added histories, from the capacitance runs of the
+characterisation run of Section 9. The Liberty states the larger of each
+pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Pin
+     - tt, blocks (fF)
+     - tt, histories (fF)
+     - ss, blocks (fF)
+     - ss, histories (fF)
+   * - A
+     - 1.512
+     - 2.571
+     - 1.498
+     - 2.493
+   * - A_N
+     - 2.132
+     - 2.134
+     - 2.072
+     - 2.072
+   * - B
+     - 2.724
+     - 2.365
+     - 2.646
+     - 2.309
+   * - B_N
+     - 2.281
+     - 2.724
+     - 2.228
+     - 2.664
+   * - CLK
+     - 5.478
+     - 5.487
+     - 5.259
+     - 5.264
 
 Leakage is given in three states of each cell, with the cell's leakage as
 their mean. A dynamic node has no operating point of its own, so each state
@@ -705,6 +755,16 @@ the falling arcs of the AOI21 other than B1 to Y_N with the energy of Y.
 ``tests/test_liberty_own.tcl`` simulates those arcs, but no test of the
 project simulates the energy of those two outputs again.
 
+In the sign-off run of ``make test`` on the sources that added the arc
+histories to the capacitance run, the arcs check read the footed cell's A
+at 1.485 to 2.567 fF over its own sequences at tt and 1.505 to 2.492 fF at
+ss, against 2.571 and 2.493 fF in the Liberty, and B_N at 1.755 to
+2.722 fF and 1.765 to 2.664 fF, against 2.724 and 2.664 fF. The blocks
+alone had stated A at 1.513 fF at tt, which lies inside that span, and the
+same check passed it in the CI run of commit 8cac0f8, so only
+``tests/test_liberty_own.tcl`` holds these two pins to the edges of their
+arcs.
+
 The tests of the characteriser are listed below.
 
 .. list-table::
@@ -732,9 +792,16 @@ The tests of the characteriser are listed below.
        each the lesser in turn, by neither edge, just past the limit on each
        edge, by unequal arcs of one edge in both orders, and refused for a
        missing rising or falling arc; the slowest side state with unequal
-       delays in both orders; missing, failed, garbled, repeated and
+       delays in both orders; the arc histories that the capacitance run
+       adds, none for a history that starts or equals a block and one for a
+       history longer than a block, for one of two histories listed twice,
+       for the longer of two whichever comes first and for both of two with
+       other starts, the footed histories of A under B and of B_N before
+       A_N, every side state of every cell the start of a block or of an
+       added history, and the capacitance deck with one instance a history
+       and a measure on every edge; missing, failed, garbled, repeated and
        unfinished result lines of arcs, capacitance, leakage and settling
-       runs; Liberty written and read back; a garbled Liberty; the Verilog
+       runs, and the largest charge of a pin in both orders; Liberty written and read back; a garbled Liberty; the Verilog
        specify delay against a hand interpolation, the six paths of the
        AOI21 from its rising and falling groups and the slowest condition of
        an edge in both orders; a missing extracted or schematic netlist, a
@@ -767,11 +834,17 @@ The tests of the characteriser are listed below.
        than B1 to Y_N), at the middle grid point of each corner, and the
        edge of a rail whose larger phase lies in such an arc (rail A of the
        NAND2), from decks written apart from the characteriser;
+       the capacitance of each data rail of the footed cell against the
+       largest charge over swing of the side states of its arcs, at 20 ps
+       and 1 fF; the capacitance judgement just inside and just past 10 %
+       on each side, with the largest of two edges in both orders, and
+       refused with no edge;
        ``max_capacitance`` of Y of the NAND2, Y and Y_N of the AOI21, X and
        X_N on both edges at the limit; the footless limit read from the
        Liberty, refused where the rails state two values or none. A cell is
-       added by a row in each of its tables. Its 43 cases took 253.7 s when
-       the suite ran alone on the sources of this step
+       added by a row in each of its tables. Its 60 cases took 266.9 s in
+       the unit tests of ``make test`` on the sources that added the arc
+       histories to the capacitance run
 
 The figure that sign-off does not simulate, ``max_transition``, has a
 second calculation: a saved waveform of the bench at the Liberty's limit is
@@ -799,16 +872,27 @@ X_N it runs every rising and falling arc into the output with the input at
 limit and, unless the figure is the end of the table, no more than 5 %
 below it.
 
+The same suite measures the charge of the footed data rails on the edges
+of their arcs, with the measured edge at a 20 ps slew and the steps two
+nanoseconds apart. A copy of it pointed
+at the Liberty files of commit 8cac0f8, where its cases of A and B_N
+failed, printed 2.569 and 2.723 fF at tt and 2.494 and 2.665 fF at ss for A
+and B_N, against 2.571, 2.724, 2.493 and 2.664 fF from the characteriser's
+30 ps edges six nanoseconds apart.
+
 
 9 Run time
 ----------
 
 With the AOI21 the characteriser runs 96 processes: four c2 sweeps and, at
 each corner, 34 arcs, four capacitance runs, four settling runs and four
-leakage runs. The characterisation run of the four cells on the sources of
-this step (``make JOBS=8 views`` on a machine of eight cores, with the
-layouts and extracted netlists already built) reported 96 runs in 564.2 s
-with eight jobs, and its Liberty files are the ones this step commits. In
+leakage runs. The committed Liberty files are those of the characterisation run on the
+sources that added the arc histories to the capacitance run (``make JOBS=6
+views`` on a machine of eight cores, with the layouts and extracted
+netlists already built), which reported 96 runs in 767.3 s with six jobs.
+By the times of its run folders the footed cell's capacitance run took 9 s
+at each corner, against 2 s with the blocks alone in the same command on
+the sources of commit 8cac0f8, which reported 96 runs in 813.8 s. In
 the CI run of commit 1be66fb on two cores (``taskset -c 0,1``) the same
 characterisation reported 96 runs in 1522.4 s with two jobs, and the whole
 CI run took 2997 s. By

@@ -496,7 +496,8 @@ corners; the fast corner is case C-1 below.
 ----------------------------------
 
 The c2 bench of the characteriser (*oscchain characterisation*, Section 6)
-found the case below.
+found C-1. C-2 was found by measuring the charge that the footed cell's
+inputs draw on the edges of their arcs.
 
 .. list-table::
    :header-rows: 1
@@ -525,6 +526,12 @@ found the case below.
        and ``--corner ff`` on the cells of this step, the ss figures from
        the characteriser's own sweep and, past 600 ps, from a run of the
        same script with slews up to 3200 ps.
+   * - C-2
+     - Capacitance came from the vector blocks only, where footed A never
+       discharges DP: 2.57 fF drawn, 1.51 fF stated at tt.
+     - minor
+     - Arc histories that no block holds are run too.
+     - ``tests/test_liberty_own.tcl``
 
 
 8 Findings of the routed core

@@ -480,6 +480,87 @@ record slowest_keeps_its_slew \
 expect_error slowest_of_none {osc::deck::slowest {}} "no side state"
 
 # ----------------------------------------------------------------------------
+# Capacitance histories
+# ----------------------------------------------------------------------------
+
+# The footed rails that rise under CLK with their node still precharged do
+# so only in arc side states, never in a block
+set histories [osc::cells::arc_histories osc_footed_nand2_1]
+record histories_footed_arc_states [expr {{{CLK 1} {B 1} {A 1}} in $histories
+    && {{CLK 1} {B_N 1}} in $histories && {{CLK 1} {A 1} {B_N 1}} in $histories}] $histories
+record histories_footed_start_of_block [expr {{{CLK 1} {A_N 1}} ni $histories}] $histories
+
+# Every side state of every cell is the start of a block or of a history kept
+foreach cell [osc::cells::names] {
+    set kept [concat [osc::cells::get $cell blocks] [osc::cells::arc_histories $cell]]
+    set kept [lmap history $kept {lmap step $history {list {*}$step}}]
+    set lost {}
+    foreach arc [osc::cells::get $cell arcs] {
+        foreach state [dict get $arc states] {
+            set state [lmap step $state {list {*}$step}]
+            set found 0
+            foreach history $kept {
+                if {[lrange $history 0 [llength $state]-1] eq $state} {
+                    set found 1
+                }
+            }
+            if {!$found} {
+                lappend lost $state
+            }
+        }
+    }
+    record histories_every_state/$cell [expr {[llength $lost] == 0}] $lost
+}
+
+# A history that starts another is left out whichever comes first
+proc history_cell {blocks states} {
+    dict set osc::cells::cells test_histories [dict create blocks $blocks \
+        arcs [list [dict create related A output Y edge rise states $states]]]
+    set found [osc::cells::arc_histories test_histories]
+    dict unset osc::cells::cells test_histories
+    return $found
+}
+foreach {name blocks states expected} {
+    histories_start_of_block     {{{P 0} {A 1} {P 1} {A 0}}} {{{P 0} {A 1}}}
+                                 {}
+    histories_whole_block        {{{P 0} {A 1} {P 1} {A 0}}} {{{P 0} {A 1} {P 1} {A 0}}}
+                                 {}
+    histories_longer_than_block  {{{P 0} {A 1}}} {{{P 0} {A 1} {B 1}}}
+                                 {{{P 0} {A 1} {B 1}}}
+    histories_shorter_first      {} {{{P 0} {A 1}} {{P 0} {A 1} {B 1}}}
+                                 {{{P 0} {A 1} {B 1}}}
+    histories_shorter_last       {} {{{P 0} {A 1} {B 1}} {{P 0} {A 1}}}
+                                 {{{P 0} {A 1} {B 1}}}
+    histories_twice              {} {{{P 0} {B 1}} {{P 0} {B 1}}}
+                                 {{{P 0} {B 1}}}
+    histories_spacing            {{{P 0}   {B 1}   {P 1}}} {{{P 0} {B 1}}}
+                                 {}
+    histories_other_start        {} {{{P 0} {B 1}} {{P 0} {A 1} {B 1}}}
+                                 {{{P 0} {B 1}} {{P 0} {A 1} {B 1}}}
+} {
+    set found [history_cell $blocks $states]
+    record $name [expr {$found eq $expected}] $found
+}
+
+# The blocks in one instance and each history in its own, with a charge
+# measure on every edge
+lassign [osc::deck::capacitance osc_footed_nand2_1 [osc::corners::get tt] /nowhere/cell.spice 1e-15] \
+    deck edges
+set moved 0
+foreach history [concat [osc::cells::get osc_footed_nand2_1 blocks] $histories] {
+    foreach step $history {
+        incr moved [expr {[llength $step] / 2}]
+    }
+}
+record capacitance_deck_instances \
+    [expr {[llength [regexp -all -line -inline {^X\d+ } $deck]] == [llength $histories] + 1}]
+record capacitance_deck_edges [expr {$edges == $moved
+    && [llength [regexp -all -line -inline {^meas tran q\d+ INTEG } $deck]] == $moved}] "$edges of $moved"
+set k [expr {[lsearch -exact $histories {{CLK 1} {B 1} {A 1}}] + 2}]
+record capacitance_deck_footed_a_under_b \
+    [regexp -line "^meas tran (q\\d+) INTEG i\\(Vin_${k}_a\\) FROM=1.3e-08 TO=1.89e-08\n^echo charge A 1 \\$&\\1$" $deck]
+
+# ----------------------------------------------------------------------------
 # Result lines
 # ----------------------------------------------------------------------------
 
@@ -524,6 +605,10 @@ expect_error read_capacitance_garbled \
 expect_error read_capacitance_missing_line \
     {osc::deck::read_capacitance [string map {"done 3" "done 4"} $charges] 4 1.2 {A P}} \
     "3 charge lines for 4 edges"
+
+set reversed "charge A 0 2.4E-15\ncharge A 1 -3.0E-15\ncharge P 0 6.0E-15\ndone 3"
+record read_capacitance_largest_last \
+    [close_to [dict get [osc::deck::read_capacitance $reversed 3 1.2 {A P}] A] 2.5e-15]
 
 set powers "power 1 3.6E-10\npower 2 2.2E-10\ndone 2"
 record read_leakage_order [expr {[osc::deck::read_leakage $powers 2] eq {3.6E-10 2.2E-10}}]
