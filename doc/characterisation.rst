@@ -798,11 +798,12 @@ The tests of the characteriser are listed below.
        for the longer of two whichever comes first and for both of two with
        other starts, the footed histories of A under B and of B_N before
        A_N, every side state of every cell the start of a block or of an
-       added history, and the capacitance deck with one instance a history
-       and a measure on every edge; missing, failed, garbled, repeated and
-       unfinished result lines of arcs, capacitance, leakage and settling
-       runs, and the largest charge of a pin in both orders; Liberty written and read back; a garbled Liberty; the Verilog
-       specify delay against a hand interpolation, the six paths of the
+       added history, and the capacitance deck with the blocks in one
+       instance, each added history in its own and a measure on every edge;
+       missing, failed, garbled, repeated and unfinished result lines of
+       arcs, capacitance, leakage and settling runs, and the largest charge
+       of a pin in both orders; Liberty written and read back; a garbled
+       Liberty; the Verilog specify delay against a hand interpolation, the six paths of the
        AOI21 from its rising and falling groups and the slowest condition of
        an edge in both orders; a missing extracted or schematic netlist, a
        missing c2 bench, a table point just past each end of the range, an
@@ -874,11 +875,10 @@ below it.
 
 The same suite measures the charge of the footed data rails on the edges
 of their arcs, with the measured edge at a 20 ps slew and the steps two
-nanoseconds apart. A copy of it pointed
-at the Liberty files of commit 8cac0f8, where its cases of A and B_N
-failed, printed 2.569 and 2.723 fF at tt and 2.494 and 2.665 fF at ss for A
-and B_N, against 2.571, 2.724, 2.493 and 2.664 fF from the characteriser's
-30 ps edges six nanoseconds apart.
+nanoseconds apart. A copy of it pointed at the Liberty files of commit
+8cac0f8, where its cases of A and B_N failed, printed 2.569 and 2.723 fF at
+tt and 2.494 and 2.665 fF at ss for A and B_N, against 2.571, 2.724, 2.493
+and 2.664 fF from the characteriser's 30 ps edges six nanoseconds apart.
 
 
 9 Run time
