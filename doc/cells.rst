@@ -654,9 +654,10 @@ The pins are listed below.
      - inout
      - ground, both outer rails, joined outside the cell
 
-The input capacitances of the committed Liberty files are listed below.
-Each is the largest charge over swing on any edge of the pin
-(*oscchain characterisation*, Section 4). A and B_N draw most when they
+The input capacitances of the committed Liberty files, from the
+characterisation run named in *oscchain characterisation* (Section 9), are
+listed below. Each is the largest charge over swing on any edge of the pin
+(Section 4 of that document). A and B_N draw most when they
 rise under CLK with their node still precharged, A with B at 1 and B_N with
 A_N at 0, because they then discharge DP or DN and add the Miller charge of
 their gates.

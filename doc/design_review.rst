@@ -497,7 +497,8 @@ corners; the fast corner is case C-1 below.
 
 The c2 bench of the characteriser (*oscchain characterisation*, Section 6)
 found C-1. C-2 was found by measuring the charge that the footed cell's
-inputs draw on the edges of their arcs.
+inputs draw on the edges of their arcs, in a run of
+``tests/test_liberty_own.tcl`` against the Liberty files of commit 8cac0f8.
 
 .. list-table::
    :header-rows: 1

@@ -127,6 +127,12 @@ proc within {table simulated} {
     return [expr {abs($table - $simulated) <= max(0.05 * abs($simulated), 2e-12)}]
 }
 
+# Capacitance of a cell's input pin in a loaded Liberty, in farads
+proc stated_capacitance {library cell pin} {
+    set node [osc::libread::child [osc::libread::child $library cell $cell] pin $pin]
+    return [expr {[osc::libread::attribute $node capacitance] * 1e-12}]
+}
+
 # A Liberty capacitance must be the largest charge over swing of the edges
 # measured, within 10 %.
 proc capacitance_agrees {stated measured} {
@@ -203,8 +209,7 @@ foreach corner_name {tt ss} {
 
         # the larger phase of the rail is this edge
         if {$rail ne "-"} {
-            set stated [expr {[osc::libread::attribute \
-                [osc::libread::child [osc::libread::child $library cell $cell] pin $rail] capacitance] * 1e-12}]
+            set stated [stated_capacitance $library $cell $rail]
             record $corner_name/$cell/capacitance/$rail [capacitance_agrees $stated [list $capacitance]] \
                 [format "Liberty %.3f fF, %s edge %.3f fF" [expr {$stated * 1e15}] $edge [expr {$capacitance * 1e15}]]
         }
@@ -227,12 +232,14 @@ set footed_edges {
 }
 set cell osc_footed_nand2_1
 foreach corner_name {tt ss} {
+    if {[catch {osc::libread::load [file join $libs oscchain_$corner_name.lib]} library]} {
+        record $corner_name/$cell/capacitance 0 $library
+        continue
+    }
     foreach {output related states} $footed_edges {
         set name $corner_name/$cell/capacitance/$related
         if {[catch {
-            set library [osc::libread::load [file join $libs oscchain_$corner_name.lib]]
-            set stated [expr {[osc::libread::attribute \
-                [osc::libread::child [osc::libread::child $library cell $cell] pin $related] capacitance] * 1e-12}]
+            set stated [stated_capacitance $library $cell $related]
             set measured {}
             set index 0
             foreach steps $states {
